@@ -1,0 +1,28 @@
+* CICRO output error bench
+* ============================================================================
+* error.sp   Output error from 1.000 V before trim
+* ============================================================================
+* One mismatch sample a run. The operating point alone sets the error, so
+* the run is short enough for 30 seeds at four corners.
+
+vdd      VDD 0 {vdd}
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
+xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
+xdut     VDD VSS VREF VOUT EN FAST RST cicro_core
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+op
+let i_ref_ua = 1e6*@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let vout_err_mv = 1e3*(v(vout) - 1.0)
+let mid_mv = 1e3*v(xdut.mid)
+print i_ref_ua mid_mv vout_err_mv
+.endc
+.end

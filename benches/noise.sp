@@ -1,0 +1,38 @@
+* CICRO output noise bench
+* ============================================================================
+* noise.sp   Output noise density and integrated noise
+* ============================================================================
+* The 1 kOhm source and the load stay in, so the figure is the whole
+* buffer's. The poly resistors' share is printed to show that they are noisy.
+
+vdd      VDD 0 {vdd}
+vss      VSS 0 0
+vref     REF 0 0.5 ac 1
+rsource  REF VREF 1k
+xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
+xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
+xdut     VDD VSS VREF VOUT EN FAST RST cicro_core
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+op
+print v(vout) v(xdut.pbias) v(xdut.nbias)
+let i_ref_ua = 1e6*@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+print i_ref_ua
+
+* 10 Hz to 100 kHz, ten points a decade, so the last point is 100 kHz
+noise v(VOUT) vref dec 10 10 100k 1
+setplot noise1
+let n = length(onoise_spectrum)
+let vn_100k_nv = 1e9*onoise_spectrum[n-1]
+let divider_nv = 1e9*sqrt(onoise_r.xdut.xdiv.xr1.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr5.rbody[n-1]^2)
+print vn_100k_nv divider_nv
+setplot noise2
+let vn_int_uv = 1e6*onoise_total
+print vn_int_uv
+.endc
+.end

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ============================================================================
+# measure.py   Phase margin and settling figures from bench data
+# ============================================================================
+"""Reads what a bench wrote with wrdata in $SIGNOFF_DIR and prints figures as
+'name = number'. Every failure to find a figure raises, so the run fails."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != columns or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {columns} finite columns, found {line.strip()[:60]}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    return np.array(rows).T
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin (deg), crossover (Hz) and DC gain (dB) of a loop gain T,
+    taken with the sign for which negative feedback has T > 0 at DC."""
+    frequency = np.asarray(frequency, float)
+    loop_gain = np.asarray(loop_gain, complex)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0], deg=True)) > 45:
+        raise MeasureError(f"loop gain at {frequency[0]:.3g} Hz is {loop_gain[0]:.3g}: not negative feedback")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise MeasureError("loop gain never falls below one")
+    k = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+
+    # Log-linear interpolation at |T| = 1
+    x0, x1 = math.log(frequency[k - 1]), math.log(frequency[k])
+    y0, y1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossover = math.exp(x0 + share * (x1 - x0))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    margin = 180 + math.degrees(phase_at)
+    return margin, crossover, 20 * math.log10(magnitude[0])
+
+
+def loop_figures(folder):
+    frequency, real, imaginary = read_columns(Path(folder) / "loop.txt", 3)
+    margin, crossover, dc_gain = phase_margin(frequency, real + 1j * imaginary)
+    return {"pm_deg": margin, "fc_mhz": crossover / 1e6, "loop_gain_db": dc_gain}
+
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
+
+def crossing(time, value, level, rising, after=0.0):
+    """First time after `after` that value crosses level in the given direction."""
+    above = value > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
+    if not len(edges):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} after {after:.3g} s")
+    i = edges[0]
+    share = (level - value[i]) / (value[i + 1] - value[i])
+    return time[i] + share * (time[i + 1] - time[i])
+
+
+def wake_figures(time, vout, ready, pd, vdd, band=1e-3, target=1.0, tail=0.2e-6):
+    """Settling of VOUT after the release of PD, and where READY rose."""
+    time = np.asarray(time, float)
+    if time[-1] - time[0] <= 2 * tail:
+        raise MeasureError("record too short for a final value")
+    release = crossing(time, np.asarray(pd), vdd / 2, rising=False)
+    last = time >= time[-1] - tail
+    final = float(np.mean(vout[last]))
+    if np.ptp(vout[last]) > band:
+        raise MeasureError(f"VOUT still moves by {np.ptp(vout[last]) * 1e3:.3g} mV at the end of the record")
+    outside = np.nonzero((np.abs(np.asarray(vout) - final) > band) & (time > release))[0]
+    settled = time[outside[-1] + 1] if len(outside) else release
+    ready_at = crossing(time, np.asarray(ready), vdd / 2, rising=True, after=release)
+    ready_vout = float(np.interp(ready_at, time, vout))
+    return {
+        "t_wake_us": (settled - release) * 1e6,
+        "vout_err_mv": (final - target) * 1e3,
+        "ready_err_mv": abs(ready_vout - final) * 1e3,
+        "t_ready_us": (ready_at - release) * 1e6,
+    }
+
+
+def wake_from(folder, name="wake.txt"):
+    columns = read_columns(Path(folder) / name, 8)
+    time, vout, ready, pd = columns[0], columns[1], columns[3], columns[5]
+    vdd = float(np.max(columns[7]))
+    return wake_figures(time, vout, ready, pd, vdd)
+
+
+def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.5):
+    """Where READY first stands above half of the ramping supply, against
+    the output's final value. Below `alive` volts no output is judged."""
+    time, vout, ready, vdd = (np.asarray(column, float) for column in (time, vout, ready, vdd))
+    last = time >= time[-1] - tail
+    final = float(np.mean(vout[last]))
+    if np.ptp(vout[last]) > band:
+        raise MeasureError(f"VOUT still moves by {np.ptp(vout[last]) * 1e3:.3g} mV at the end of the record")
+    judged = np.nonzero(vdd > alive)[0]
+    if not len(judged):
+        raise MeasureError(f"the supply never exceeds {alive} V")
+    start = judged[0]
+    high = ready[start:] > 0.5 * vdd[start:]
+    if not high.any():
+        raise MeasureError("READY never rises")
+    k = start + int(np.argmax(high))
+    if k == start:
+        ready_at = time[k]
+    else:
+        level = ready - 0.5 * vdd
+        share = -level[k - 1] / (level[k] - level[k - 1])
+        ready_at = time[k - 1] + share * (time[k] - time[k - 1])
+    return {
+        "ready_err_mv": abs(float(np.interp(ready_at, time, vout)) - final) * 1e3,
+        "t_ready_us": ready_at * 1e6,
+        "vout_final_v": final,
+    }
+
+
+def powerup_from(folder, name="powerup.txt"):
+    columns = read_columns(Path(folder) / name, 8)
+    return powerup_figures(columns[0], columns[1], columns[3], columns[7])
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+FIGURES = {"loop": loop_figures, "wake": wake_from, "powerup": powerup_from}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        print(f"usage: measure.py {{{'|'.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = FIGURES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

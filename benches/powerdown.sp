@@ -1,0 +1,38 @@
+* CICRO power-down current bench
+* ============================================================================
+* powerdown.sp   VDD current with PD high and the clock running
+* ============================================================================
+* The macro is wired here as cicro.spice wires it, with the core and the
+* sequencer on separate sources at the same voltage, so that the
+* sequencer's share can be printed.
+
+vcore    VDD_CORE 0 {vdd}
+vseq     VDD_SEQ 0 {vdd}
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+vclk     CLK_SRC 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk     CLK_SRC CLK 200
+vpd      PD_SRC 0 {vdd}
+rpd      PD_SRC PD 200
+
+xcore    VDD_CORE VSS VREF VOUT EN FAST RST cicro_core
+xseq     CLK PD RST EN FAST READY VDD_SEQ VSS cicro_seq
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+save i(vcore) i(vseq) v(vout)
+tran 1n 2u
+meas tran icore avg i(vcore) from=1u to=2u
+meas tran iseq avg i(vseq) from=1u to=2u
+let ipd_core_ua = -1e6*icore
+let ipd_seq_ua = -1e6*iseq
+let ipd_ua = ipd_core_ua + ipd_seq_ua
+print ipd_core_ua ipd_seq_ua ipd_ua
+meas tran vout_pd_mv find v(vout) at=2u
+.endc
+.end

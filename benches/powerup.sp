@@ -1,0 +1,31 @@
+* CICRO power-up bench
+* ============================================================================
+* powerup.sp   Supply ramp with PD low, READY against a settled output
+* ============================================================================
+* VDD ramps from 0 V in 5 us with PD held low and the clock running, so the
+* power-on reset alone must hold the sequencer until the supply is up.
+
+.param ramp=5u
+vdd      VDD 0 pwl(0 0 {ramp} {vdd})
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+vclk     CLK_SRC 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk     CLK_SRC CLK 200
+vpd      PD_SRC 0 0
+rpd      PD_SRC PD 200
+
+xdut     VDD VSS VREF VOUT PD CLK READY cicro
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro.spice
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(vdd) v(xdut.rst)
+tran 1n 12u
+wrdata powerup.txt v(vout) v(ready) v(xdut.rst) v(vdd)
+.endc
+.end

@@ -1,0 +1,35 @@
+* CICRO supply current bench
+* ============================================================================
+* supply.sp   VDD current with READY high, load included
+* ============================================================================
+* The current is averaged over 20 clock cycles once READY has risen, and is
+* printed only if READY is high by then.
+
+vdd      VDD 0 {vdd}
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+vclk     CLK_SRC 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk     CLK_SRC CLK 200
+vpd      PD_SRC 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+rpd      PD_SRC PD 200
+
+xdut     VDD VSS VREF VOUT PD CLK READY cicro
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro.spice
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+save v(ready) v(vout) i(vdd)
+tran 1n 4.5u
+meas tran ready_v find v(ready) at=3.5u
+if ready_v > 0.5*vdd
+  meas tran idd avg i(vdd) from=3.5u to=4.5u
+  let idd_ua = -1e6*idd
+  print idd_ua
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+* CICRO wake-up bench
+* ============================================================================
+* wake.sp   Power-down release to a settled output, sequencer acting
+* ============================================================================
+* The run starts in power-down, so the operating point is the power-down
+* state, and PD falls at 0.5 us.
+
+vdd      VDD 0 {vdd}
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+
+* ----------------------------------------------------------------------------
+* Clock and power-down, 200 Ohm sources with 2 ns edges
+* ----------------------------------------------------------------------------
+vclk     CLK_SRC 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk     CLK_SRC CLK 200
+vpd      PD_SRC 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+rpd      PD_SRC PD 200
+
+xdut     VDD VSS VREF VOUT PD CLK READY cicro
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro.spice
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(pd) v(vdd)
+tran 1n 5.5u
+wrdata wake.txt v(vout) v(ready) v(pd) v(vdd)
+.endc
+.end

@@ -1,0 +1,12 @@
+* ============================================================================
+* cicro_core.spice   Analog core of the CICRO buffer
+* ============================================================================
+* Hand-written. VREF is the OTA's non-inverting gate, the divider closes the
+* loop to INN, and the switches block holds every bias line in power-down.
+
+.subckt cicro_core VDD VSS VREF VOUT EN FAST RST
+xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
+xota    VDD VSS VREF MID VOUT PBIAS N1 CS            cicro_ota
+xdiv    VOUT MID VSS                                 cicro_divider
+xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
+.ends cicro_core
