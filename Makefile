@@ -11,7 +11,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all build netlists seq fits sizing test signoff pending clean
+.PHONY: all build netlists seq seq-bench flow fits sizing powerup-slow test pending clean
 
 # ----------------------------------------------------------------------------
 # Main bench
@@ -34,6 +34,40 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sequencer mapped onto sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+
+seq: $(BUILD)/netlist/cicro_seq.spice
+
+$(BUILD)/netlist/cicro_seq.spice: rtl/cicro_seq.sv syn/cicro_seq.tcl tools/seq_to_spice.py
+	@mkdir -p $(BUILD)/seq $(BUILD)/netlist
+	TMPDIR=/tmp yosys -q -c syn/cicro_seq.tcl
+	$(PYTHON) tools/seq_to_spice.py $(BUILD)/seq/cicro_seq.v $@
+
+seq-bench: seq
+	$(PYTHON) tools/run_seq_bench.py
+
+flow: seq
+	flow/run_flow.sh
+
+# ----------------------------------------------------------------------------
+# Device fits and OTA sizing
+# ----------------------------------------------------------------------------
+
+fits:
+	$(PYTHON) tools/fit_devices.py
+
+sizing:
+	$(PYTHON) tools/size_ota.py tests/cases/ota_spec.json -o sizing/ota_sizes.json
+
+# ----------------------------------------------------------------------------
+# Long runs outside CI
+# ----------------------------------------------------------------------------
+
+powerup-slow: build
+	$(SIGNOFF) sim $(CONFIG) powerup_slow --out $(BUILD)/powerup_slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -25,8 +25,11 @@ cload    VOUT VSS 10p
 
 .control
 set num_threads=1
+
+* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
+* the step is held at 0.5 ns.
 save i(vcore) i(vseq) v(vout)
-tran 1n 2u
+tran 0.5n 2u
 meas tran icore avg i(vcore) from=1u to=2u
 meas tran iseq avg i(vseq) from=1u to=2u
 let ipd_core_ua = -1e6*icore

@@ -24,8 +24,11 @@ cload    VOUT VSS 10p
 
 .control
 set num_threads=1
+
+* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
+* the step is held at 0.5 ns.
 save v(vout) v(ready) v(vdd) v(xdut.rst)
-tran 1n 12u
+tran 0.5n 12u
 wrdata powerup.txt v(vout) v(ready) v(xdut.rst) v(vdd)
 .endc
 .end

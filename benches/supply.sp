@@ -23,10 +23,14 @@ cload    VOUT VSS 10p
 
 .control
 set num_threads=1
-save v(ready) v(vout) i(vdd)
-tran 1n 4.5u
+
+* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
+* the step is held at 0.5 ns.
+save v(ready) v(vout) v(vdd) i(vdd)
+tran 0.5n 4.5u
 meas tran ready_v find v(ready) at=3.5u
-if ready_v > 0.5*vdd
+meas tran supply_v find v(vdd) at=3.5u
+if ready_v > 0.5*supply_v
   meas tran idd avg i(vdd) from=3.5u to=4.5u
   let idd_ua = -1e6*idd
   print idd_ua

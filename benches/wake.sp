@@ -27,8 +27,11 @@ cload    VOUT VSS 10p
 
 .control
 set num_threads=1
+
+* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
+* the step is held at 0.5 ns.
 save v(vout) v(ready) v(pd) v(vdd)
-tran 1n 5.5u
+tran 0.5n 5.5u
 wrdata wake.txt v(vout) v(ready) v(pd) v(vdd)
 .endc
 .end

@@ -35,7 +35,7 @@ command -v yosys > /dev/null || fail "yosys not found"
 rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
-# The time-out only ends a hung step, a full run takes a few minutes.
+# The time-out only ends a hung step. A full run takes about a minute and a half.
 if ! timeout --kill-after=30 1800 make -C "$work" -f "$FLOW_HOME/Makefile" \
      DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
@@ -75,8 +75,8 @@ done
 # Routing
 # ----------------------------------------------------------------------------
 # The detailed router's count after its last iteration
-violations=$(grep -h 'Number of violations' "$logs"/5_2_route.log 2>/dev/null | tail -n 1 \
-  | sed -E 's/.*= *([0-9]+).*/\1/')
+violations=$({ grep -h 'Number of violations' "$logs/5_2_route.log" 2>/dev/null || true; } \
+  | tail -n 1 | sed -E 's/.*= *([0-9]+).*/\1/')
 [[ $violations =~ ^[0-9]+$ ]] || fail "no violation count in the detailed router's log"
 
 cells=$(grep -c '^ *sky130_fd_sc_hd__' "$results/6_final.v" || true)

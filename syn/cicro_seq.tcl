@@ -44,8 +44,11 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 splitnets -ports
 opt_clean -purge
 
-# Flops named after their registers, for the reset test and timing reports
+# Flops named after their registers, for the reset test and timing reports.
+# Names of next-state wires are dropped, because after optimisation they can
+# sit on a different net of the same logic cone and mislead.
 yosys rename -wire -suffix _reg t:sky130_fd_sc_hd__df*
+yosys rename -hide w:*_next w:counting w:unused
 
 # ----------------------------------------------------------------------------
 # Checks and output

@@ -168,3 +168,11 @@ def test_powerup_without_ready_fails():
     time, vout, ready, vdd = powerup_record(9e-6)
     with pytest.raises(measure.MeasureError):
         measure.powerup_figures(time, vout, np.zeros_like(ready), vdd)
+
+
+def test_powerup_ready_below_the_judged_supply_is_reported():
+    time, vout, ready, vdd = powerup_record(9e-6)
+    ready = np.where(vdd < 0.6, 0.55 * vdd, ready)
+    figures = measure.powerup_figures(time, vout, ready, vdd)
+    assert figures["ready_err_mv"] < 0.01
+    assert figures["ready_below_v"] == pytest.approx(0.55 * 0.6, rel=0.02)

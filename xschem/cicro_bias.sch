@@ -461,10 +461,10 @@ C {lab_pin.sym} 1500 270 0 0 {name=l102 lab=NAND_MID}
 C {lab_pin.sym} 1500 330 0 0 {name=l103 lab=VSS}
 
 T {PBIAS output branch. MPO is regular Vt, because lvt M5 and M7 leaked
-2.75 uA at ff, 125 C in power-down. L = 1 and W = 7 make the 10 uA unit
-of the OTA's M5 and M7, so their currents are width ratios.} 1900 -1060 0 0 0.25 0.25 {}
+2.75 uA at ff, 125 C in power-down. MPO is the 10 uA unit of the OTA's M5 and M7
+(W5/4 and L5 from tools/size_ota.py), so their currents are width ratios.} 1900 -1060 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MPO
-W=7
+W=7.8
 L=1
 nf=1
 mult=1

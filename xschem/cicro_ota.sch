@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cicro_ota.sch   Two-stage Miller OTA, PMOS lvt input} 0 -520 0 0 0.5 0.5 {}
-T {First cut by hand, pending the sizing tool's run} 0 -470 0 0 0.3 0.3 {}
+T {Sizes from tools/size_ota.py on tests/cases/ota_spec.json (sizing/ota_sizes.json)} 0 -470 0 0 0.3 0.3 {}
 T {Ports} -400 -380 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -320 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -290 0 0 {name=p2 lab=VSS}
@@ -15,9 +15,9 @@ C {opin.sym} -380 -200 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -380 -170 0 0 {name=p6 lab=PBIAS}
 C {iopin.sym} -380 -140 0 0 {name=p7 lab=N1}
 C {iopin.sym} -380 -110 0 0 {name=p8 lab=CS}
-T {Tail, four 10 uA units of the reference, regular Vt against power-down leakage} 0 -380 0 0 0.25 0.25 {}
+T {Tail, four MPO units of 10 uA, regular Vt against power-down leakage, L5 at its 1 um PBIAS settling bound} 0 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=M5
-W=28
+W=31.2
 L=1
 nf=4
 mult=1
@@ -34,11 +34,11 @@ C {lab_pin.sym} 80 -300 0 0 {name=l1 lab=PBIAS}
 C {lab_pin.sym} 120 -330 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -300 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -270 0 1 {name=l4 lab=CS}
-T {Input pair, bodies at the common source} 0 -200 0 0 0.25 0.25 {}
+T {Input pair, bodies at VDD for headroom at ff and 125 C, near weak inversion for noise, L1 for A0} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=M1
-W=400
-L=1
-nf=40
+W=319.68
+L=2.75
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,9 +54,9 @@ C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=CS}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=N2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 0 {name=M2
-W=400
-L=1
-nf=40
+W=319.68
+L=2.75
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,10 +71,10 @@ C {lab_pin.sym} 180 -120 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 220 -150 0 1 {name=l10 lab=CS}
 C {lab_pin.sym} 220 -120 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 220 -90 0 1 {name=l12 lab=N1}
-T {NMOS mirror, lvt to keep the pair saturated at ff and 125 C} 0 0 0 0 0.25 0.25 {}
+T {NMOS mirror, lvt to keep the pair saturated at ff and 125 C, L3 = L6 for A0} 0 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=M3
-W=8
-L=1.5
+W=10.86
+L=2.23
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,8 +91,8 @@ C {lab_pin.sym} 20 50 0 1 {name=l14 lab=N2}
 C {lab_pin.sym} 20 80 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 110 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 80 0 0 {name=M4
-W=8
-L=1.5
+W=10.86
+L=2.23
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,9 +108,9 @@ C {lab_pin.sym} 180 80 0 0 {name=l17 lab=N2}
 C {lab_pin.sym} 220 50 0 1 {name=l18 lab=N1}
 C {lab_pin.sym} 220 80 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 110 0 1 {name=l20 lab=VSS}
-T {Output source, about 31 reference units} 500 -380 0 0 0.25 0.25 {}
+T {Output source, 31.2 MPO units (312 uA), L7 = L5 and the overdrive of M5} 500 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M7
-W=217
+W=243.85
 L=1
 nf=31
 mult=1
@@ -127,11 +127,11 @@ C {lab_pin.sym} 580 -300 0 0 {name=l21 lab=PBIAS}
 C {lab_pin.sym} 620 -330 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 620 -300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 620 -270 0 1 {name=l24 lab=OUT}
-T {Driver, current density of M3 for zero systematic offset} 500 0 0 0 0.25 0.25 {}
+T {Driver, current density of M3 for zero systematic offset, overdrive of M7} 500 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 80 0 0 {name=M6
-W=77
-L=1.5
-nf=11
+W=104.48
+L=2.23
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,18 +146,18 @@ C {lab_pin.sym} 580 80 0 0 {name=l25 lab=N1}
 C {lab_pin.sym} 620 50 0 1 {name=l26 lab=OUT}
 C {lab_pin.sym} 620 80 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 110 0 1 {name=l28 lab=VSS}
-T {Rc near 1/gm6} 400 -200 0 0 0.25 0.25 {}
+T {Rc = 1/gm6 at tt, 499 Ohm} 400 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 -120 0 0 {name=R1
 W=5.73
-L=7.1
+L=7.52
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 420 -150 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 420 -90 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 400 -120 0 0 {name=l31 lab=VSS}
-T {Cc for a pole ratio of 3} 500 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {Cc 7.98 pF typical for a pole ratio of 3 at ff_hot with the low MIM corner, the corner that needs most} 500 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=63.01 L=63.01 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l32 lab=OUT}
 C {lab_pin.sym} 540 -90 0 0 {name=l33 lab=NC}
 T {Estimated wire loads} 800 -200 0 0 0.25 0.25 {}

@@ -183,7 +183,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l9d lab=SF5}
 C {lab_pin.sym} 20 -30 0 1 {name=l9s lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l9b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MF2
-W=28
+W=31.2
 L=1
 nf=4
 mult=1
@@ -219,7 +219,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l11d lab=SF7}
 C {lab_pin.sym} 220 -30 0 1 {name=l11s lab=VDD}
 C {lab_pin.sym} 220 0 0 1 {name=l11b lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MF4
-W=217
+W=243.85
 L=1
 nf=31
 mult=1

@@ -123,9 +123,11 @@ def wake_from(folder, name="wake.txt"):
     return wake_figures(time, vout, ready, pd, vdd)
 
 
-def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.5):
+def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.8):
     """Where READY first stands above half of the ramping supply, against
-    the output's final value. Below `alive` volts no output is judged."""
+    the output's final value. Below `alive` volts of supply no kit gate
+    holds a logic level, so READY is judged from there on, and its highest
+    level below it is returned as ready_below_v."""
     time, vout, ready, vdd = (np.asarray(column, float) for column in (time, vout, ready, vdd))
     last = time >= time[-1] - tail
     final = float(np.mean(vout[last]))
@@ -149,6 +151,7 @@ def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.5):
         "ready_err_mv": abs(float(np.interp(ready_at, time, vout)) - final) * 1e3,
         "t_ready_us": ready_at * 1e6,
         "vout_final_v": final,
+        "ready_below_v": float(np.max(ready[:start])) if start else 0.0,
     }
 
 

@@ -10,17 +10,17 @@ module cicro_seq_reset_tb;
   // mapped netlist by the bench script
   `include "cicro_seq_flops.vh"
 
-  localparam real PERIOD      = 50.0;
-  localparam int  SEED        = 20240612;
-  localparam int  X_TRIALS    = 12;
-  localparam int  BIAS        = 10;
-  localparam int  FAST_LENGTH = 12;
-  localparam int  SETTLE      = 20;
-  localparam int  FAST_START  = 2 + BIAS;
-  localparam int  FAST_STOP   = FAST_START + FAST_LENGTH;
-  localparam int  READY_START = FAST_STOP + SETTLE;
-  localparam int  STATES      = 1 << FLOPS;
+  localparam real PERIOD       = 50.0;
+  localparam int  SEED         = 4111;
+  localparam int  X_TRIALS     = 12;
   localparam int  REPORT_LIMIT = 20;
+  localparam int  BIAS         = 10;
+  localparam int  FAST_LENGTH  = 12;
+  localparam int  SETTLE       = 20;
+  localparam int  FAST_START   = 2 + BIAS;
+  localparam int  FAST_STOP    = FAST_START + FAST_LENGTH;
+  localparam int  READY_START  = FAST_STOP + SETTLE;
+  localparam int  STATES       = 1 << FLOPS;
 
   logic CLK = 1'b0;
   logic PD  = 1'b0;
@@ -29,14 +29,14 @@ module cicro_seq_reset_tb;
   wire  FAST;
   wire  READY;
 
-  int  seed = SEED;
-  int  unknown_outputs = 0;
-  int  gate_failures = 0;
+  int  seed              = SEED;
+  int  unknown_outputs   = 0;
+  int  gate_failures     = 0;
   int  recovery_failures = 0;
-  int  gated_edges = 0;
-  int  samples = 0;
-  int  trials = 0;
-  real pd_rise_time = 0.0;
+  int  gated_edges       = 0;
+  int  samples           = 0;
+  int  trials            = 0;
+  real pd_rise_time      = 0.0;
 
   cicro_seq dut (.CLK(CLK), .PD(PD), .RST(RST), .EN(EN), .FAST(FAST), .READY(READY));
 

@@ -47,20 +47,19 @@ endmodule
 // ----------------------------------------------------------------------------
 module cicro_seq_tb;
 
-  localparam real PERIOD   = 50.0;
-  localparam int  VARIANTS = 5;
-  localparam int  SEED     = 20240611;
-
-  localparam int EPISODES      = 400;
-  localparam int UPSETS        = 300;
-  localparam int REPORT_LIMIT  = 20;
+  localparam real PERIOD         = 50.0;
+  localparam int  VARIANTS       = 5;
+  localparam int  SEED           = 1729;
+  localparam int  EPISODES       = 400;
+  localparam int  UPSETS         = 300;
+  localparam int  REPORT_LIMIT   = 20;
 
   // Default counts, as used for the state classes of the upset test
-  localparam int BIAS_DEFAULT   = 10;
-  localparam int FAST_DEFAULT   = 12;
-  localparam int SETTLE_DEFAULT = 20;
-  localparam int SETTLE_LAST    = BIAS_DEFAULT + SETTLE_DEFAULT - 1;
-  localparam int READY_DEFAULT  = 2 + BIAS_DEFAULT + FAST_DEFAULT + SETTLE_DEFAULT;
+  localparam int  BIAS_DEFAULT   = 10;
+  localparam int  FAST_DEFAULT   = 12;
+  localparam int  SETTLE_DEFAULT = 20;
+  localparam int  SETTLE_LAST    = BIAS_DEFAULT + SETTLE_DEFAULT - 1;
+  localparam int  READY_DEFAULT  = 2 + BIAS_DEFAULT + FAST_DEFAULT + SETTLE_DEFAULT;
 
   logic CLK = 1'b0;
   logic PD  = 1'b0;
@@ -73,12 +72,12 @@ module cicro_seq_tb;
   logic [VARIANTS-1:0] fast_model;
   logic [VARIANTS-1:0] ready_model;
 
-  int    seed = SEED;
-  int    failures = 0;
-  int    checks = 0;
-  int    gated_edges = 0;
-  bit    default_free = 1'b0;
-  real   pd_rise_time = 0.0;
+  int  seed         = SEED;
+  int  failures     = 0;
+  int  checks       = 0;
+  int  gated_edges  = 0;
+  bit  default_free = 1'b0;
+  real pd_rise_time = 0.0;
 
   // --------------------------------------------------------------------------
   // Sequencers and models

@@ -1,0 +1,36 @@
+* CICRO slow power-up bench
+* ============================================================================
+* powerup_slow.sp   100 us supply ramp with PD low
+* ============================================================================
+* VDD ramps from 0 V in 100 us with PD held low and the clock running, so the
+* power-on reset alone must hold the sequencer until the supply is up. The
+* run is too long for CI, so `make powerup-slow` runs it and its result is
+* recorded in the design review.
+
+.param ramp=100u
+vdd      VDD 0 pwl(0 0 {ramp} {vdd})
+vss      VSS 0 0
+vref     REF 0 0.5
+rsource  REF VREF 1k
+vclk     CLK_SRC 0 pulse(0 {vdd} 10n 2n 2n 23n 50n)
+rclk     CLK_SRC CLK 200
+vpd      PD_SRC 0 0
+rpd      PD_SRC PD 200
+
+xdut     VDD VSS VREF VOUT PD CLK READY cicro
+rload    VOUT VSS 50k
+cload    VOUT VSS 10p
+
+.include ../spice/cicro.spice
+.include ../spice/cicro_core.spice
+
+.control
+set num_threads=1
+
+* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
+* the step is held at 0.5 ns.
+save v(vout) v(ready) v(vdd) v(xdut.rst)
+tran 0.5n 110u
+wrdata powerup.txt v(vout) v(ready) v(xdut.rst) v(vdd)
+.endc
+.end

@@ -1,0 +1,172 @@
+===============================
+CICRO Design Review Findings
+===============================
+
+1 Scope
+=======
+
+The plan of the buffer was reviewed before design by reviewers who had no part in it, and a
+second reading of the plan added two cases on the power-on reset. Further faults were found
+while the blocks were simulated. Every case is listed below with its fix and the run that
+covers it. Figures come from ``signoff run signoff/cicro.toml`` on this revision unless the
+row names another run, and every one of them is on schematic transistors, because no block is
+drawn yet.
+
+2 Findings of the plan review
+=============================
+
+The table below gives each finding of the plan review, the test or run that covers it, and
+that run's result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - pfet_01v8 pair has no headroom at ss, 1.62 V, -40 C with a 0.5 V input
+     - serious
+     - pfet_01v8_lvt pair, headroom at ss_cold as a sizing constraint, lvt core in the reference
+     - ``error``, ``noise`` and ``wake`` at ss_cold: -7.55 to +5.36 mV, 32.9 nV/rtHz, 1.52 us.
+       ``loop`` prints M5's VSD less its Vdsat at ss_cold: 211 mV
+   * - R2
+     - M6's current vanishes at ss_cold with a strong-inversion reference
+     - serious
+     - weak-inversion reference on res_high_po, I7 = 2.6 (Iload + Idiv), 5 kOhm divider arms
+     - ``loop`` prints M6's current: 96 uA at ss_cold, 202 uA at tt, 230 uA at ss_hot,
+       372 uA at ff_hot (at least 40 uA). ``output_error`` at ss_cold is met
+   * - R3
+     - the sizing problem is degenerate with equalities alone
+     - serious
+     - inequality constraints of the first reference's Section 3 in ``tools/size_ota.py``
+     - ``tests/test_size_ota.py`` sizes the project's case and prints each slack. All slacks
+       are positive, and the schematic carries the tool's rounded sizes
+   * - R4
+     - the clock toggles cells in power-down
+     - serious
+     - NAND of CLK and the inverted PD ahead of every flop
+     - ``powerdown`` at ff_hot, sequencer on transistors, clock running: 0.133 uA in all
+   * - R5
+     - sequencer leakage at 125 C
+     - serious
+     - nine flops and one counter, leakage measured on transistors
+     - ``powerdown`` prints the sequencer's share at ff_hot: 0.050 uA against its 0.5 uA
+       budget, so no supply header is fitted
+   * - R6
+     - no power-on reset, so the flops power up at random
+     - serious
+     - power-on reset in ``cicro_pdsw`` with no static current, ORed with PD, unused states
+       decode as power-down
+     - ``powerup`` (5 us ramp, PD low): READY rises with VOUT within 0.010 mV of its final
+       value at every corner. The RTL bench starts from every state, with no failure
+   * - R7
+     - phase margin at ss_cold with N1's capacitance
+     - moderate
+     - Cc from the closed form at the corner that needs most, with N1's capacitance
+     - ``phase_margin``: 84.4 deg at ss_cold into 10 pF, 81.7 deg worst (ff_hot, 10 pF)
+   * - R8
+     - A0 with the loaded second stage
+     - moderate
+     - A0 at ss_cold, ss_hot and ff_hot as sizing constraints
+     - ``loop`` prints the loop gain at 10 Hz: 54.1 to 56.1 dB. The A0 line was rebudgeted
+       from 66 to 60 dB (see the design note on the sizing budget), and ``output_error`` is
+       met at every corner
+   * - R9
+     - wake-up budget inconsistent, PBIAS load ignored
+     - moderate
+     - counted bias interval, start-up kick on PBIAS, L5 of 1 um at most
+     - ``wake_time`` at ss_cold: 1.52 us. ``function_ready``: READY rises 2.19 us after PD
+       falls, with VOUT within 0.008 mV of final
+   * - R10
+     - start-up on the whole macro too long for CI
+     - moderate
+     - ``startup`` runs the core under a 100 us ramp with no clock
+     - ``bias_startup``: 7.05 to 15.5 uA at the four corners, about 2 s a run
+
+3 Cases of the second reading
+=============================
+
+The second reading raised two cases on the power-on reset. The table below gives what was
+found for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - a 100 us supply ramp with PD low gives no valid reset, and READY can rise before VOUT
+       has settled
+     - serious
+     - the reset follows the supply through a threshold (an NMOS follower into an inverter
+       skewed high) before its delay starts, so it holds while VDD is low at any ramp rate
+     - ``powerup_slow`` (``make powerup-slow``, outside CI): see section 5
+   * - S2
+     - with a supply header fitted, the sequencer powers up after its reset has gone
+     - serious
+     - no header is fitted (R5). Any later header must hold the reset and the output clamps
+       from always-on logic until the switched supply is up, and ``cicro_pdsw`` then needs PD
+       and READY ports
+     - not built, and listed as open
+
+4 Faults found in simulation
+============================
+
+The faults below were found while the blocks were simulated, and each has a design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - input pair in triode at ff, 1.98 V, 125 C, loop gain 23 to 27 dB
+     - serious
+     - nfet_01v8_lvt mirror and driver, pair bodies at VDD, pair saturation at ff_hot as a
+       sizing constraint
+     - ``loop`` at ff_hot: loop gain 53.6 dB, M1's VSD less its Vdsat 240 mV
+   * - D2
+     - lvt M5, M7 and FAST copies leak 2.75 uA in power-down at ff_hot
+     - serious
+     - pfet_01v8 for every PBIAS device, PBIAS from its own branch of the reference
+     - ``powerdown_current`` at ff_hot: 0.133 uA
+   * - D3
+     - the mirror's noise was left out of the thermal budget, 52 nV/rtHz at ss_hot
+     - serious
+     - mirror noise in the sizing objective, wide pair near weak inversion
+     - ``output_noise``: 42.1 nV/rtHz at ss_hot, 32.9 to 42.1 over the corners
+   * - D4
+     - transistor-level flops miscount in ngspice at steps of 1 ns or more
+     - moderate
+     - every bench with the sequencer on transistors runs ``tran 0.5n``
+     - ``wake``: READY 2.19 us after PD falls at every corner, as the RTL bench predicts
+
+5 Slow supply ramp
+==================
+
+PLACEHOLDER_SLOW
+
+6 Observations
+==============
+
+On release of PD the output overshoots before it settles. The start-up kick turns M7 on hard
+while N1 is still released from its clamp, and the ``wake`` run at ss_cold reaches 1.23 V
+within 0.5 us of the release. The FAST interval then moves the output by up to 50 mV when it
+starts and again when it ends, so the final settling follows the end of FAST. Every wake row
+holds with margin (1.52 us against 3 us, and READY 0.67 us after the output is within 1 mV),
+and READY is low through all of it.
+
+The ``noise`` bench prints the divider's share of the output noise from two of its units. It is
+5.8 to 7.9 nV/rtHz over the corners, so the poly resistors do make noise in these runs.

@@ -1,0 +1,108 @@
+# CICRO
+
+CICRO is a low-noise reference buffer hard macro for a power-management chip, in SKY130 with
+1.8 V devices. It takes a 0.5 V reference through 1 kOhm and drives exactly twice that, 1.000 V,
+into the reference inputs of the chip's LDO and buck error amplifiers (10 pF in parallel with
+50 kOhm). It runs from 1.62 to 1.98 V over -40 to 125 C, has a power-down pin PD, and raises
+READY once its output has settled. The design is transistor-level analog IP on the open
+SKY130 PDK, with a SystemVerilog wake-up sequencer mapped onto sky130_fd_sc_hd.
+
+## 1 Block diagram
+
+The macro contains four analog leaf blocks, drawn as xschem schematics, and the sequencer.
+`cicro_core` and `cicro` are hand-written SPICE netlists above them.
+
+```
+ VREF --[1 kOhm, off chip]--+
+                            | INP
+ PD  --->+---------+  EN    v         +---------------+
+ CLK --->| seq     |------>+------+   | ota           |  OUT
+         | (logic) |  FAST | pdsw |   | lvt PMOS pair,+-----+------> VOUT
+ READY <-|         |------>| POR  +-->| Miller Cc, Rc |     |
+         +----^----+  RST  +--+---+   +--^------^-----+  +--+------+
+              +---------------+ clamps   |PBIAS |INN     | divider |
+                           +--v-------+  |      +--------+ MID     |
+                           | bias     +--+               +--+------+
+                           | beta mult|                     VSS
+                           +----------+
+```
+
+| Block | Function | Ports |
+|---|---|---|
+| `cicro_bias` | weak-inversion beta multiplier on res_high_po with start-up, PBIAS from a regular-Vt branch | VDD VSS EN PBIAS NBIAS |
+| `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
+| `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
+| `cicro_pdsw` | power-down clamps, output pull-down, FAST legs, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT CS RST |
+| `cicro_seq` | wake-up sequencer, nine flops, clock stopped at the pin in power-down | CLK PD RST EN FAST READY VDD VSS |
+| `cicro_core` | bias, OTA, divider and switches | VDD VSS VREF VOUT EN FAST RST |
+| `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
+
+CS, the tail node of the OTA, is a port so that the FAST copy of the tail in `cicro_pdsw` can
+reach it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
+OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
+
+## 2 Results
+
+The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C),
+from `signoff run signoff/cicro.toml` on this revision. Every figure is on schematic
+transistors, because no block is drawn yet.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Output noise at 100 kHz | at most 45 nV/rtHz | 42.1 nV/rtHz | ss_hot | schematic |
+| Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 81.7 deg | ff_hot, 10 pF | schematic |
+| Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -7.55 mV | ss_cold | schematic |
+| Wake-up to within 1 mV | at most 3 us | 1.52 us | ss_cold | schematic |
+| Supply current, load included | at most 520 uA | 395 uA | tt | schematic |
+| Power-down current, clock running | at most 1 uA | 0.133 uA | ff_hot | schematic |
+| Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
+| Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
+| Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
+| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
+| Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
+| Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
+| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.49 and 0.297 ns | slow and fast | stock flow |
+| Sequencer routing violations | 0 | 0 | routed block | stock flow |
+| Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 24.6 uVrms, missed | ff_hot | schematic |
+| Supply rejection at 100 kHz (stretch) | at least 26 dB | 61.0 dB | ss_cold | schematic |
+| Model's output noise against the transistors' | within 15 % | not built | | |
+| Model's load term against ngspice | within 1 deg | not built | | |
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+
+## 3 Use
+
+The main bench of the buffer, the wake-up of the macro at tt with the sequencer acting, is run
+by `make`. The whole test, pytest and then the sign-off of every configuration in `signoff/`,
+is run by `make test`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the netlists and runs the `wake` bench at tt |
+| `make test` | pytest, then `signoff run signoff/cicro.toml`, then prints `signoff/pending` |
+| `make netlists` | netlists the xschem leaves into `build/netlist/` |
+| `make seq` | maps the sequencer with Yosys and writes its SPICE netlist |
+| `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
+| `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
+| `make powerup-slow` | the 100 us supply ramp of the whole macro, too long for CI |
+
+The project needs `signoff`, its sign-off command. Only a last line of SIGNOFF PASS from
+`signoff run` means signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. The project also needs ngspice, xschem, Yosys, Icarus Verilog,
+OpenROAD-flow-scripts, the SKY130 PDK under `PDK_ROOT`, and Python 3 with numpy, scipy,
+pytest and matplotlib, which `.ci/run` installs.
+
+## 4 Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics |
+| `spice/` | `cicro_core` and `cicro` |
+| `rtl/`, `syn/`, `flow/` | sequencer RTL, its Yosys mapping script, its stock-flow script |
+| `benches/` | ngspice decks of every row, with `benches/post/measure.py` for phase margin and settling |
+| `tools/` | device fits, OTA sizing, sequencer netlist writer and bench runner |
+| `fits/`, `sizing/` | generated fits and sizes, each naming its generator |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest, sequencer benches, planted faults and test cases |
+| `doc/` | design review findings and design notes |
