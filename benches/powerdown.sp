@@ -23,11 +23,14 @@ cload    VOUT VSS 10p
 
 .include ../spice/cicro_core.spice
 
+* Steps of 1 ns or more, and trapezoidal steps of 0.5 ns on a ramping
+* supply, let ngspice miscount the transistor-level flops, so the step is
+* held at 0.5 ns with Gear integration and a tighter reltol.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 
-* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
-* the step is held at 0.5 ns.
 save i(vcore) i(vseq) v(vout)
 tran 0.5n 2u
 meas tran icore avg i(vcore) from=1u to=2u

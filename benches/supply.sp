@@ -21,11 +21,14 @@ cload    VOUT VSS 10p
 .include ../spice/cicro.spice
 .include ../spice/cicro_core.spice
 
+* Steps of 1 ns or more, and trapezoidal steps of 0.5 ns on a ramping
+* supply, let ngspice miscount the transistor-level flops, so the step is
+* held at 0.5 ns with Gear integration and a tighter reltol.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 
-* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
-* the step is held at 0.5 ns.
 save v(ready) v(vout) v(vdd) i(vdd)
 tran 0.5n 4.5u
 meas tran ready_v find v(ready) at=3.5u

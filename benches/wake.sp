@@ -25,11 +25,14 @@ cload    VOUT VSS 10p
 .include ../spice/cicro.spice
 .include ../spice/cicro_core.spice
 
+* Steps of 1 ns or more, and trapezoidal steps of 0.5 ns on a ramping
+* supply, let ngspice miscount the transistor-level flops, so the step is
+* held at 0.5 ns with Gear integration and a tighter reltol.
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 
-* Steps of 1 ns or more let ngspice miscount the transistor-level flops, so
-* the step is held at 0.5 ns.
 save v(vout) v(ready) v(pd) v(vdd)
 tran 0.5n 5.5u
 wrdata wake.txt v(vout) v(ready) v(pd) v(vdd)

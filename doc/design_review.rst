@@ -148,15 +148,57 @@ The faults below were found while the blocks were simulated, and each has a desi
      - mirror noise in the sizing objective, wide pair near weak inversion
      - ``output_noise``: 42.1 nV/rtHz at ss_hot, 32.9 to 42.1 over the corners
    * - D4
-     - transistor-level flops miscount in ngspice at steps of 1 ns or more
+     - transistor-level flops miscount in ngspice at steps of 1 ns or more, and with
+       trapezoidal 0.5 ns steps on a ramping supply
      - moderate
-     - every bench with the sequencer on transistors runs ``tran 0.5n``
-     - ``wake``: READY 2.19 us after PD falls at every corner, as the RTL bench predicts
+     - every bench with the sequencer on transistors runs ``tran 0.5n`` with Gear integration
+       and reltol 1e-4
+     - ``wake``: READY 2.19 us after PD falls at every corner, as the RTL bench predicts. A
+       scratch deck that ramps VDD in the READY state holds its count to the end
 
 5 Slow supply ramp
 ==================
 
-PLACEHOLDER_SLOW
+The case S1 was run on the whole macro with a 100 us ramp from 0 V to the corner's supply,
+PD low and the clock running (``make powerup-slow``, the ``powerup_slow`` bench). That run
+used trapezoidal 0.5 ns steps, before the change of D4, and netlists of this revision except
+the OTA's final sizes, which arrived while it ran. The case holds: the reset releases too early
+and READY rises long before the output has settled. The table below gives the figures of that
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RST falls at VDD of
+     - READY rises at VDD of
+     - VOUT when READY rises
+   * - tt
+     - 0.99 V
+     - 1.04 V
+     - 0.31 V
+   * - ss_cold
+     - 1.09 V
+     - 1.13 V
+     - 0.17 V
+   * - ss_hot
+     - 0.87 V
+     - 0.91 V
+     - 0.46 V
+   * - ff_hot
+     - 0.82 V
+     - 0.87 V
+     - 0.32 V
+
+The output reaches its final value within 1 mV once VDD passes about 1.2 V at tt and 1.3 V at
+ss_cold in that run. The reset's threshold comes from device thresholds, so it spreads from
+0.82 to 1.09 V over the corners and sits below what the output needs. On a 5 us ramp the 1 us
+delay covers the rest of the ramp, which is why ``powerup`` passes. A fix needs READY
+qualified by the analog side, for example by a detector that the loop is in regulation, or a
+supply threshold taken from the reference. The case stays open in ``signoff/pending``.
+
+The same run restarted the sequencer at tt, 84 us into the ramp. A shorter deck showed that
+restart to be numerical (D4), and it does not change the figures above, which come before it.
 
 6 Observations
 ==============

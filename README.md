@@ -60,6 +60,7 @@ transistors, because no block is drawn yet.
 | Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
+| READY after a 100 us supply ramp, outside CI (`make powerup-slow`) | at most 1 mV | 830 mV, missed | ss_cold | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
 | Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.49 and 0.297 ns | slow and fast | stock flow |
