@@ -8,7 +8,7 @@ CONFIG    := signoff/cicro.toml
 BUILD     := build
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw
+LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw cicro_uvlo
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all build netlists seq seq-bench flow fits sizing powerup-slow test pending clean
@@ -63,11 +63,11 @@ sizing:
 	$(PYTHON) tools/size_ota.py tests/cases/ota_spec.json -o sizing/ota_sizes.json
 
 # ----------------------------------------------------------------------------
-# Long runs outside CI
+# Long runs, all corners
 # ----------------------------------------------------------------------------
 
 powerup-slow: build
-	$(SIGNOFF) sim $(CONFIG) powerup_slow --out $(BUILD)/powerup_slow
+	$(SIGNOFF) sim $(CONFIG) powerup_slow --corner tt,ss_cold,ss_hot,ff_hot --out $(BUILD)/powerup_slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,8 +16,8 @@ rclk     CLK_SRC CLK 200
 vpd      PD_SRC 0 {vdd}
 rpd      PD_SRC PD 200
 
-xcore    VDD_CORE VSS VREF VOUT EN FAST RST cicro_core
-xseq     CLK PD RST EN FAST READY VDD_SEQ VSS cicro_seq
+xcore    VDD_CORE VSS VREF VOUT EN FAST RST RDYIN READY cicro_core
+xseq     CLK PD RST EN FAST RDYIN VDD_SEQ VSS cicro_seq
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 

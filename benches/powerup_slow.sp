@@ -2,10 +2,10 @@
 * ============================================================================
 * powerup_slow.sp   100 us supply ramp with PD low
 * ============================================================================
-* VDD ramps from 0 V in 100 us with PD held low and the clock running, so the
-* power-on reset alone must hold the sequencer until the supply is up. The
-* run is too long for CI, so `make powerup-slow` runs it and its result is
-* recorded in the design review.
+* VDD ramps from 0 V in 100 us with PD held low and the clock running. The
+* reset falls long before the output can regulate, so READY must wait for
+* the supply monitor. A run takes about half an hour, so CI runs ss_cold
+* alone and `make powerup-slow` runs all four corners.
 
 .param ramp=100u
 vdd      VDD 0 pwl(0 0 {ramp} {vdd})

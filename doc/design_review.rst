@@ -7,7 +7,8 @@ CICRO Design Review Findings
 
 The plan of the buffer was reviewed before design by reviewers who had no part in it, and a
 second reading of the plan added two cases on the power-on reset. Further faults were found
-while the blocks were simulated. Every case is listed below with its fix and the run that
+while the blocks were simulated, and the supply monitor that fixed one of them was worked
+through in the same way. Every case is listed below with its fix and the run that
 covers it. Figures come from ``signoff run signoff/cicro.toml`` on this revision unless the
 row names another run, and every one of them is on schematic transistors, because no block is
 drawn yet.
@@ -49,7 +50,7 @@ that run's result.
      - the clock toggles cells in power-down
      - serious
      - NAND of CLK and the inverted PD ahead of every flop
-     - ``powerdown`` at ff_hot, sequencer on transistors, clock running: 0.133 uA in all
+     - ``powerdown`` at ff_hot, sequencer on transistors, clock running: 0.143 uA in all
    * - R5
      - sequencer leakage at 125 C
      - serious
@@ -106,9 +107,11 @@ found for each.
      - a 100 us supply ramp with PD low gives no valid reset, and READY can rise before VOUT
        has settled
      - serious
-     - the reset follows the supply through a threshold (an NMOS follower into an inverter
-       skewed high) before its delay starts, so it holds while VDD is low at any ramp rate
-     - ``powerup_slow`` (``make powerup-slow``, outside CI): see section 5
+     - the reset follows the supply through a threshold before its delay starts, and READY
+       passes through a supply monitor on VREF (``cicro_uvlo``) that holds it low below about
+       1.44 V
+     - ``powerup_slow_ready`` (100 us ramp, ss_cold in CI): READY rises at 1.453 V with VOUT
+       0.115 mV from final. All four corners in section 5
    * - S2
      - with a supply header fitted, the sequencer powers up after its reset has gone
      - serious
@@ -141,7 +144,7 @@ The faults below were found while the blocks were simulated, and each has a desi
      - lvt M5, M7 and FAST copies leak 2.75 uA in power-down at ff_hot
      - serious
      - pfet_01v8 for every PBIAS device, PBIAS from its own branch of the reference
-     - ``powerdown_current`` at ff_hot: 0.133 uA
+     - ``powerdown_current`` at ff_hot: 0.143 uA
    * - D3
      - the mirror's noise was left out of the thermal budget, 52 nV/rtHz at ss_hot
      - serious
@@ -159,12 +162,17 @@ The faults below were found while the blocks were simulated, and each has a desi
 5 Slow supply ramp
 ==================
 
-The case S1 was run on the whole macro with a 100 us ramp from 0 V to the corner's supply,
-PD low and the clock running (``make powerup-slow``, the ``powerup_slow`` bench). That run
-used trapezoidal 0.5 ns steps, before the change of D4, and netlists of this revision except
-the OTA's final sizes, which arrived while it ran. The case holds: the reset releases too early
-and READY rises long before the output has settled. The table below gives the figures of that
-run.
+The case S1 was first run on the whole macro with a 100 us ramp from 0 V to the corner's
+supply, PD low and the clock running (``make powerup-slow``). In that run, made before the
+supply monitor and before the change of D4, the reset fell at 0.82 to 1.09 V of supply and
+READY rose at 0.87 to 1.13 V with VOUT at 0.17 to 0.46 V. The output needs 1.15 V (ss_hot) to
+1.27 V (ss_cold) of supply to be within 1 mV of its final value, and a level taken from device
+thresholds spreads too far over process and temperature to fall between that and 1.62 V at
+every corner. The design note on READY on a slow supply ramp gives the sweep.
+
+READY is now qualified by ``cicro_uvlo``, which compares a res_high_po tap of VDD with VREF.
+The table below gives ``make powerup-slow`` on this revision, all four corners, Gear steps of
+0.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -172,35 +180,79 @@ run.
    * - Corner
      - RST falls at VDD of
      - READY rises at VDD of
-     - VOUT when READY rises
+     - VOUT from final when READY rises
    * - tt
      - 0.99 V
-     - 1.04 V
-     - 0.31 V
+     - 1.442 V
+     - 0.201 mV
    * - ss_cold
      - 1.09 V
-     - 1.13 V
-     - 0.17 V
+     - 1.453 V
+     - 0.115 mV
    * - ss_hot
      - 0.87 V
-     - 0.91 V
-     - 0.46 V
+     - 1.429 V
+     - 0.098 mV
    * - ff_hot
      - 0.82 V
-     - 0.87 V
-     - 0.32 V
+     - 1.440 V
+     - 0.242 mV
 
-The output reaches its final value within 1 mV once VDD passes about 1.2 V at tt and 1.3 V at
-ss_cold in that run. The reset's threshold comes from device thresholds, so it spreads from
-0.82 to 1.09 V over the corners and sits below what the output needs. On a 5 us ramp the 1 us
-delay covers the rest of the ramp, which is why ``powerup`` passes. A fix needs READY
-qualified by the analog side, for example by a detector that the loop is in regulation, or a
-supply threshold taken from the reference. The case stays open in ``signoff/pending``.
+The reset still falls where it did, and the sequencer counts through its wake-up while the
+supply is low, so EN and the loop are on well before the monitor passes READY. A run takes 27
+to 37 minutes a corner, so CI holds the row at ss_cold alone, the corner that needs the most
+supply for regulation.
 
-The same run restarted the sequencer at tt, 84 us into the ramp. A shorter deck showed that
-restart to be numerical (D4), and it does not change the figures above, which come before it.
+6 Review of the supply monitor
+==============================
 
-6 Observations
+The supply monitor changed the macro's blocks, so its plan was worked through like the first
+one. The table below gives each case and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - U1
+     - at low supply the comparator's pair and tail have no headroom and CO floats, so GOOD can
+       read high
+     - serious
+     - MR holds CO at VDD while EN is low, and MP sources a small current into CO from PBIAS
+     - ``uvlo`` (the core on a 100 us ramp, EN and RDYIN released as soon as RST falls), 30
+       seeds at each of the four corners: READY rose at 1.402 V at the lowest. In a scratch
+       deck with EN high from 0 V, which the macro never does, one sample of 30 at tt raised
+       READY at 0.71 V
+   * - U2
+     - the trip spreads with mismatch past 1.62 V or below the supply that regulation needs
+     - serious
+     - the tap ratio is set by two long res_high_po strips, and the pair is 16 um2 a device
+     - the same run: rising trip 1.402 to 1.497 V, sigma 17 to 19 mV, falling trip 41 to
+       46 mV lower. ``supply_monitor_trip`` holds mean and 3 sigma within 1.30 to 1.55 V at tt
+       and ss_cold: 1.390 to 1.508 V
+   * - U3
+     - the monitor draws current in power-down
+     - moderate
+     - the tap's footer and the tail are off with EN and PBIAS
+     - ``powerdown_current`` at ff_hot: 0.143 uA, of which the core draws 0.093 uA against
+       0.083 uA before the monitor
+   * - U4
+     - VREF is late on the supply ramp, so GOOD trips early against a low reference
+     - moderate
+     - none in the macro. VREF must be up before the supply passes 1.35 V, a rule for the
+       datasheet
+     - not run
+   * - U5
+     - after a brown-out below the falling trip, READY returns with no settling count
+     - moderate
+     - none yet
+     - not run, and listed as open
+
+7 Observations
 ==============
 
 On release of PD the output overshoots before it settles. The start-up kick turns M7 on hard

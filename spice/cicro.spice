@@ -5,6 +5,6 @@
 * shares the analog supply.
 
 .subckt cicro VDD VSS VREF VOUT PD CLK READY
-xcore   VDD VSS VREF VOUT EN FAST RST                cicro_core
-xseq    CLK PD RST EN FAST READY VDD VSS             cicro_seq
+xcore   VDD VSS VREF VOUT EN FAST RST RDYIN READY    cicro_core
+xseq    CLK PD RST EN FAST RDYIN VDD VSS             cicro_seq
 .ends cicro

@@ -164,6 +164,12 @@ def test_powerup_ready_high_during_the_ramp_is_caught():
     assert figures["ready_err_mv"] > 900
 
 
+def test_powerup_supply_when_ready_rises_on_the_ramp():
+    figures = measure.powerup_figures(*powerup_record(4e-6))
+    assert figures["vdd_ready_v"] == pytest.approx(1.44, abs=0.002)
+    assert figures["t_ready_us"] == pytest.approx(4.0, abs=0.01)
+
+
 def test_powerup_without_ready_fails():
     time, vout, ready, vdd = powerup_record(9e-6)
     with pytest.raises(measure.MeasureError):

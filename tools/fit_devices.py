@@ -191,6 +191,17 @@ def sweep_deck(device, corner):
     return "\n".join(lines) + "\n"
 
 
+def length_blocks(device, values, outer, vgs_count):
+    """Columns of a sweep, per device length and parameter, as outer x VGS arrays."""
+    blocks = {}
+    for index, length in enumerate(DEVICES[device]["lengths"]):
+        blocks[length] = {}
+        for k, parameter in enumerate(SWEEP_PARAMETERS):
+            column = values[:, index * len(SWEEP_PARAMETERS) + k]
+            blocks[length][parameter] = np.abs(column.reshape(outer, vgs_count))
+    return blocks
+
+
 def run_sweep(device, corner):
     _, files = run_ngspice(sweep_deck(device, corner), ["sweep.txt"])
     values, _ = read_columns(files["sweep.txt"])
@@ -199,14 +210,7 @@ def run_sweep(device, corner):
     if values.shape[0] != vgs_count * len(vds):
         raise RuntimeError(f"{device} {corner}: sweep has {values.shape[0]} rows")
     vgs = np.linspace(0.0, 1.8, vgs_count)
-    data = {"vgs": vgs, "vds": vds, "length": {}}
-    for index, length in enumerate(DEVICES[device]["lengths"]):
-        block = {}
-        for k, parameter in enumerate(SWEEP_PARAMETERS):
-            column = values[:, index * len(SWEEP_PARAMETERS) + k]
-            block[parameter] = np.abs(column.reshape(len(vds), vgs_count))
-        data["length"][length] = block
-    return data
+    return {"vgs": vgs, "vds": vds, "length": length_blocks(device, values, len(vds), vgs_count)}
 
 
 def body_deck(device, corner):
@@ -241,14 +245,7 @@ def run_body_sweep(device, corner):
     values, _ = read_columns(files["body.txt"])
     if values.shape[0] != vgs_count * len(biases):
         raise RuntimeError(f"{device} {corner}: body sweep has {values.shape[0]} rows")
-    data = {"vsb": np.array(biases), "length": {}}
-    for index, length in enumerate(DEVICES[device]["lengths"]):
-        block = {}
-        for k, parameter in enumerate(SWEEP_PARAMETERS):
-            column = values[:, index * len(SWEEP_PARAMETERS) + k]
-            block[parameter] = np.abs(column.reshape(len(biases), vgs_count))
-        data["length"][length] = block
-    return data
+    return {"vsb": np.array(biases), "length": length_blocks(device, values, len(biases), vgs_count)}
 
 
 def run_corner(device, corner):

@@ -99,17 +99,22 @@ def _scalar(record, path, where, positive=False, non_negative=False):
     return value
 
 
-def _read_json(path):
-    where = os.path.relpath(path) if os.path.isabs(path) else path
-    if not os.path.isfile(path):
-        raise FitError(f"{where}: fit file not found (run 'make fits')")
+def _json_object(path, where, failure, what):
     try:
         with open(path) as handle:
             record = json.load(handle)
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FitError(f"{where}: not a readable JSON fit file ({error})")
+        raise failure(f"{where}: not a readable JSON {what} ({error})")
     if not isinstance(record, dict):
-        raise FitError(f"{where}: top level is not an object")
+        raise failure(f"{where}: top level is not an object")
+    return record
+
+
+def _read_json(path):
+    where = os.path.relpath(path) if os.path.isabs(path) else path
+    if not os.path.isfile(path):
+        raise FitError(f"{where}: fit file not found (run 'make fits')")
+    record = _json_object(path, where, FitError, "fit file")
     for key in ("generator", "command"):
         if not isinstance(_lookup(record, key, where), str):
             raise FitError(f"{where}: '{key}' is not a string")
@@ -364,13 +369,7 @@ SPEC_CORNER_NUMBERS = ["vdd", "temperature_c", "bias_ratio", "divider_current_ra
 
 
 def load_spec(path):
-    try:
-        with open(path) as handle:
-            spec = json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise SpecError(f"{path}: not a readable JSON specification ({error})")
-    if not isinstance(spec, dict):
-        raise SpecError(f"{path}: top level is not an object")
+    spec = _json_object(path, path, SpecError, "specification")
 
     def number(where, key):
         value = where

@@ -150,6 +150,7 @@ def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.8):
     return {
         "ready_err_mv": abs(float(np.interp(ready_at, time, vout)) - final) * 1e3,
         "t_ready_us": ready_at * 1e6,
+        "vdd_ready_v": float(np.interp(ready_at, time, vdd)),
         "vout_final_v": final,
         "ready_below_v": float(np.max(ready[:start])) if start else 0.0,
     }

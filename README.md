@@ -9,22 +9,26 @@ SKY130 PDK, with a SystemVerilog wake-up sequencer mapped onto sky130_fd_sc_hd.
 
 ## 1 Block diagram
 
-The macro contains four analog leaf blocks, drawn as xschem schematics, and the sequencer.
+The macro contains five analog leaf blocks, drawn as xschem schematics, and the sequencer.
 `cicro_core` and `cicro` are hand-written SPICE netlists above them.
 
 ```
- VREF --[1 kOhm, off chip]--+
-                            | INP
- PD  --->+---------+  EN    v         +---------------+
- CLK --->| seq     |------>+------+   | ota           |  OUT
-         | (logic) |  FAST | pdsw |   | lvt PMOS pair,+-----+------> VOUT
- READY <-|         |------>| POR  +-->| Miller Cc, Rc |     |
-         +----^----+  RST  +--+---+   +--^------^-----+  +--+------+
-              +---------------+ clamps   |PBIAS |INN     | divider |
-                           +--v-------+  |      +--------+ MID     |
-                           | bias     +--+               +--+------+
-                           | beta mult|                     VSS
-                           +----------+
+ VREF --[1 kOhm, off chip]--+-----------------------------+
+                            | INP                         |
+ PD  --->+---------+  EN    v         +---------------+   |
+ CLK --->| seq     |------>+------+   | ota           |   |   OUT
+         | (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
+         |         |------>| POR  +-->| Miller Cc, Rc |   |  |
+         +--^---+--+       +--+---+   +--^------^-----+   | +--+------+
+            |   |         RST | clamps   |PBIAS |INN      | | divider |
+            +---|-------------+          |      +---------|-+ MID     |
+                |          +----------+  |                | +--+------+
+                |          | bias     +--+-------+        |   VSS
+                |          | beta mult|    PBIAS |        | VREF
+                |          +----------+          v        v
+                |  RDYIN                     +---------------+
+                +--------------------------->| uvlo          +------> READY
+                                             +---------------+
 ```
 
 | Block | Function | Ports |
@@ -33,13 +37,18 @@ The macro contains four analog leaf blocks, drawn as xschem schematics, and the 
 | `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
 | `cicro_pdsw` | power-down clamps, output pull-down, FAST legs, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT CS RST |
+| `cicro_uvlo` | supply monitor on VREF that passes the sequencer's READY only above about 1.44 V | VDD VSS EN PBIAS VREF RDYIN READY |
 | `cicro_seq` | wake-up sequencer, nine flops, clock stopped at the pin in power-down | CLK PD RST EN FAST READY VDD VSS |
-| `cicro_core` | bias, OTA, divider and switches | VDD VSS VREF VOUT EN FAST RST |
+| `cicro_core` | bias, OTA, divider, switches and supply monitor | VDD VSS VREF VOUT EN FAST RST RDYIN READY |
 | `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
 
 CS, the tail node of the OTA, is a port so that the FAST copy of the tail in `cicro_pdsw` can
 reach it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
 OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
+
+READY at the pin is the sequencer's READY passed by `cicro_uvlo`, which compares a tap of the
+supply with VREF. READY therefore stays low until the supply can hold the output in
+regulation, whatever the ramp rate. VREF must be up before the supply passes 1.35 V.
 
 ## 2 Results
 
@@ -54,23 +63,26 @@ transistors, because no block is drawn yet.
 | Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 81.7 deg | ff_hot, 10 pF | schematic |
 | Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -7.55 mV | ss_cold | schematic |
 | Wake-up to within 1 mV | at most 3 us | 1.52 us | ss_cold | schematic |
-| Supply current, load included | at most 520 uA | 395 uA | tt | schematic |
-| Power-down current, clock running | at most 1 uA | 0.133 uA | ff_hot | schematic |
+| Supply current, load included | at most 520 uA | 404 uA | tt | schematic |
+| Power-down current, clock running | at most 1 uA | 0.143 uA | ff_hot | schematic |
 | Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
 | Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
-| READY after a 100 us supply ramp, outside CI (`make powerup-slow`) | at most 1 mV | 830 mV, missed | ss_cold | schematic |
+| READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
+| Supply at which the monitor passes READY, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.390 to 1.508 V | tt, ss_cold | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
 | Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.49 and 0.297 ns | slow and fast | stock flow |
 | Sequencer routing violations | 0 | 0 | routed block | stock flow |
 | Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 24.6 uVrms, missed | ff_hot | schematic |
-| Supply rejection at 100 kHz (stretch) | at least 26 dB | 61.0 dB | ss_cold | schematic |
+| Supply rejection at 100 kHz (stretch) | at least 26 dB | 60.6 dB | ss_cold | schematic |
 | Model's output noise against the transistors' | within 15 % | not built | | |
 | Model's load term against ngspice | within 1 deg | not built | | |
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+The 100 us ramp runs at ss_cold alone in CI. `make powerup-slow` on this revision gave 0.098
+to 0.242 mV at the four corners, with READY rising at 1.429 to 1.453 V of supply. Open items,
+with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## 3 Use
 
@@ -86,7 +98,7 @@ is run by `make test`.
 | `make seq` | maps the sequencer with Yosys and writes its SPICE netlist |
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
-| `make powerup-slow` | the 100 us supply ramp of the whole macro, too long for CI |
+| `make powerup-slow` | the 100 us supply ramp of the whole macro at all four corners, of which CI runs ss_cold |
 
 The project needs `signoff`, its sign-off command. Only a last line of SIGNOFF PASS from
 `signoff run` means signed off. SIGNOFF OPEN means that everything that failed stands in
