@@ -231,7 +231,7 @@ one. The table below gives each case and the run that covers it.
      - the trip spreads with mismatch past 1.62 V or below the supply that regulation needs
      - serious
      - the tap ratio is set by two long res_high_po strips, and the pair is 16 um2 a device
-     - the same run: rising trip 1.402 to 1.497 V, sigma 17 to 19 mV, falling trip 41 to
+     - the same run: rising trip 1.402 to 1.497 V, sigma 17 to 19 mV, falling trip 39 to
        46 mV lower. ``supply_monitor_trip`` holds mean and 3 sigma within 1.30 to 1.55 V at tt
        and ss_cold: 1.390 to 1.508 V
    * - U3
