@@ -73,7 +73,7 @@ that run's result.
      - A0 with the loaded second stage
      - moderate
      - A0 at ss_cold, ss_hot and ff_hot as sizing constraints
-     - ``loop`` prints the loop gain at 10 Hz: 54.1 to 56.1 dB. The A0 line was rebudgeted
+     - ``loop`` prints the loop gain at 10 Hz: 53.6 to 56.1 dB. The A0 line was rebudgeted
        from 66 to 60 dB (see the design note on the sizing budget), and ``output_error`` is
        met at every corner
    * - R9
@@ -81,7 +81,7 @@ that run's result.
      - moderate
      - counted bias interval, start-up kick on PBIAS, L5 of 1 um at most
      - ``wake_time`` at ss_cold: 1.52 us. ``function_ready``: READY rises 2.19 us after PD
-       falls, with VOUT within 0.008 mV of final
+       falls at every corner, with VOUT within 0.0094 mV of final (ss_hot)
    * - R10
      - start-up on the whole macro too long for CI
      - moderate
