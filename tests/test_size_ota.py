@@ -294,13 +294,32 @@ def test_feasible_specification_meets_every_constraint(tmp_path, capsys):
     assert math.isclose(drawn["i6_ss_cold_a"], 0.64 * 312e-6 - 20e-6 - 90e-6, rel_tol=1e-9)
 
 
+# The optimiser's last digits differ from machine to machine, so only what
+# is drawn (grid sizes, finger counts) and the met flags must be equal, and
+# every computed value agrees within CONSTRAINT_TOLERANCE.
+CONSTRAINT_TOLERANCE = dict(rel=1e-6, abs=1e-9)
+
+
 def test_project_specification_meets_every_constraint(tmp_path):
     output = tmp_path / "sizes.json"
     assert run_tool(PROJECT_SPEC, FITS, output) == 0
     record = json.loads(output.read_text())
     committed = json.loads(open(COMMITTED_SIZES).read())
-    for key in ("sizes", "mpo", "rc", "cc", "constraints"):
-        assert record[key] == committed[key], key
+
+    assert record["sizes"] == committed["sizes"]
+    assert record["mpo"] == committed["mpo"]
+    for key, drawn, computed in (("rc", ("w_um", "l_um"), "ohm"), ("cc", ("w_um", "l_um"), "f")):
+        assert {name: record[key][name] for name in drawn} == \
+               {name: committed[key][name] for name in drawn}, key
+        assert record[key][computed] == pytest.approx(committed[key][computed], **CONSTRAINT_TOLERANCE), key
+
+    rows = record["constraints"]
+    assert [row["name"] for row in rows] == [row["name"] for row in committed["constraints"]]
+    for row, expected in zip(rows, committed["constraints"]):
+        for name in ("label", "unit", "kind", "bound", "met"):
+            assert row[name] == expected[name], (row["name"], name)
+        for name in ("value", "slack"):
+            assert row[name] == pytest.approx(expected[name], **CONSTRAINT_TOLERANCE), (row["name"], name)
 
 
 def test_infeasible_specification_exits_non_zero(tmp_path, capsys):
