@@ -11,7 +11,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw cicro_uvlo
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all build netlists seq seq-bench flow fits sizing powerup-slow test pending clean
+.PHONY: all build netlists seq seq-bench flow fits sizing powerup-slow crossings test pending clean
 
 # ----------------------------------------------------------------------------
 # Main bench
@@ -68,6 +68,14 @@ sizing:
 
 powerup-slow: build
 	$(SIGNOFF) sim $(CONFIG) powerup_slow --corner tt,ss_cold,ss_hot,ff_hot --out $(BUILD)/powerup_slow
+
+# Passives against transistors, and fast and hot at 1.62 V. The corners are
+# in benches/crossings.toml, beside the configuration that they extend.
+CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd
+
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml noise loop error psrr startup wake supply powerdown \
+	    --corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
