@@ -11,7 +11,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw cicro_uvlo
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all build netlists seq seq-bench flow fits sizing powerup-slow test pending clean
+.PHONY: all build netlists layout layout-png seq seq-bench flow fits sizing powerup-slow test pending clean
 
 # ----------------------------------------------------------------------------
 # Main bench
@@ -20,7 +20,7 @@ NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 all: build
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt
 
-build: netlists seq
+build: netlists seq layout
 
 # ----------------------------------------------------------------------------
 # Netlists from the xschem leaves
@@ -34,6 +34,25 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# OTA layout
+# ----------------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/cicro_ota.gds
+
+$(BUILD)/layout/cicro_ota.gds: layout/cicro_ota.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	OTA_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written, see $(BUILD)/layout/magic.log"; exit 1; }
+
+# The picture in doc/ is committed, so it is remade on request only.
+layout-png: $(BUILD)/layout/cicro_ota.gds tools/plot_layout.py
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $< doc/cicro_ota_layout.png
 
 # ----------------------------------------------------------------------------
 # Sequencer mapped onto sky130_fd_sc_hd

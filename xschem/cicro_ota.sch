@@ -157,19 +157,31 @@ C {lab_pin.sym} 420 -150 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 420 -90 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 400 -120 0 0 {name=l31 lab=VSS}
 T {Cc 7.98 pF typical for a pole ratio of 3 at ff_hot with the low MIM corner, the corner that needs most} 500 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=63.01 L=63.01 MF=1 spiceprefix=X}
+T {Nine 20.88 um units, the drawn array, within 0.1 % of one 63.01 um plate} 500 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l32 lab=OUT}
 C {lab_pin.sym} 540 -90 0 0 {name=l33 lab=NC}
-T {Estimated wire loads} 800 -200 0 0 0.25 0.25 {}
-C {capa.sym} 820 -120 0 0 {name=C2 value=20f m=1}
-C {lab_pin.sym} 820 -150 0 0 {name=l34 lab=N1}
-C {lab_pin.sym} 820 -90 0 0 {name=l35 lab=VSS}
-C {capa.sym} 900 -120 0 0 {name=C3 value=60f m=1}
-C {lab_pin.sym} 900 -150 0 0 {name=l36 lab=OUT}
-C {lab_pin.sym} 900 -90 0 0 {name=l37 lab=VSS}
-C {capa.sym} 980 -120 0 0 {name=C4 value=15f m=1}
-C {lab_pin.sym} 980 -150 0 0 {name=l38 lab=CS}
-C {lab_pin.sym} 980 -90 0 0 {name=l39 lab=VSS}
-C {capa.sym} 1060 -120 0 0 {name=C5 value=10f m=1}
-C {lab_pin.sym} 1060 -150 0 0 {name=l40 lab=N2}
-C {lab_pin.sym} 1060 -90 0 0 {name=l41 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -120 0 0 {name=C2 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -150 0 0 {name=l34 lab=OUT}
+C {lab_pin.sym} 600 -90 0 0 {name=l35 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -120 0 0 {name=C3 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 660 -150 0 0 {name=l36 lab=OUT}
+C {lab_pin.sym} 660 -90 0 0 {name=l37 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -120 0 0 {name=C4 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 -150 0 0 {name=l38 lab=OUT}
+C {lab_pin.sym} 720 -90 0 0 {name=l39 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -120 0 0 {name=C5 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l40 lab=OUT}
+C {lab_pin.sym} 780 -90 0 0 {name=l41 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -120 0 0 {name=C6 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 -150 0 0 {name=l42 lab=OUT}
+C {lab_pin.sym} 840 -90 0 0 {name=l43 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -120 0 0 {name=C7 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -150 0 0 {name=l44 lab=OUT}
+C {lab_pin.sym} 900 -90 0 0 {name=l45 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -120 0 0 {name=C8 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 -150 0 0 {name=l46 lab=OUT}
+C {lab_pin.sym} 960 -90 0 0 {name=l47 lab=NC}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -120 0 0 {name=C9 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -150 0 0 {name=l48 lab=OUT}
+C {lab_pin.sym} 1020 -90 0 0 {name=l49 lab=NC}
