@@ -94,6 +94,7 @@ powerup-slow: build
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/cicro_ota.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

@@ -4,7 +4,14 @@
 * ============================================================================
 * The core is wired here leaf by leaf so that the loop can be broken between
 * the divider tap and the OTA's inverting input. Middlebrook's voltage and
-* current injections are combined in benches/post/loop_margin.py.
+* current injections are combined in this deck, and benches/post/measure.py
+* takes the phase margin from the result.
+*
+* The OTA is simulated as extracted, where its devices are renumbered, so
+* the operating point is probed at nodes and through the bench's own
+* elements: M5's and the pair's source-drain voltages, and the OTA's ground
+* current (M3, M4 and M6 together) through vota_gnd. M6's current and the
+* headroom over vdsat are printed by loop_devices under --schematic.
 
 .param cload=10p
 .param inject_v=1 inject_i=0
@@ -23,7 +30,8 @@ xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 * Core, loop broken at INN
 * ----------------------------------------------------------------------------
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
-xota    VDD VSS VREF INN VOUT PBIAS N1 CS            cicro_ota
+xota    VDD OTA_GND VREF INN VOUT PBIAS N1 CS        cicro_ota
+vota_gnd OTA_GND VSS 0
 xdiv    VOUT MID VSS                                 cicro_divider
 xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
 xuvlo   VDD VSS EN PBIAS VREF VSS READY              cicro_uvlo
@@ -38,14 +46,15 @@ cload   VOUT VSS {cload}
 
 .control
 set num_threads=1
-save all
+save vdd vout pbias nbias n1 cs xota.n2 mid inn i(vinject) i(vota_gnd) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 op
 print v(vout) v(pbias) v(nbias) v(n1) v(cs)
 let i_ref_ua = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-let i_m6_ua = 1e6*@m.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
-let m5_headroom_mv = 1e3*(abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]))
-let m1_headroom_mv = 1e3*(abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-print i_ref_ua i_m6_ua m5_headroom_mv m1_headroom_mv
+let i_ota_gnd_ua = 1e6*i(vota_gnd)
+let m5_vsd_mv = 1e3*(v(vdd) - v(cs))
+let m1_vsd_mv = 1e3*(v(cs) - v(xota.n2))
+let m2_vsd_mv = 1e3*(v(cs) - v(n1))
+print i_ref_ua i_ota_gnd_ua m5_vsd_mv m1_vsd_mv m2_vsd_mv
 
 ac dec 50 10 1g
 let tv = -v(mid)/v(inn)
