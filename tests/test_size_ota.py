@@ -337,8 +337,14 @@ def test_schematics_carry_the_tool_sizes():
         assert ota[device.upper()] == (expected["w_um"], expected["l_um"], expected["nf"]), device
     rc = re.search(r"\{name=R1\nW=([\d.]+)\nL=([\d.]+)\n", text)
     assert (float(rc.group(1)), float(rc.group(2))) == (record["rc"]["w_um"], record["rc"]["l_um"])
-    cc = re.search(r"\{name=C1 model=cap_mim_m3_1 W=([\d.]+) L=([\d.]+) ", text)
-    assert (float(cc.group(1)), float(cc.group(2))) == (record["cc"]["w_um"], record["cc"]["l_um"])
+
+    # Cc is drawn as an array of MIM units, so its total is held to the tool's plate
+    units = re.findall(r"\{name=C\d+ model=cap_mim_m3_1 W=([\d.]+) L=([\d.]+) ", text)
+    assert len(units) > 1
+    fit = json.loads(open(os.path.join(ROOT, "fits", "passives.json")).read())
+    nominal = fit["cap_mim_m3_1"]["corners"]["nominal"]
+    total = sum(nominal["ca"] * (float(w) + nominal["dw"]) * (float(l) + nominal["dw"]) for w, l in units)
+    assert total == pytest.approx(record["cc"]["f"], rel=0.005)
 
     _, bias = schematic_devices("cicro_bias.sch")
     assert bias["MPO"] == (record["mpo"]["w_um"], record["mpo"]["l_um"], record["mpo"]["nf"])

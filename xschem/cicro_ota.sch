@@ -6,6 +6,7 @@ S {}
 E {}
 T {cicro_ota.sch   Two-stage Miller OTA, PMOS lvt input} 0 -520 0 0 0.5 0.5 {}
 T {Sizes from tools/size_ota.py on tests/cases/ota_spec.json (sizing/ota_sizes.json)} 0 -470 0 0 0.3 0.3 {}
+T {Drawn by layout/cicro_ota.tcl, whose extraction carries the wire loads} 0 -440 0 0 0.3 0.3 {}
 T {Ports} -400 -380 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -320 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -290 0 0 {name=p2 lab=VSS}
@@ -157,7 +158,7 @@ C {lab_pin.sym} 420 -150 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 420 -90 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 400 -120 0 0 {name=l31 lab=VSS}
 T {Cc 7.98 pF typical for a pole ratio of 3 at ff_hot with the low MIM corner, the corner that needs most} 500 -200 0 0 0.25 0.25 {}
-T {Nine 20.88 um units, the drawn array, within 0.1 % of one 63.01 um plate} 500 -180 0 0 0.25 0.25 {}
+T {Nine 20.88 um units, the drawn array, within 0.3 % of one 63.01 um plate} 500 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=20.88 L=20.88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l32 lab=OUT}
 C {lab_pin.sym} 540 -90 0 0 {name=l33 lab=NC}

@@ -93,9 +93,10 @@ is run by `make test`.
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and runs the `wake` bench at tt |
-| `make test` | pytest, then `signoff run signoff/cicro.toml`, then prints `signoff/pending` |
+| `make test` | pytest, then `signoff run` on `signoff/cicro_ota.toml` and `signoff/cicro.toml`, then prints `signoff/pending` |
 | `make netlists` | netlists the xschem leaves into `build/netlist/` |
 | `make seq` | maps the sequencer with Yosys and writes its SPICE netlist |
+| `make layout`, `make layout-png` | draws the OTA in batch Magic into `build/layout/`, and its picture in `doc/` |
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
 | `make powerup-slow` | the 100 us supply ramp of the whole macro at all four corners, of which CI runs ss_cold |
@@ -111,6 +112,7 @@ pytest and matplotlib, which `.ci/run` installs.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
+| `layout/` | Magic script of the OTA layout |
 | `spice/` | `cicro_core` and `cicro` |
 | `rtl/`, `syn/`, `flow/` | sequencer RTL, its Yosys mapping script, its stock-flow script |
 | `benches/` | ngspice decks of every row, with `benches/post/measure.py` for phase margin and settling |
