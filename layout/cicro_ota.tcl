@@ -311,7 +311,8 @@ drains_sources source $x_source $y_drain $y_vdd
 
 set source_right [expr {$x_source + [ring_x source]}]
 
-# one well for both
+# One well for both. Their own wells would stand 0.97 um apart, under the
+# 1.27 um well spacing.
 set well_y [expr {[ring_y tail] + 0.265}]
 rect nwell [expr {$x_tail + [ring_x tail]}] [expr {$y_top - $well_y}] \
            [expr {$x_source - [ring_x source]}] [expr {$y_top + $well_y}]
