@@ -14,18 +14,18 @@
 
 #       role     device                        finger_w  l      fingers  units
 set devices {
-        pair     sky130_fd_pr__pfet_01v8_lvt   9.99      2.75   8        4
-        dummy    sky130_fd_pr__pfet_01v8_lvt   9.99      2.75   2        1
-        mirror   sky130_fd_pr__nfet_01v8_lvt   5.43      2.23   1        2
-        tail     sky130_fd_pr__pfet_01v8       7.80      1.00   4        1
-        source   sky130_fd_pr__pfet_01v8       7.87      1.00   31       1
-        driver   sky130_fd_pr__nfet_01v8_lvt   8.71      2.23   12       1
+        pair     sky130_fd_pr__pfet_01v8_lvt   9.45      2.66   9        4
+        dummy    sky130_fd_pr__pfet_01v8_lvt   9.45      2.66   2        1
+        mirror   sky130_fd_pr__nfet_01v8_lvt   6.93      2.42   1        2
+        tail     sky130_fd_pr__pfet_01v8       9.09      0.99   4        1
+        source   sky130_fd_pr__pfet_01v8       9.09      0.99   25       1
+        driver   sky130_fd_pr__nfet_01v8_lvt   8.89      2.42   12       1
 }
 
 #       role     device                        w         l      columns  rows
 set passives {
-        rc       sky130_fd_pr__res_high_po_5p73  5.73    7.52   1        1
-        cc       sky130_fd_pr__cap_mim_m3_1      20.88   20.88  3        3
+        rc       sky130_fd_pr__res_high_po_5p73  5.73    7.77   1        1
+        cc       sky130_fd_pr__cap_mim_m3_1      23.38   23.38  3        3
 }
 
 foreach {role device fw l nf units} $devices {
