@@ -136,6 +136,60 @@ def test_record_still_moving_fails():
         measure.wake_figures(*wake_record(2e-6))
 
 
+def second_order_record(damping, amplitude=1.0, release=1e-6, end=6e-6, vdd=1.8):
+    """Step of a two-pole loop with a natural frequency of 10 Mrad/s."""
+    time = np.linspace(0, end, 60001)
+    omega = 1e7
+    damped = omega * math.sqrt(1 - damping**2)
+    since = np.maximum(time - release, 0.0)
+    shape = 1 - np.exp(-damping * omega * since) * (
+        np.cos(damped * since) + damping / math.sqrt(1 - damping**2) * np.sin(damped * since))
+    vout = np.where(time < release, 0.0, amplitude * shape)
+    pd = np.where(time < release, vdd, 0.0)
+    ready = np.where(time < 4e-6, 0.0, vdd)
+    return time, vout, ready, pd, vdd
+
+
+def test_overshoot_of_a_second_order_step():
+    damping = 0.6
+    expected = 1000 * math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    figures = measure.wake_figures(*second_order_record(damping))
+    assert figures["overshoot_mv"] == pytest.approx(expected, rel=0.005)
+
+
+def test_overshoot_scales_with_the_step():
+    one = measure.wake_figures(*second_order_record(0.7, amplitude=0.5))["overshoot_mv"]
+    two = measure.wake_figures(*second_order_record(0.7, amplitude=1.0))["overshoot_mv"]
+    assert two == pytest.approx(2 * one, rel=0.005)
+
+
+def test_monotonic_rise_has_no_overshoot():
+    figures = measure.wake_figures(*wake_record(0.2e-6))
+    assert abs(figures["overshoot_mv"]) < 0.01
+
+
+def test_undershoot_is_not_overshoot():
+    time, vout, ready, pd, vdd = wake_record(0.2e-6)
+    dip = 0.05 * np.exp(-(((time - 2e-6) / 0.1e-6) ** 2))
+    figures = measure.wake_figures(time, vout - dip, ready, pd, vdd)
+    assert abs(figures["overshoot_mv"]) < 0.01
+
+
+def test_overshoot_before_the_release_is_ignored():
+    time, vout, ready, pd, vdd = wake_record(0.2e-6)
+    spike = np.where((time > 0.4e-6) & (time < 0.5e-6), 1.5, 0.0)
+    figures = measure.wake_figures(time, vout + spike, ready, pd, vdd)
+    assert abs(figures["overshoot_mv"]) < 0.01
+
+
+def test_missing_and_garbled_wake_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.wake_from(tmp_path)
+    (tmp_path / "wake.txt").write_text("0 1 0 0 0 1.8 0 1.8\n1 1 0 0 0 1.8 0\n2 1 0 0 0 1.8 0 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wake_from(tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Power-up
 # ----------------------------------------------------------------------------

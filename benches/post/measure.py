@@ -95,7 +95,8 @@ def crossing(time, value, level, rising, after=0.0):
 
 
 def wake_figures(time, vout, ready, pd, vdd, band=1e-3, target=1.0, tail=0.2e-6):
-    """Settling of VOUT after the release of PD, and where READY rose."""
+    """Settling and overshoot of VOUT after the release of PD, and where
+    READY rose."""
     time = np.asarray(time, float)
     if time[-1] - time[0] <= 2 * tail:
         raise MeasureError("record too short for a final value")
@@ -108,8 +109,10 @@ def wake_figures(time, vout, ready, pd, vdd, band=1e-3, target=1.0, tail=0.2e-6)
     settled = time[outside[-1] + 1] if len(outside) else release
     ready_at = crossing(time, np.asarray(ready), vdd / 2, rising=True, after=release)
     ready_vout = float(np.interp(ready_at, time, vout))
+    peak = float(np.max(np.asarray(vout)[time > release]))
     return {
         "t_wake_us": (settled - release) * 1e6,
+        "overshoot_mv": (peak - final) * 1e3,
         "vout_err_mv": (final - target) * 1e3,
         "ready_err_mv": abs(ready_vout - final) * 1e3,
         "t_ready_us": (ready_at - release) * 1e6,
