@@ -10,6 +10,6 @@
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD VSS VREF MID VOUT PBIAS N1 CS            cicro_ota
 xdiv    VOUT MID VSS                                 cicro_divider
-xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
+xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT RST      cicro_pdsw
 xuvlo   VDD VSS EN PBIAS VREF RDYIN READY            cicro_uvlo
 .ends cicro_core

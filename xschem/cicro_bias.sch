@@ -232,7 +232,7 @@ C {lab_pin.sym} -20 -450 0 0 {name=l47 lab=VSS}
 
 T {Start-up} 0 -340 0 0 0.3 0.3 {}
 T {IDLE is high until the reference runs. START = EN and IDLE, and while it is high
-MS1 pulls PBIAS into NBIAS, which turns both branches on and charges NBIAS.
+MS1 pulls PREF into NBIAS, which turns both branches on and charges NBIAS.
 MNE, a quarter of MN1, then sinks about 3 uA at tt against under 1 uA from the
 long MPE (ratio 3.5 or more at every corner), IDLE falls and the latch opens MPE.
 With START low no device of the start-up conducts, so only leakage remains.} 0 -320 0 0 0.25 0.25 {}
@@ -462,7 +462,9 @@ C {lab_pin.sym} 1500 330 0 0 {name=l103 lab=VSS}
 
 T {PBIAS output branch. MPO is regular Vt, because lvt M5 and M7 leaked
 2.75 uA at ff, 125 C in power-down. MPO is the 10 uA unit of the OTA's M5 and M7
-(W5/4 and L5 from tools/size_ota.py), so their currents are width ratios.} 1900 -1060 0 0 0.25 0.25 {}
+(W5/4 and L5 from tools/size_ota.py), so their currents are width ratios.
+PBIAS has no kick of its own. One pulled it to 0.07 V and M7 drove OUT to 1.4 V,
+while MNO alone, driven by the NBIAS kick, settles it in about 0.15 us.} 1900 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MPO
 W=7.8
 L=1
@@ -499,26 +501,6 @@ C {lab_pin.sym} 1980 -650 0 0 {name=l201g lab=NBIAS}
 C {lab_pin.sym} 2020 -680 0 1 {name=l201d lab=PBIAS}
 C {lab_pin.sym} 2020 -620 0 1 {name=l201s lab=VSS}
 C {lab_pin.sym} 2020 -650 0 1 {name=l201b lab=VSS}
-T {Start-up kick on PBIAS itself, so the OTA's bias lines
-do not wait for MNO alone to discharge them} 1900 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 50 0 0 {name=MS2
-W=2
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 50 0 0 {name=l202g lab=START}
-C {lab_pin.sym} 2020 20 0 1 {name=l202d lab=PBIAS}
-C {lab_pin.sym} 2020 80 0 1 {name=l202s lab=VSS}
-C {lab_pin.sym} 2020 50 0 1 {name=l202b lab=VSS}
 C {capa.sym} 1700 300 0 0 {name=CW8 value=10f m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l104 lab=PREF}
 C {lab_pin.sym} 1700 330 0 0 {name=l105 lab=VSS}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cicro_pdsw.sch   Power-down switches, FAST legs and power-on reset} 0 -620 0 0 0.5 0.5 {}
+T {cicro_pdsw.sch   Power-down switches, output hold and power-on reset} 0 -620 0 0 0.5 0.5 {}
 C {iopin.sym} -380 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -530 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -380 -500 0 0 {name=p3 lab=EN}
@@ -13,8 +13,7 @@ C {iopin.sym} -380 -440 0 0 {name=p5 lab=PBIAS}
 C {iopin.sym} -380 -410 0 0 {name=p6 lab=NBIAS}
 C {iopin.sym} -380 -380 0 0 {name=p7 lab=N1}
 C {iopin.sym} -380 -350 0 0 {name=p8 lab=OUT}
-C {iopin.sym} -380 -320 0 0 {name=p9 lab=CS}
-C {opin.sym} -380 -290 0 0 {name=p10 lab=RST}
+C {opin.sym} -380 -320 0 0 {name=p10 lab=RST}
 T {Local inverters, long L against leakage at 125 C} 0 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MI1
 W=1
@@ -52,42 +51,6 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2g lab=EN}
 C {lab_pin.sym} 20 -430 0 1 {name=l2d lab=ENB}
 C {lab_pin.sym} 20 -370 0 1 {name=l2s lab=VSS}
 C {lab_pin.sym} 20 -400 0 1 {name=l2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MI3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 180 -480 0 0 {name=l3g lab=FAST}
-C {lab_pin.sym} 220 -450 0 1 {name=l3d lab=FASTB}
-C {lab_pin.sym} 220 -510 0 1 {name=l3s lab=VDD}
-C {lab_pin.sym} 220 -480 0 1 {name=l3b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MI4
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 180 -400 0 0 {name=l4g lab=FAST}
-C {lab_pin.sym} 220 -430 0 1 {name=l4d lab=FASTB}
-C {lab_pin.sym} 220 -370 0 1 {name=l4s lab=VSS}
-C {lab_pin.sym} 220 -400 0 1 {name=l4b lab=VSS}
 T {Clamps while EN is low} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MC1
 W=2
@@ -162,80 +125,6 @@ C {lab_pin.sym} 580 -220 0 0 {name=l8g lab=ENB}
 C {lab_pin.sym} 620 -250 0 1 {name=l8d lab=OUT}
 C {lab_pin.sym} 620 -190 0 1 {name=l8s lab=VSS}
 C {lab_pin.sym} 620 -220 0 1 {name=l8b lab=VSS}
-T {FAST legs, copies of M5 and M7 switched at their sources so PBIAS sees no gate switching.
-The switches are 0.35 um long, because a 0.15 um pfet_01v8 leaks about 0.2 uA/um at ff, 125 C into the running copies.} 0 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MF1
-W=4
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 0 0 0 {name=l9g lab=FASTB}
-C {lab_pin.sym} 20 30 0 1 {name=l9d lab=SF5}
-C {lab_pin.sym} 20 -30 0 1 {name=l9s lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l9b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MF2
-W=31.2
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 100 0 0 {name=l10g lab=PBIAS}
-C {lab_pin.sym} 20 130 0 1 {name=l10d lab=CS}
-C {lab_pin.sym} 20 70 0 1 {name=l10s lab=SF5}
-C {lab_pin.sym} 20 100 0 1 {name=l10b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MF3
-W=40
-L=0.35
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 180 0 0 0 {name=l11g lab=FASTB}
-C {lab_pin.sym} 220 30 0 1 {name=l11d lab=SF7}
-C {lab_pin.sym} 220 -30 0 1 {name=l11s lab=VDD}
-C {lab_pin.sym} 220 0 0 1 {name=l11b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MF4
-W=243.85
-L=1
-nf=31
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 180 100 0 0 {name=l12g lab=PBIAS}
-C {lab_pin.sym} 220 130 0 1 {name=l12d lab=OUT}
-C {lab_pin.sym} 220 70 0 1 {name=l12s lab=SF7}
-C {lab_pin.sym} 220 100 0 1 {name=l12b lab=VDD}
 T {Power-on reset. MR1 follows VDD less Vtn into B, MR3 and MR4 trip high and MR2 latches B to VDD.} 0 220 0 0 0.25 0.25 {}
 T {MR5 then charges the MOS capacitor MR7 for about 1 us before RST falls, and MR10 latches D. No branch conducts once VDD is up.} 0 245 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MR1
@@ -422,9 +311,151 @@ T {Estimated wire loads} 600 -100 0 0 0.25 0.25 {}
 C {capa.sym} 600 0 0 0 {name=C1 value=5f m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l30 lab=ENB}
 C {lab_pin.sym} 600 30 0 0 {name=l31 lab=VSS}
-C {capa.sym} 700 0 0 0 {name=C2 value=10f m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=l32 lab=FASTB}
-C {lab_pin.sym} 700 30 0 0 {name=l33 lab=VSS}
 C {capa.sym} 800 0 0 0 {name=C3 value=5f m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l34 lab=RST}
 C {lab_pin.sym} 800 30 0 0 {name=l35 lab=VSS}
+T {Output hold latch. MH1 sets HOLD while EN is low, FAST clears it, and the long MH5 and MH6 keep it.
+CH lifts HOLDB with the supply, so the latch comes up released if EN is already high after a dip.} 1400 -580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -480 0 0 {name=MH1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -480 0 0 {name=lMH1g lab=EN}
+C {lab_pin.sym} 1420 -450 0 1 {name=lMH1d lab=HOLD}
+C {lab_pin.sym} 1420 -510 0 1 {name=lMH1s lab=VDD}
+C {lab_pin.sym} 1420 -480 0 1 {name=lMH1b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MH2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -400 0 0 {name=lMH2g lab=FAST}
+C {lab_pin.sym} 1420 -430 0 1 {name=lMH2d lab=HOLD}
+C {lab_pin.sym} 1420 -370 0 1 {name=lMH2s lab=VSS}
+C {lab_pin.sym} 1420 -400 0 1 {name=lMH2b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=MH3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -480 0 0 {name=lMH3g lab=HOLD}
+C {lab_pin.sym} 1620 -450 0 1 {name=lMH3d lab=HOLDB}
+C {lab_pin.sym} 1620 -510 0 1 {name=lMH3s lab=VDD}
+C {lab_pin.sym} 1620 -480 0 1 {name=lMH3b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MH4
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -400 0 0 {name=lMH4g lab=HOLD}
+C {lab_pin.sym} 1620 -430 0 1 {name=lMH4d lab=HOLDB}
+C {lab_pin.sym} 1620 -370 0 1 {name=lMH4s lab=VSS}
+C {lab_pin.sym} 1620 -400 0 1 {name=lMH4b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -480 0 0 {name=MH5
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -480 0 0 {name=lMH5g lab=HOLDB}
+C {lab_pin.sym} 1820 -450 0 1 {name=lMH5d lab=HOLD}
+C {lab_pin.sym} 1820 -510 0 1 {name=lMH5s lab=VDD}
+C {lab_pin.sym} 1820 -480 0 1 {name=lMH5b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MH6
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -400 0 0 {name=lMH6g lab=HOLDB}
+C {lab_pin.sym} 1820 -430 0 1 {name=lMH6d lab=HOLD}
+C {lab_pin.sym} 1820 -370 0 1 {name=lMH6s lab=VSS}
+C {lab_pin.sym} 1820 -400 0 1 {name=lMH6b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -440 0 0 {name=CH
+model=cap_mim_m3_1
+W=8
+L=8
+MF=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -470 0 0 {name=lCHt lab=HOLDB}
+C {lab_pin.sym} 2000 -410 0 0 {name=lCHb lab=VDD}
+T {Output precharge. MD ties N1 to OUT while HOLD is high, so M6 runs as a diode on M7 and OUT
+waits at M6's gate voltage. FAST opens it and the loop slews on from there without overshoot.} 1400 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -220 0 0 {name=MD
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 -220 0 0 {name=lMDg lab=HOLD}
+C {lab_pin.sym} 1420 -250 0 1 {name=lMDd lab=OUT}
+C {lab_pin.sym} 1420 -190 0 1 {name=lMDs lab=N1}
+C {lab_pin.sym} 1420 -220 0 1 {name=lMDb lab=VSS}
+C {capa.sym} 900 0 0 0 {name=C4 value=5f m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=l36 lab=HOLD}
+C {lab_pin.sym} 900 30 0 0 {name=l37 lab=VSS}
+C {capa.sym} 1000 0 0 0 {name=C5 value=3f m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l38 lab=HOLDB}
+C {lab_pin.sym} 1000 30 0 0 {name=l39 lab=VSS}
