@@ -21,7 +21,7 @@ cload    VOUT VSS 10p
 .control
 set num_threads=1
 save v(xdut.pbias) v(xdut.nbias) v(vout) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xms2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmpe.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpr.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xmgp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmgp2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xmip.msky130_fd_pr__pfet_01v8[id]
@@ -30,8 +30,8 @@ meas tran iref find @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=115u
 meas tran pbias_v find v(xdut.pbias) at=115u
 meas tran vout_v find v(vout) at=115u
 
-* start-up residue: its two pull-downs and every start-up PMOS on VDD
-let istart = abs(@m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xms2.msky130_fd_pr__nfet_01v8[id])
+* start-up residue: its pull-down and every start-up PMOS on VDD
+let istart = abs(@m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id])
 + + abs(@m.xdut.xbias.xmpe.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmpr.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xmgp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmgp2.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xmip.msky130_fd_pr__pfet_01v8[id])

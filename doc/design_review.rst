@@ -32,7 +32,7 @@ that run's result.
      - pfet_01v8 pair has no headroom at ss, 1.62 V, -40 C with a 0.5 V input
      - serious
      - pfet_01v8_lvt pair, headroom at ss_cold as a sizing constraint, lvt core in the reference
-     - ``error``, ``noise`` and ``wake`` at ss_cold: -7.55 to +5.36 mV, 32.9 nV/rtHz, 1.52 us.
+     - ``error``, ``noise`` and ``wake`` at ss_cold: -7.55 to +5.36 mV, 32.9 nV/rtHz, 0.948 us.
        ``loop`` prints M5's VSD less its Vdsat at ss_cold: 211 mV
    * - R2
      - M6's current vanishes at ss_cold with a strong-inversion reference
@@ -79,9 +79,9 @@ that run's result.
    * - R9
      - wake-up budget inconsistent, PBIAS load ignored
      - moderate
-     - counted bias interval, start-up kick on PBIAS, L5 of 1 um at most
-     - ``wake_time`` at ss_cold: 1.52 us. ``function_ready``: READY rises 2.19 us after PD
-       falls at every corner, with VOUT within 0.0094 mV of final (ss_hot)
+     - counted bias interval, start-up kick on PBIAS (removed under R12), L5 of 1 um at most
+     - ``wake_time`` at ss_cold: 0.948 us. ``function_ready``: READY rises 2.19 us after PD
+       falls at every corner, with VOUT within 2.4e-6 mV of final (ff_hot)
    * - R10
      - start-up on the whole macro too long for CI
      - moderate
@@ -252,15 +252,34 @@ one. The table below gives each case and the run that covers it.
      - none yet
      - not run, and listed as open
 
-7 Observations
-==============
+7 Review of the first circuit
+=============================
 
-On release of PD the output overshoots before it settles. The start-up kick turns M7 on hard
-while N1 is still released from its clamp, and the ``wake`` run at ss_cold reaches 1.23 V
-within 0.5 us of the release. The FAST interval then moves the output by up to 50 mV when it
-starts and again when it ends, so the final settling follows the end of FAST. Every wake row
-holds with margin (1.52 us against 3 us, and READY 0.67 us after the output is within 1 mV),
-and READY is low through all of it.
+The first circuit's ``wake`` runs were read against the downstream regulators. The table below
+gives the case that changed the circuit, and the design note on the output overshoot has the
+details.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R12
+     - on release of PD the PBIAS kick drove M7 to milliamperes while M6 was still off, and the
+       output peaked at 1.23 to 1.58 V. The FAST legs then stepped it by 50 to 75 mV
+     - serious
+     - the output is held with M6 as a diode on M7 until FAST, the PBIAS kick and the FAST legs
+       are removed
+     - ``wake_overshoot`` (peak less final, at most 10 mV): 0.0089 mV at most over the four
+       corners, wake time 0.717 to 0.948 us. ``dip``: the reference restarts after a 5 us dip
+       to 1.2 down to 0 V with EN high, 7.05 uA at the least
+
+8 Observations
+==============
 
 The ``noise`` bench prints the divider's share of the output noise from two of its units. It is
 5.8 to 7.9 nV/rtHz over the corners, so the poly resistors do make noise in these runs.

@@ -36,14 +36,16 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
 | `cicro_bias` | weak-inversion beta multiplier on res_high_po with start-up, PBIAS from a regular-Vt branch | VDD VSS EN PBIAS NBIAS |
 | `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
-| `cicro_pdsw` | power-down clamps, output pull-down, FAST legs, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT CS RST |
+| `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT RST |
 | `cicro_uvlo` | supply monitor on VREF that passes the sequencer's READY only above about 1.44 V | VDD VSS EN PBIAS VREF RDYIN READY |
 | `cicro_seq` | wake-up sequencer, nine flops, clock stopped at the pin in power-down | CLK PD RST EN FAST READY VDD VSS |
 | `cicro_core` | bias, OTA, divider, switches and supply monitor | VDD VSS VREF VOUT EN FAST RST RDYIN READY |
 | `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
 
-CS, the tail node of the OTA, is a port so that the FAST copy of the tail in `cicro_pdsw` can
-reach it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
+From the rise of EN until FAST, `cicro_pdsw` ties N1 to OUT, so that M6 runs as a diode on M7
+and the output waits below its final value with the driver already conducting. FAST releases it
+and the loop carries the output to 1.000 V without overshoot. CS, the tail node of the OTA,
+remains a port of the OTA and is not wired outside it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
 OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
 
 READY at the pin is the sequencer's READY passed by `cicro_uvlo`, which compares a tap of the
@@ -54,20 +56,25 @@ regulation, whatever the ramp rate. VREF must be up before the supply passes 1.3
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C),
-from `signoff run signoff/cicro.toml` on this revision. Every figure is on schematic
-transistors, because no block is drawn yet.
+from `signoff run signoff/cicro.toml` on the previous revision. The rows of wake-up, overshoot,
+phase margin, noise, supply and power-down current and the reference's start-up and restart were
+taken again on this revision from `signoff sim` runs, of `wake` at all four corners and of the
+others at tt, ss_cold and ff_hot or at their row's own corner. Every figure is on schematic transistors, because no block is drawn yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Output noise at 100 kHz | at most 45 nV/rtHz | 42.1 nV/rtHz | ss_hot | schematic |
-| Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 81.7 deg | ff_hot, 10 pF | schematic |
+| Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 82.0 deg | ff_hot, 10 pF | schematic |
 | Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -7.55 mV | ss_cold | schematic |
-| Wake-up to within 1 mV | at most 3 us | 1.52 us | ss_cold | schematic |
+| Wake-up to within 1 mV | at most 3 us | 0.948 us | ss_cold | schematic |
+| Output overshoot on wake-up | at most 10 mV | 0.0089 mV | ff_hot | schematic |
 | Supply current, load included | at most 520 uA | 404 uA | tt | schematic |
 | Power-down current, clock running | at most 1 uA | 0.143 uA | ff_hot | schematic |
 | Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
-| Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
+| Output distance from final when READY rises | at most 1 mV | 2.4e-6 mV | ff_hot | schematic |
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
+| Reference current after a 100 us ramp, 30 seeds | at least 1 uA | 6.29 uA | ss_cold | schematic |
+| Reference current after a supply dip, EN high | at least 1 uA | 7.05 uA | ss_cold | schematic |
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
 | READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
 | Supply at which the monitor passes READY, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.390 to 1.508 V | tt, ss_cold | schematic |

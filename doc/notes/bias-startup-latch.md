@@ -54,3 +54,27 @@ VDD, MPE fully on and NBIAS at its operating point. MNE must stay well above MPE
 
 A first sizing (MNE 12/0.5, MPE 0.42/8) gave a ratio of 1.2 at tt, which mismatch could
 overturn and leave MS1 on. MNE became 24/1 and MPE 0.42/20.
+
+## 4 Supply dip with EN high
+
+A dip that stops the reference without firing the power-on reset leaves EN high, so the latch
+is not rearmed. The `dip` bench holds EN high and takes the supply from the corner's VDD to a
+set level for 5 us, with edges of 0.5 us and of 20 us. The reference restarted after every dip,
+as the table below gives (`signoff sim signoff/cicro.toml dip --corner tt,ss_cold,ff_hot`,
+schematic). The lowest current is the least during and after the dip, over both edge lengths.
+
+| Dip to (V) | Lowest current, tt (uA) | Lowest current, ss_cold (uA) | Lowest current, ff_hot (uA) | Current 30 us after, every case (uA) |
+|---|---|---|---|---|
+| 1.2 | 7.68 | 5.16 | 12.1 | as before the dip |
+| 1.0 | 6.80 | 4.28 | 10.9 | as before the dip |
+| 0.8 | 5.53 | 1.91 | 9.86 | as before the dip |
+| 0.6 | 1.98 | 0.095 | 6.55 | as before the dip |
+| 0.4 | 0.100 | 0.012 | 1.43 | as before the dip |
+| 0 | 0.0014 | 0.0028 | 0.0008 | as before the dip |
+
+The currents before and after are 10.32 uA (tt), 7.05 uA (ss_cold) and 15.46 uA (ff_hot). START
+rose above 1 V only on the fast return from 0 V. In every other case it stayed below 13 mV and
+the reference grew back from its residual current. With the NMOS pair in weak inversion the loop
+gain near zero current is about K = 8, so the zero-current state is not a stable one, and any
+leakage seeds the restart. CE couples IDLE to VDD, so a fast return from 0 V fires the start-up
+as on a first ramp.
