@@ -3,7 +3,7 @@
 * startup.sp   Reference start-up under a slow supply ramp
 * ============================================================================
 * The whole core ramps with no clock, so PBIAS carries its real load (M5,
-* M7 and their FAST copies). EN follows VDD through a kit inverter.
+* M7 and the supply monitor). EN follows VDD through a kit inverter.
 * iref_ua is the current of the reference's diode branch, read by a probe.
 
 vdd      VDD 0 pwl(0 0 100u {vdd})

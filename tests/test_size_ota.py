@@ -342,7 +342,3 @@ def test_schematics_carry_the_tool_sizes():
 
     _, bias = schematic_devices("cicro_bias.sch")
     assert bias["MPO"] == (record["mpo"]["w_um"], record["mpo"]["l_um"], record["mpo"]["nf"])
-    _, switches = schematic_devices("cicro_pdsw.sch")
-    for copy, device in (("MF2", "m5"), ("MF4", "m7")):
-        expected = sizes[device]
-        assert switches[copy] == (expected["w_um"], expected["l_um"], expected["nf"]), copy

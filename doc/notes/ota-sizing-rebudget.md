@@ -13,9 +13,9 @@ every other budget line as an inequality. The drawn sizes are listed below.
 |---|---|---|---|---|
 | M1, M2 | pfet_01v8_lvt, bodies at VDD | 319.68 | 2.75 | 32 |
 | M3, M4 | nfet_01v8_lvt | 10.86 | 2.23 | 2 |
-| M5, MF2 | pfet_01v8 | 31.20 | 1.00 | 4 |
+| M5 | pfet_01v8 | 31.20 | 1.00 | 4 |
 | M6 | nfet_01v8_lvt | 104.48 | 2.23 | 12 |
-| M7, MF4 | pfet_01v8 | 243.85 | 1.00 | 31 |
+| M7 | pfet_01v8 | 243.85 | 1.00 | 31 |
 | MPO | pfet_01v8 | 7.80 | 1.00 | 1 |
 | Rc (499 Ohm at tt) | res_high_po | 5.73 | 7.52 | |
 | Cc (7.98 pF at tt) | cap_mim_m3_1 | 63.01 | 63.01 | |
