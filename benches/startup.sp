@@ -3,7 +3,7 @@
 * startup.sp   Reference start-up under a slow supply ramp
 * ============================================================================
 * The whole core ramps with no clock, so PBIAS carries its real load (M5,
-* M7 and their FAST copies). EN follows VDD through a kit inverter.
+* M7 and the supply monitor). EN follows VDD through a kit inverter.
 * iref_ua is the current of the reference's diode branch, read by a probe.
 
 vdd      VDD 0 pwl(0 0 100u {vdd})
@@ -21,7 +21,7 @@ cload    VOUT VSS 10p
 .control
 set num_threads=1
 save v(xdut.pbias) v(xdut.nbias) v(vout) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xms2.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbias.xmpe.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmpr.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xmgp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmgp2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xbias.xmip.msky130_fd_pr__pfet_01v8[id]
@@ -30,8 +30,8 @@ meas tran iref find @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=115u
 meas tran pbias_v find v(xdut.pbias) at=115u
 meas tran vout_v find v(vout) at=115u
 
-* start-up residue: its two pull-downs and every start-up PMOS on VDD
-let istart = abs(@m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xbias.xms2.msky130_fd_pr__nfet_01v8[id])
+* start-up residue: its pull-down and every start-up PMOS on VDD
+let istart = abs(@m.xdut.xbias.xms1.msky130_fd_pr__nfet_01v8[id])
 + + abs(@m.xdut.xbias.xmpe.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmpr.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xmgp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmgp2.msky130_fd_pr__pfet_01v8[id])
 + + abs(@m.xdut.xbias.xmip.msky130_fd_pr__pfet_01v8[id])
