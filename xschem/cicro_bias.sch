@@ -351,8 +351,8 @@ C {lab_pin.sym} 20 50 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 20 80 0 1 {name=l71 lab=VSS}
 T {Quarter of MN1} -20 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 50 0 0 {name=MS1
-W=1
-L=0.15
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -368,8 +368,10 @@ C {lab_pin.sym} 320 20 0 1 {name=l72 lab=PREF}
 C {lab_pin.sym} 280 50 0 0 {name=l73 lab=START}
 C {lab_pin.sym} 320 50 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 320 80 0 1 {name=l75 lab=NBIAS}
-T {Hundreds of uA out of PREF. Its source is NBIAS,
-so the charge taken from PREF charges the NMOS gates} 280 100 0 0 0.2 0.2 {}
+T {Tens of uA out of PREF. Its source is NBIAS,
+so the charge taken from PREF charges the NMOS gates.
+Kept weak, because a harder kick overshoots NBIAS, and MNO
+then pulls PBIAS to 0.6 V and M7 lifts the held output to 1.05 V at ff_hot} 280 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=MGN1
 W=0.42
 L=0.15
@@ -461,13 +463,14 @@ C {lab_pin.sym} 1500 270 0 0 {name=l102 lab=NAND_MID}
 C {lab_pin.sym} 1500 330 0 0 {name=l103 lab=VSS}
 
 T {PBIAS output branch. MPO is regular Vt, because lvt M5 and M7 leaked
-2.75 uA at ff, 125 C in power-down. MPO is the 10 uA unit of the OTA's M5 and M7
-(W5/4 and L5 from tools/size_ota.py), so their currents are width ratios.
+2.75 uA at ff, 125 C in power-down. MNO is 1.25 units of MN1, so MPO carries 12.5 uA.
+MPO is that unit of the OTA's M5 and M7 (W5/4 and L5 from tools/size_ota.py),
+so their currents are width ratios.
 PBIAS has no kick of its own. One pulled it to 0.07 V and M7 drove OUT to 1.4 V,
 while MNO alone, driven by the NBIAS kick, settles it in about 0.15 us.} 1900 -1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -900 0 0 {name=MPO
-W=7.8
-L=1
+W=9.09
+L=0.99
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,9 +487,9 @@ C {lab_pin.sym} 2020 -870 0 1 {name=l200d lab=PBIAS}
 C {lab_pin.sym} 2020 -930 0 1 {name=l200s lab=VDD}
 C {lab_pin.sym} 2020 -900 0 1 {name=l200b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -650 0 0 {name=MNO
-W=96
+W=120
 L=1
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
