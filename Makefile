@@ -36,20 +36,29 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Sequencer mapped onto sky130_fd_sc_hd
+# Sequencer, routed on sky130_fd_sc_hd
 # ----------------------------------------------------------------------------
+# The transistor-level benches simulate the routed block, clock tree and
+# buffers included, so `seq` runs the stock flow once (about a minute and a
+# half). Its netlist is kept under build/seq, because every flow run starts
+# by clearing build/flow.
+
+ROUTED    := $(BUILD)/flow/results/sky130hd/cicro_seq/base/6_final.v
+SEQ_DEPS  := rtl/cicro_seq.sv syn/cicro_seq.tcl flow/config.mk flow/constraint.sdc \
+             flow/run_flow.sh tools/seq_to_spice.py
 
 seq: $(BUILD)/netlist/cicro_seq.spice
 
-$(BUILD)/netlist/cicro_seq.spice: rtl/cicro_seq.sv syn/cicro_seq.tcl tools/seq_to_spice.py
+$(BUILD)/netlist/cicro_seq.spice: $(SEQ_DEPS)
+	flow/run_flow.sh
 	@mkdir -p $(BUILD)/seq $(BUILD)/netlist
-	TMPDIR=/tmp yosys -q -c syn/cicro_seq.tcl
-	$(PYTHON) tools/seq_to_spice.py $(BUILD)/seq/cicro_seq.v $@
+	cp $(ROUTED) $(BUILD)/seq/cicro_seq_routed.v
+	$(PYTHON) tools/seq_to_spice.py $(BUILD)/seq/cicro_seq_routed.v $@
 
-seq-bench: seq
+seq-bench:
 	$(PYTHON) tools/run_seq_bench.py
 
-flow: seq
+flow:
 	flow/run_flow.sh
 
 # ----------------------------------------------------------------------------

@@ -12,15 +12,15 @@ module cicro_seq #(
   input  logic CLK,
   input  logic PD,
   input  logic RST,
+  input  logic GOOD,
   output logic EN,
   output logic FAST,
   output logic READY
 );
 
   // Settling counts on from BIAS_CYCLES, so bias and settling share the
-  // counter without a phase bit and the whole machine stays at nine flops.
-  // Comparisons are made at 32 bits, because a count equal to 2**WIDTH
-  // would wrap to zero at the counter's width.
+  // counter without a phase bit. Comparisons are made at 32 bits, because a
+  // count equal to 2**WIDTH would wrap to zero at the counter's width.
   localparam int SETTLE_FIRST = BIAS_CYCLES;
   localparam int SETTLE_LAST  = BIAS_CYCLES + SETTLE_CYCLES - 1;
   localparam int SPAN         = (FAST_CYCLES > SETTLE_LAST + 1) ? FAST_CYCLES : SETTLE_LAST + 1;
@@ -33,17 +33,42 @@ module cicro_seq #(
   // --------------------------------------------------------------------------
   // Clock stop and reset
   // --------------------------------------------------------------------------
-  // Kit cells by hand, so that synthesis can neither drop the gate nor fold
-  // it into the flops. PD high holds the gated clock at 1 and no flop sees
-  // an edge, whatever CLK does.
-  logic pd_n;
+  // Kit cells by hand, so that synthesis can neither drop the gates nor fold
+  // them into the flops. The flops load on the fall of the gated clock,
+  // which is the fall of CLK. PD holds the AND low, so no flop sees an edge
+  // whatever CLK does, and the gate's latch stays open with READY low. The
+  // latch then closes the clock while READY is high and GOOD holds.
+  //
+  // The latch is open while CLK is low, so it holds a known level from
+  // power-down on, and neither the release of PD nor an enable that rises
+  // at any time can bring an edge that the counts do not expect.
+  logic clock_running;
   logic clock_gated;
+  logic clock_enable;
   logic reset;
+  logic good_clear;
 
-  sky130_fd_sc_hd__inv_1   pd_inverter (.A(PD),  .Y(pd_n));
-  sky130_fd_sc_hd__nand2_1 clock_gate  (.A(CLK), .B(pd_n), .Y(clock_gated));
+  sky130_fd_sc_hd__and2b_1  pd_gate    (.A_N(PD), .B(CLK), .X(clock_running));
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clock_running), .GATE(clock_enable),
+                                        .GCLK(clock_gated));
 
-  assign reset = PD | RST;
+  assign reset      = PD | RST;
+  assign good_clear = reset | ~GOOD;
+
+  // --------------------------------------------------------------------------
+  // Supply monitor
+  // --------------------------------------------------------------------------
+  // GOOD low clears good_seen at once, which drops READY and opens the clock
+  // gate. good_seen returns at the first edge with GOOD high, and the
+  // settling count starts over from there.
+  logic good_seen;
+
+  always_ff @(negedge clock_gated or posedge good_clear) begin
+    if (good_clear)
+      good_seen <= 1'b0;
+    else
+      good_seen <= 1'b1;
+  end
 
   // --------------------------------------------------------------------------
   // State
@@ -61,11 +86,13 @@ module cicro_seq #(
   logic [WIDTH-1:0] count_next;
 
   logic             counting;
+  logic             settling;
   logic             unused;
 
   // Unused states, sent back to the start at the next edge
   always_comb begin
     counting = sync_first & sync_second;
+    settling = counting & !fast_phase & (ready_phase | count >= SETTLE_FIRST);
     unused   = 1'b0;
 
     if (sync_second && !sync_first)
@@ -94,6 +121,9 @@ module cicro_seq #(
       fast_phase_next  = 1'b0;
       ready_phase_next = 1'b0;
       count_next       = '0;
+    end else if (settling && !good_seen) begin
+      ready_phase_next = 1'b0;
+      count_next       = WIDTH'(SETTLE_FIRST);
     end else if (counting && fast_phase) begin
       if (count == FAST_CYCLES - 1) begin
         fast_phase_next = 1'b0;
@@ -113,7 +143,7 @@ module cicro_seq #(
     end
   end
 
-  always_ff @(posedge clock_gated or posedge reset) begin
+  always_ff @(negedge clock_gated or posedge reset) begin
     if (reset) begin
       sync_first  <= 1'b0;
       sync_second <= 1'b0;
@@ -139,6 +169,8 @@ module cicro_seq #(
   // high, neither at an edge nor while the reset clears the flops. The
   // unused state with both phases high reads as power-down.
   logic phase_valid;
+  logic ready_state;
+  logic ready_n;
 
   sky130_fd_sc_hd__nand2_1 phase_check  (.A(fast_phase), .B(ready_phase), .Y(phase_valid));
   sky130_fd_sc_hd__and3_1  en_decode    (.A(sync_first), .B(sync_second), .C(phase_valid),
@@ -146,6 +178,12 @@ module cicro_seq #(
   sky130_fd_sc_hd__and4b_1 fast_decode  (.A_N(ready_phase), .B(sync_first), .C(sync_second),
                                          .D(fast_phase), .X(FAST));
   sky130_fd_sc_hd__and4b_1 ready_decode (.A_N(fast_phase), .B(sync_first), .C(sync_second),
-                                         .D(ready_phase), .X(READY));
+                                         .D(ready_phase), .X(ready_state));
+  sky130_fd_sc_hd__nand2_1 ready_gate   (.A(ready_state), .B(good_seen), .Y(ready_n));
+  sky130_fd_sc_hd__inv_2   ready_driver (.A(ready_n), .Y(READY));
+
+  // The clock runs whenever READY is low, so any state, used or not, moves
+  // on. Only a legal READY state stops it.
+  assign clock_enable = ready_n;
 
 endmodule

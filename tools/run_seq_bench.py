@@ -87,7 +87,8 @@ def figures(output, wanted, what):
 def rtl_bench():
     output = compile_and_run("cicro_seq_tb", [RTL_BENCH, RTL] + kit_models(),
                              ["-DFUNCTIONAL", "-DUNIT_DELAY="])
-    return figures(output, ["checks", "gated_clock_edges_in_power_down", "failures"], "RTL bench")
+    return figures(output, ["checks", "gated_clock_edges_in_power_down", "ready_cycles",
+                            "gated_clock_edges_with_ready", "failures"], "RTL bench")
 
 
 # ----------------------------------------------------------------------------
@@ -116,8 +117,10 @@ def write_flop_include(netlist, folder):
     flops = []
     for kind, name in cell.findall(text):
         base = kind[len("sky130_fd_sc_hd__"):]
+        if re.match(r"dlclkp_\d", base):
+            continue
         if re.match(r"(df|sdf|edf|dl)", base):
-            if not re.match(r"dfr?s?tp_\d", base):
+            if not re.match(r"dfr?s?t[pn]_\d", base):
                 raise BenchError(f"flop {name} is a {kind}, which the reset test does not load")
             flops.append(name.lstrip("\\"))
     if not flops:
@@ -177,6 +180,8 @@ def main():
             rtl = rtl_bench()
             gate = gate_bench()
             print(f"rtl_checks = {rtl['checks']}")
+            print(f"rtl_ready_cycles = {rtl['ready_cycles']}")
+            print(f"rtl_clock_edges_with_ready = {rtl['gated_clock_edges_with_ready']}")
             print(f"rtl_failures = {rtl['failures']}")
             print(f"flops = {gate['flops']}")
             print(f"gate_trials = {gate['trials']}")

@@ -8,8 +8,8 @@ import os
 import re
 import sys
 
-PORTS = ["CLK", "PD", "RST", "EN", "FAST", "READY", "VDD", "VSS"]
-INPUTS = {"CLK", "PD", "RST"}
+PORTS = ["CLK", "PD", "RST", "GOOD", "EN", "FAST", "READY", "VDD", "VSS"]
+INPUTS = {"CLK", "PD", "RST", "GOOD"}
 OUTPUTS = {"EN", "FAST", "READY"}
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
@@ -23,7 +23,11 @@ class NetlistError(Exception):
 # Kit subcircuits
 # ----------------------------------------------------------------------------
 def read_kit_pins(path):
+    """Pin order of every kit subcircuit, and the names of those that hold
+    no device (fill and tap cells)."""
     pins = {}
+    devices = {}
+    current = None
     lines = []
     with open(path) as handle:
         for raw in handle:
@@ -34,11 +38,21 @@ def read_kit_pins(path):
                 lines.append(line)
     for line in lines:
         fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [f for f in fields[2:] if "=" not in f]
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if len(fields) >= 2 and keyword == ".subckt":
+            current = fields[1]
+            pins[current] = [f for f in fields[2:] if "=" not in f]
+            devices[current] = 0
+        elif keyword == ".ends":
+            current = None
+        elif current and not keyword.startswith("*"):
+            devices[current] += 1
     if not pins:
         raise NetlistError(f"no .subckt lines in {path}")
-    return pins
+    empty = {cell for cell, count in devices.items() if count == 0}
+    return pins, empty
 
 
 # ----------------------------------------------------------------------------
@@ -145,7 +159,7 @@ def resolve_aliases(assigns):
     return find
 
 
-def build_spice(module, ports, instances, assigns, kit_pins):
+def build_spice(module, ports, instances, assigns, kit_pins, empty=frozenset()):
     if module != "cicro_seq":
         raise NetlistError(f"top module is {module}, expected cicro_seq")
     signal_ports = [p for p in PORTS if p not in ("VDD", "VSS")]
@@ -175,10 +189,19 @@ def build_spice(module, ports, instances, assigns, kit_pins):
     lines = []
     drivers = {}
     loads = {}
+    dropped = 0
     for cell, name, connections in instances:
         if cell not in kit_pins:
             raise NetlistError(f"cell {cell} of {name} is not in the kit's SPICE library")
         order = kit_pins[cell]
+
+        # Fill and tap cells hold no device. Decaps do and are kept.
+        if cell in empty:
+            if connections:
+                raise NetlistError(f"{name} ({cell}) holds no device but has signal pins")
+            dropped += 1
+            continue
+
         signal_pins = [p for p in order if p not in SUPPLY]
         missing = set(signal_pins) - set(connections)
         extra = set(connections) - set(signal_pins)
@@ -211,11 +234,11 @@ def build_spice(module, ports, instances, assigns, kit_pins):
     for port in OUTPUTS:
         if port not in drivers:
             raise NetlistError(f"output {port} is not driven")
-    return lines
+    return lines, dropped
 
 
 def is_output_pin(cell, pin):
-    return pin in ("X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM")
+    return pin in ("X", "Y", "Q", "Q_N", "GCLK", "HI", "LO", "COUT", "SUM")
 
 
 def write_spice(path, lines, source):
@@ -264,7 +287,7 @@ def main():
     parser.add_argument("verilog", help="mapped netlist from syn/cicro_seq.tcl")
     parser.add_argument("spice", help="subcircuit to write")
     parser.add_argument("--kit", default=None, help="kit cell SPICE library")
-    parser.add_argument("--max-flops", type=int, default=9, help="largest flop count allowed")
+    parser.add_argument("--max-flops", type=int, default=10, help="largest flop count allowed")
     args = parser.parse_args()
 
     kit = args.kit
@@ -276,19 +299,22 @@ def main():
         kit = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
     try:
-        kit_pins = read_kit_pins(kit)
+        kit_pins, empty = read_kit_pins(kit)
         with open(args.verilog) as handle:
             module, ports, instances, assigns = parse_module(handle.read())
-        lines = build_spice(module, ports, instances, assigns, kit_pins)
+        lines, dropped = build_spice(module, ports, instances, assigns, kit_pins, empty)
         write_spice(args.spice, lines, args.verilog)
         check_written(args.spice, kit_pins, len(lines))
     except (NetlistError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    flops = sum(1 for _, _, cell in lines if re.search(r"__(df|edf|sdf|dl)", cell))
+    flops = sum(1 for _, _, cell in lines if re.search(r"__(df|edf|sdf|dlx|dlr)", cell))
+    decaps = sum(1 for _, _, cell in lines if re.search(r"__decap_", cell))
     print(f"cells = {len(lines)}")
     print(f"flops = {flops}")
+    print(f"decaps = {decaps}")
+    print(f"empty_cells_dropped = {dropped}")
     if flops > args.max_flops:
         print(f"error: {flops} flops, more than {args.max_flops}", file=sys.stderr)
         return 1

@@ -22,9 +22,10 @@ module cicro_seq_reset_tb;
   localparam int  READY_START  = FAST_STOP + SETTLE;
   localparam int  STATES       = 1 << FLOPS;
 
-  logic CLK = 1'b0;
-  logic PD  = 1'b0;
-  logic RST = 1'b0;
+  logic CLK  = 1'b0;
+  logic PD   = 1'b0;
+  logic RST  = 1'b0;
+  logic GOOD = 1'b1;
   wire  EN;
   wire  FAST;
   wire  READY;
@@ -38,7 +39,7 @@ module cicro_seq_reset_tb;
   int  trials            = 0;
   real pd_rise_time      = 0.0;
 
-  cicro_seq dut (.CLK(CLK), .PD(PD), .RST(RST), .EN(EN), .FAST(FAST), .READY(READY));
+  cicro_seq dut (.CLK(CLK), .PD(PD), .RST(RST), .GOOD(GOOD), .EN(EN), .FAST(FAST), .READY(READY));
 
   always #(PERIOD / 2) CLK = ~CLK;
 
@@ -99,9 +100,12 @@ module cicro_seq_reset_tb;
   // --------------------------------------------------------------------------
   // Trial steps
   // --------------------------------------------------------------------------
-  // The state enters through the flops' D pins on one active edge.
+  // The state enters through the flops' D pins on one active edge. A short
+  // monitor dip first opens the clock gate, which READY may have closed.
   task automatic load_state(input logic [FLOPS-1:0] state, input bit unknown);
     wait_phase(5.0, 20.0);
+    GOOD = 1'b0;
+    #2 GOOD = 1'b1;
     force_flops(state, unknown);
     @(negedge CLK);
     #5 release_flops();
