@@ -26,7 +26,7 @@ xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD VSS VREF INN VOUT PBIAS N1 CS            cicro_ota
 xdiv    VOUT MID VSS                                 cicro_divider
 xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
-xuvlo   VDD VSS EN PBIAS VREF VSS READY              cicro_uvlo
+xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 vinject INN MID dc 0 ac {inject_v}
 iinject 0 MID dc 0 ac {inject_i}
 

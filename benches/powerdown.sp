@@ -16,10 +16,14 @@ rclk     CLK_SRC CLK 200
 vpd      PD_SRC 0 {vdd}
 rpd      PD_SRC PD 200
 
-xcore    VDD_CORE VSS VREF VOUT EN FAST RST RDYIN READY cicro_core
-xseq     CLK PD RST EN FAST RDYIN VDD_SEQ VSS cicro_seq
+xcore    VDD_CORE VSS VREF VOUT EN FAST RST GOOD cicro_core
+xseq     CLK PD RST GOOD EN FAST READY VDD_SEQ VSS cicro_seq
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
+
+* READY load, a kit buffer's input and an estimated wire
+xready_load READY VSS VSS VDD_SEQ VDD_SEQ READY_BUF sky130_fd_sc_hd__buf_1
+cready      READY VSS 10f
 
 .include ../spice/cicro_core.spice
 

@@ -19,6 +19,10 @@ xdut     VDD VSS VREF VOUT PD CLK READY cicro
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 
+* READY load, a kit buffer's input and an estimated wire
+xready_load READY VSS VSS VDD VDD READY_BUF sky130_fd_sc_hd__buf_1
+cready      READY VSS 10f
+
 .include ../spice/cicro.spice
 .include ../spice/cicro_core.spice
 

@@ -3,7 +3,8 @@
 * wake.sp   Power-down release to a settled output, sequencer acting
 * ============================================================================
 * The run starts in power-down, so the operating point is the power-down
-* state, and PD falls at 0.5 us.
+* state, and PD falls at 0.5 us. The sequencer's gated clock is written
+* too, so that its edges after READY can be counted.
 
 vdd      VDD 0 {vdd}
 vss      VSS 0 0
@@ -22,6 +23,10 @@ xdut     VDD VSS VREF VOUT PD CLK READY cicro
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 
+* READY load, a kit buffer's input and an estimated wire
+xready_load READY VSS VSS VDD VDD READY_BUF sky130_fd_sc_hd__buf_1
+cready      READY VSS 10f
+
 .include ../spice/cicro.spice
 .include ../spice/cicro_core.spice
 
@@ -33,8 +38,8 @@ cload    VOUT VSS 10p
 .control
 set num_threads=1
 
-save v(vout) v(ready) v(pd) v(vdd)
+save v(vout) v(ready) v(pd) v(vdd) v(xdut.xseq.clock_gated)
 tran 0.5n 5.5u
-wrdata wake.txt v(vout) v(ready) v(pd) v(vdd)
+wrdata wake.txt v(vout) v(ready) v(pd) v(vdd) v(xdut.xseq.clock_gated)
 .endc
 .end

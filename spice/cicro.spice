@@ -1,10 +1,10 @@
 * ============================================================================
 * cicro.spice   CICRO reference buffer macro
 * ============================================================================
-* Hand-written. The sequencer is the sky130_fd_sc_hd mapping of its RTL and
+* Hand-written. The sequencer is its routed sky130_fd_sc_hd netlist and
 * shares the analog supply.
 
 .subckt cicro VDD VSS VREF VOUT PD CLK READY
-xcore   VDD VSS VREF VOUT EN FAST RST RDYIN READY    cicro_core
-xseq    CLK PD RST EN FAST RDYIN VDD VSS             cicro_seq
+xcore   VDD VSS VREF VOUT EN FAST RST GOOD           cicro_core
+xseq    CLK PD RST GOOD EN FAST READY VDD VSS        cicro_seq
 .ends cicro

@@ -3,13 +3,12 @@
 * ============================================================================
 * Hand-written. VREF is the OTA's non-inverting gate, the divider closes the
 * loop to INN, and the switches block holds every bias line in power-down.
-* The supply monitor passes the sequencer's RDYIN to READY only while VDD is
-* high enough for the output to be in regulation.
+* The supply monitor's GOOD goes to the sequencer, which qualifies READY.
 
-.subckt cicro_core VDD VSS VREF VOUT EN FAST RST RDYIN READY
+.subckt cicro_core VDD VSS VREF VOUT EN FAST RST GOOD
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD VSS VREF MID VOUT PBIAS N1 CS            cicro_ota
 xdiv    VOUT MID VSS                                 cicro_divider
 xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
-xuvlo   VDD VSS EN PBIAS VREF RDYIN READY            cicro_uvlo
+xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 .ends cicro_core

@@ -182,3 +182,120 @@ def test_powerup_ready_below_the_judged_supply_is_reported():
     figures = measure.powerup_figures(time, vout, ready, vdd)
     assert figures["ready_err_mv"] < 0.01
     assert figures["ready_below_v"] == pytest.approx(0.55 * 0.6, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Gated clock
+# ----------------------------------------------------------------------------
+
+def clock_record(stop_at=None, ready_at=2e-6, end=3e-6, vdd=1.8, period=50e-9):
+    time = np.linspace(0, end, 30001)
+    clock = np.where((time % period) < period / 2, vdd, 0.0)
+    if stop_at is not None:
+        clock = np.where(time > stop_at, 0.0, clock)
+    ready = np.where(time < ready_at, 0.0, vdd)
+    return time, clock, ready, vdd
+
+
+def test_clock_edges_counted_after_ready():
+    figures = measure.clock_figures(*clock_record())
+    assert figures["clock_edges_after_ready"] == 20
+    assert figures["clock_edges_before_ready"] == 40
+
+
+def test_stopped_clock_has_no_edges_after_ready():
+    figures = measure.clock_figures(*clock_record(stop_at=1.99e-6))
+    assert figures["clock_edges_after_ready"] == 0
+
+
+def test_clock_stopping_late_is_counted():
+    # Falls at 2.025 to 2.225 us
+    figures = measure.clock_figures(*clock_record(stop_at=2.23e-6))
+    assert figures["clock_edges_after_ready"] == 5
+
+
+def test_clock_without_ready_fails():
+    time, clock, ready, vdd = clock_record()
+    with pytest.raises(measure.MeasureError):
+        measure.clock_figures(time, clock, np.zeros_like(ready), vdd)
+
+
+# ----------------------------------------------------------------------------
+# Brown-out
+# ----------------------------------------------------------------------------
+
+def brownout_record(rises=(3e-6, 9e-6), falls=(5.6e-6,), tau=0.15e-6, dip=(5.5e-6, 7e-6),
+                    end=12e-6, vdd=1.8, final=1.0003, sag=5e-3):
+    """READY rises and falls at the given times. VOUT settles with tau from
+    1 us on, and sags by `sag` V during the supply dip."""
+    time = np.linspace(0, end, 120001)
+    vref = np.where(time < 1e-6, 0.0, 0.5)
+    supply = np.where((time > dip[0]) & (time < dip[1]), 1.2, vdd)
+    start = 1e-6
+    vout = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    inside = (time > dip[0]) & (time < dip[1] + 1e-6)
+    vout = vout - np.where(inside, sag * np.sin(np.pi * (time - dip[0]) / (dip[1] + 1e-6 - dip[0])), 0.0)
+    ready = np.zeros_like(time)
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    for at, state in edges:
+        ready[time >= at] = vdd * state
+    return time, vout, ready, supply, vref
+
+
+def test_brownout_clean_record():
+    figures = measure.brownout_figures(*brownout_record())
+    assert figures["ready_rises"] == 2
+    assert figures["ready_err_mv"] < 0.01
+    assert figures["ready_outside_ns"] == 0
+    assert figures["ready_without_vref_v"] == 0
+    assert figures["final_spread_mv"] < 0.01
+
+
+def test_brownout_early_return_is_caught():
+    # READY back 0.2 us after the dip, while the sag is still about 3.6 mV
+    figures = measure.brownout_figures(*brownout_record(rises=(3e-6, 7.2e-6)))
+    expected = 5 * math.sin(math.pi * 1.7 / 2.5)
+    assert figures["ready_err_2_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["ready_err_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["ready_outside_ns"] > 500
+
+
+def test_brownout_late_fall_is_caught():
+    # READY falls 0.5 us into the dip, with the output 2.9 mV down
+    figures = measure.brownout_figures(*brownout_record(falls=(6e-6,), dip=(5.5e-6, 7e-6)))
+    expected = 5 * math.sin(math.pi * 0.5 / 2.5)
+    assert figures["fall_err_1_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["fall_err_mv"] == pytest.approx(expected, rel=0.02)
+    assert figures["ready_outside_ns"] > 100
+
+
+def test_brownout_worst_taken_in_either_order():
+    first = measure.brownout_figures(*brownout_record(rises=(1.3e-6, 9e-6)))
+    second = measure.brownout_figures(*brownout_record(rises=(3e-6, 7.2e-6)))
+    assert first["ready_err_1_mv"] > first["ready_err_2_mv"]
+    assert second["ready_err_2_mv"] > second["ready_err_1_mv"]
+    assert first["ready_err_mv"] == first["ready_err_1_mv"]
+    assert second["ready_err_mv"] == second["ready_err_2_mv"]
+
+
+def test_brownout_ready_without_vref_is_reported():
+    time, vout, ready, supply, vref = brownout_record()
+    ready = np.where(time < 1e-6, 1.8, ready)
+    with pytest.raises(measure.MeasureError):
+        measure.brownout_figures(time, vout, ready, supply, vref)
+    ready = np.where((time > 0.5e-6) & (time < 0.8e-6), 1.8, brownout_record()[2])
+    figures = measure.brownout_figures(time, vout, ready, supply, vref)
+    assert figures["ready_without_vref_v"] == pytest.approx(1.8)
+
+
+def test_brownout_single_rise_fails():
+    time, vout, ready, supply, vref = brownout_record()
+    ready = np.where(time < 3e-6, 0.0, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.brownout_figures(time, vout, ready, supply, vref)
+
+
+def test_brownout_without_absent_vref_fails():
+    time, vout, ready, supply, vref = brownout_record()
+    with pytest.raises(measure.MeasureError):
+        measure.brownout_figures(time, vout, ready, supply, np.full_like(vref, 0.5))

@@ -4,19 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {cicro_uvlo.sch   Supply monitor that qualifies READY} 0 -620 0 0 0.5 0.5 {}
+T {cicro_uvlo.sch   Supply and reference monitor} 0 -620 0 0 0.5 0.5 {}
 C {iopin.sym} -380 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -530 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -380 -500 0 0 {name=p3 lab=EN}
 C {iopin.sym} -380 -470 0 0 {name=p4 lab=PBIAS}
 C {iopin.sym} -380 -440 0 0 {name=p5 lab=VREF}
-C {ipin.sym} -380 -410 0 0 {name=p6 lab=RDYIN}
-C {opin.sym} -380 -380 0 0 {name=p7 lab=READY}
-T {Sense tap of 10 in 28 units of 36 um, which meets VREF at 1.40 V of supply and trips near 1.44 V with MP's offset} 0 -560 0 0 0.25 0.25 {}
-T {MH shorts one top unit while GOOD is high, so the supply must fall to about 1.40 V to clear it} 0 -540 0 0 0.25 0.25 {}
+C {opin.sym} -380 -410 0 0 {name=p6 lab=GOOD}
+T {Sense tap SNS at 10 in 28 units of 1.41 x 51 um, which meets VREF at 1.40 V of supply and trips near 1.44 V with MP's offset. VREF tap TV at 5 in 28} 0 -560 0 0 0.25 0.25 {}
+T {MH shorts one top unit while GOOD is high, so the supply must fall to about 1.40 V to clear it. TV rises by 1/27 with it, a few mV against VREF's margin} 0 -540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=RH
-W=1
-L=36
+W=1.41
+L=51
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -24,8 +23,8 @@ C {lab_pin.sym} 0 -490 0 0 {name=lrha lab=VDD}
 C {lab_pin.sym} 0 -430 0 0 {name=lrhb lab=T1}
 C {lab_pin.sym} -20 -460 0 0 {name=lrhc lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 100 -460 0 0 {name=RT
-W=1
-L=612
+W=1.41
+L=867
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -33,14 +32,23 @@ C {lab_pin.sym} 100 -490 0 0 {name=lrta lab=T1}
 C {lab_pin.sym} 100 -430 0 0 {name=lrtb lab=SNS}
 C {lab_pin.sym} 80 -460 0 0 {name=lrtc lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 -460 0 0 {name=RB
-W=1
-L=360
+W=1.41
+L=255
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -490 0 0 {name=lrba lab=SNS}
-C {lab_pin.sym} 200 -430 0 0 {name=lrbb lab=FT}
+C {lab_pin.sym} 200 -430 0 0 {name=lrbb lab=TV}
 C {lab_pin.sym} 180 -460 0 0 {name=lrbc lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 -400 0 0 {name=RV
+W=1.41
+L=255
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 240 -430 0 0 {name=lrva lab=TV}
+C {lab_pin.sym} 240 -370 0 0 {name=lrvb lab=FT}
+C {lab_pin.sym} 220 -400 0 0 {name=lrvc lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=MF
 W=4
 L=0.5
@@ -205,43 +213,7 @@ C {lab_pin.sym} 460 -260 0 0 {name=lmrg lab=EN}
 C {lab_pin.sym} 500 -230 0 1 {name=lmrd lab=CO}
 C {lab_pin.sym} 500 -290 0 1 {name=lmrs lab=VDD}
 C {lab_pin.sym} 500 -260 0 1 {name=lmrb lab=VDD}
-T {GOOD, its inverse for MH, and READY as RDYIN and GOOD, long L against leakage at 125 C} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MG1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 20 0 0 {name=lmg1g lab=CO}
-C {lab_pin.sym} 20 50 0 1 {name=lmg1d lab=GOOD}
-C {lab_pin.sym} 20 -10 0 1 {name=lmg1s lab=VDD}
-C {lab_pin.sym} 20 20 0 1 {name=lmg1b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MG2
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 100 0 0 {name=lmg2g lab=CO}
-C {lab_pin.sym} 20 70 0 1 {name=lmg2d lab=GOOD}
-C {lab_pin.sym} 20 130 0 1 {name=lmg2s lab=VSS}
-C {lab_pin.sym} 20 100 0 1 {name=lmg2b lab=VSS}
+T {GOOD is the NOR of both comparators' outputs, with its inverse for MH} 0 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 20 0 0 {name=MG3
 W=1
 L=0.5
@@ -278,7 +250,126 @@ C {lab_pin.sym} 100 100 0 0 {name=lmg4g lab=GOOD}
 C {lab_pin.sym} 140 70 0 1 {name=lmg4d lab=GOODB}
 C {lab_pin.sym} 140 130 0 1 {name=lmg4s lab=VSS}
 C {lab_pin.sym} 140 100 0 1 {name=lmg4b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 240 20 0 0 {name=MN1
+T {Estimated wire loads} 700 -100 0 0 0.25 0.25 {}
+C {capa.sym} 700 0 0 0 {name=C1 value=5f m=1}
+C {lab_pin.sym} 700 -30 0 0 {name=lc1a lab=SNS}
+C {lab_pin.sym} 700 30 0 0 {name=lc1b lab=VSS}
+C {capa.sym} 800 0 0 0 {name=C2 value=5f m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=lc2a lab=CO}
+C {lab_pin.sym} 800 30 0 0 {name=lc2b lab=VSS}
+C {capa.sym} 900 0 0 0 {name=C3 value=5f m=1}
+C {lab_pin.sym} 900 -30 0 0 {name=lc3a lab=GOOD}
+C {lab_pin.sym} 900 30 0 0 {name=lc3b lab=VSS}
+T {Second comparator, VREF against TV. CV falls once VREF is above 0.18 VDD, so GOOD holds low while VREF is absent or late} 0 -980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MT2
+W=1.56
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -900 0 0 {name=lmt2g lab=PBIAS}
+C {lab_pin.sym} 20 -870 0 1 {name=lmt2d lab=CSV}
+C {lab_pin.sym} 20 -930 0 1 {name=lmt2s lab=VDD}
+C {lab_pin.sym} 20 -900 0 1 {name=lmt2b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -900 0 0 {name=MV1
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 100 -900 0 0 {name=lmv1g lab=TV}
+C {lab_pin.sym} 140 -870 0 1 {name=lmv1d lab=DV}
+C {lab_pin.sym} 140 -930 0 1 {name=lmv1s lab=CSV}
+C {lab_pin.sym} 140 -900 0 1 {name=lmv1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -900 0 0 {name=MV2
+W=4
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -900 0 0 {name=lmv2g lab=VREF}
+C {lab_pin.sym} 260 -870 0 1 {name=lmv2d lab=CV}
+C {lab_pin.sym} 260 -930 0 1 {name=lmv2s lab=CSV}
+C {lab_pin.sym} 260 -900 0 1 {name=lmv2b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -800 0 0 {name=MV3
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 -800 0 0 {name=lmv3g lab=DV}
+C {lab_pin.sym} 140 -830 0 1 {name=lmv3d lab=DV}
+C {lab_pin.sym} 140 -770 0 1 {name=lmv3s lab=VSS}
+C {lab_pin.sym} 140 -800 0 1 {name=lmv3b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -800 0 0 {name=MV4
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -800 0 0 {name=lmv4g lab=DV}
+C {lab_pin.sym} 260 -830 0 1 {name=lmv4d lab=CV}
+C {lab_pin.sym} 260 -770 0 1 {name=lmv4s lab=VSS}
+C {lab_pin.sym} 260 -800 0 1 {name=lmv4b lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 360 -900 0 0 {name=MPV
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 -900 0 0 {name=lmpvg lab=PBIAS}
+C {lab_pin.sym} 380 -870 0 1 {name=lmpvd lab=CV}
+C {lab_pin.sym} 380 -930 0 1 {name=lmpvs lab=VDD}
+C {lab_pin.sym} 380 -900 0 1 {name=lmpvb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -900 0 0 {name=MRV
 W=1
 L=0.5
 nf=1
@@ -292,65 +383,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 20 0 0 {name=lmn1g lab=RDYIN}
-C {lab_pin.sym} 260 50 0 1 {name=lmn1d lab=RDYB}
-C {lab_pin.sym} 260 -10 0 1 {name=lmn1s lab=VDD}
-C {lab_pin.sym} 260 20 0 1 {name=lmn1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 20 0 0 {name=MN2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 340 20 0 0 {name=lmn2g lab=GOOD}
-C {lab_pin.sym} 380 50 0 1 {name=lmn2d lab=RDYB}
-C {lab_pin.sym} 380 -10 0 1 {name=lmn2s lab=VDD}
-C {lab_pin.sym} 380 20 0 1 {name=lmn2b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=MN3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 100 0 0 {name=lmn3g lab=RDYIN}
-C {lab_pin.sym} 260 70 0 1 {name=lmn3d lab=RDYB}
-C {lab_pin.sym} 260 130 0 1 {name=lmn3s lab=X1}
-C {lab_pin.sym} 260 100 0 1 {name=lmn3b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 180 0 0 {name=MN4
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 180 0 0 {name=lmn4g lab=GOOD}
-C {lab_pin.sym} 260 150 0 1 {name=lmn4d lab=X1}
-C {lab_pin.sym} 260 210 0 1 {name=lmn4s lab=VSS}
-C {lab_pin.sym} 260 180 0 1 {name=lmn4b lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 480 20 0 0 {name=MG5
+C {lab_pin.sym} 460 -900 0 0 {name=lmrvg lab=EN}
+C {lab_pin.sym} 500 -870 0 1 {name=lmrvd lab=CV}
+C {lab_pin.sym} 500 -930 0 1 {name=lmrvs lab=VDD}
+C {lab_pin.sym} 500 -900 0 1 {name=lmrvb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MG1
 W=2
 L=0.5
 nf=1
@@ -364,12 +401,30 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 460 20 0 0 {name=lmg5g lab=RDYB}
-C {lab_pin.sym} 500 50 0 1 {name=lmg5d lab=READY}
-C {lab_pin.sym} 500 -10 0 1 {name=lmg5s lab=VDD}
-C {lab_pin.sym} 500 20 0 1 {name=lmg5b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=MG6
-W=1
+C {lab_pin.sym} -20 20 0 0 {name=lmg1g lab=CO}
+C {lab_pin.sym} 20 50 0 1 {name=lmg1d lab=GX}
+C {lab_pin.sym} 20 -10 0 1 {name=lmg1s lab=VDD}
+C {lab_pin.sym} 20 20 0 1 {name=lmg1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MG1B
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 120 0 0 {name=lmg1bg lab=CV}
+C {lab_pin.sym} 20 150 0 1 {name=lmg1bd lab=GOOD}
+C {lab_pin.sym} 20 90 0 1 {name=lmg1bs lab=GX}
+C {lab_pin.sym} 20 120 0 1 {name=lmg1bb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=MG2
+W=0.5
 L=0.5
 nf=1
 mult=1
@@ -382,17 +437,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 460 100 0 0 {name=lmg6g lab=RDYB}
-C {lab_pin.sym} 500 70 0 1 {name=lmg6d lab=READY}
-C {lab_pin.sym} 500 130 0 1 {name=lmg6s lab=VSS}
-C {lab_pin.sym} 500 100 0 1 {name=lmg6b lab=VSS}
-T {Estimated wire loads} 700 -100 0 0 0.25 0.25 {}
-C {capa.sym} 700 0 0 0 {name=C1 value=5f m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=lc1a lab=SNS}
-C {lab_pin.sym} 700 30 0 0 {name=lc1b lab=VSS}
-C {capa.sym} 800 0 0 0 {name=C2 value=5f m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=lc2a lab=CO}
-C {lab_pin.sym} 800 30 0 0 {name=lc2b lab=VSS}
-C {capa.sym} 900 0 0 0 {name=C3 value=10f m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=lc3a lab=READY}
-C {lab_pin.sym} 900 30 0 0 {name=lc3b lab=VSS}
+C {lab_pin.sym} 220 200 0 0 {name=lmg2g lab=CO}
+C {lab_pin.sym} 260 170 0 1 {name=lmg2d lab=GOOD}
+C {lab_pin.sym} 260 230 0 1 {name=lmg2s lab=VSS}
+C {lab_pin.sym} 260 200 0 1 {name=lmg2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MG2B
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 200 0 0 {name=lmg2bg lab=CV}
+C {lab_pin.sym} 380 170 0 1 {name=lmg2bd lab=GOOD}
+C {lab_pin.sym} 380 230 0 1 {name=lmg2bs lab=VSS}
+C {lab_pin.sym} 380 200 0 1 {name=lmg2bb lab=VSS}
+C {capa.sym} 1000 0 0 0 {name=C4 value=5f m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=lc4a lab=CV}
+C {lab_pin.sym} 1000 30 0 0 {name=lc4b lab=VSS}
+C {capa.sym} 1100 0 0 0 {name=C5 value=5f m=1}
+C {lab_pin.sym} 1100 -30 0 0 {name=lc5a lab=TV}
+C {lab_pin.sym} 1100 30 0 0 {name=lc5b lab=VSS}

@@ -116,11 +116,35 @@ def wake_figures(time, vout, ready, pd, vdd, band=1e-3, target=1.0, tail=0.2e-6)
     }
 
 
+def falling_edges(time, value, level, after):
+    """Number of falls of value through level after the time `after`."""
+    above = np.asarray(value) > level
+    falls = (above[:-1] & ~above[1:]) & (np.asarray(time)[1:] > after)
+    return int(np.count_nonzero(falls))
+
+
+def clock_figures(time, clock, ready, vdd, hold=0.1e-6):
+    """Edges of the sequencer's gated clock from READY's rise to the end of
+    the record, and before it. The flops load on the clock's fall."""
+    time = np.asarray(time, float)
+    ready_at = crossing(time, np.asarray(ready), vdd / 2, rising=True)
+    if time[-1] - ready_at < hold:
+        raise MeasureError("READY rises too close to the end of the record to judge the clock")
+    before = falling_edges(time[time < ready_at], np.asarray(clock)[time < ready_at], vdd / 2, time[0])
+    return {
+        "clock_edges_before_ready": before,
+        "clock_edges_after_ready": falling_edges(time, clock, vdd / 2, ready_at),
+        "clock_watch_us": (time[-1] - ready_at) * 1e6,
+    }
+
+
 def wake_from(folder, name="wake.txt"):
-    columns = read_columns(Path(folder) / name, 8)
+    columns = read_columns(Path(folder) / name, 10)
     time, vout, ready, pd = columns[0], columns[1], columns[3], columns[5]
     vdd = float(np.max(columns[7]))
-    return wake_figures(time, vout, ready, pd, vdd)
+    figures = wake_figures(time, vout, ready, pd, vdd)
+    figures.update(clock_figures(time, columns[9], ready, vdd))
+    return figures
 
 
 def powerup_figures(time, vout, ready, vdd, band=1e-3, tail=0.2e-6, alive=0.8):
@@ -162,10 +186,101 @@ def powerup_from(folder, name="powerup.txt"):
 
 
 # ----------------------------------------------------------------------------
+# Brown-out
+# ----------------------------------------------------------------------------
+
+def high_intervals(time, value, level):
+    """(start, end) of every interval in which value stands above level,
+    with crossings interpolated and an open end closed at the record's end."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    above = value > level
+    intervals = []
+    start = time[0] if above[0] else None
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (level - value[i]) / (value[i + 1] - value[i])
+        at = time[i] + share * (time[i + 1] - time[i])
+        if above[i + 1]:
+            start = at
+        else:
+            intervals.append((start, at))
+            start = None
+    if start is not None:
+        intervals.append((start, time[-1]))
+    return intervals
+
+
+def brownout_figures(time, vout, ready, vdd, vref, band=1e-3, tail=0.2e-6, vref_absent=0.05):
+    """READY against the output through a late VREF and supply dips.
+
+    Each READY-high interval is judged against the output's final value,
+    the mean over the `tail` before the supply starts to fall again (or
+    before the record ends). READY must rise with the output within `band`
+    of it and fall before the output leaves the band."""
+    time, vout, ready, vdd, vref = (np.asarray(c, float) for c in (time, vout, ready, vdd, vref))
+    supply = float(np.max(vdd))
+    level = supply / 2
+    sagging = vdd < supply - 5e-3
+    intervals = high_intervals(time, ready, level)
+    if len(intervals) < 2:
+        raise MeasureError(f"READY rises {len(intervals)} times, too few for a brown-out record")
+
+    absent = (vref < vref_absent) & (vdd > 0.99 * supply)
+    if not absent.any():
+        raise MeasureError("VREF is never absent with the supply up")
+
+    figures = {"ready_without_vref_v": float(np.max(ready[absent]))}
+    worst_rise = 0.0
+    worst_fall = 0.0
+    outside = 0.0
+    finals = []
+    for number, (start, end) in enumerate(intervals, 1):
+        if start <= time[0]:
+            raise MeasureError("READY is high at the start of the record")
+        later = np.nonzero(sagging & (time > start))[0]
+        stop = time[later[0]] if len(later) else time[-1]
+        window = (time >= stop - tail) & (time <= stop)
+        if stop - start < tail or np.count_nonzero(window) < 3:
+            raise MeasureError(f"READY rise {number} leaves too little record for a final value")
+        final = float(np.mean(vout[window]))
+        if np.ptp(vout[window]) > band:
+            raise MeasureError(f"VOUT still moves by {np.ptp(vout[window]) * 1e3:.3g} mV before READY rise {number} is judged")
+        finals.append(final)
+
+        rise = abs(float(np.interp(start, time, vout)) - final) * 1e3
+        figures[f"ready_err_{number}_mv"] = rise
+        worst_rise = max(worst_rise, rise)
+        if end < time[-1]:
+            fall = abs(float(np.interp(end, time, vout)) - final) * 1e3
+            figures[f"fall_err_{number}_mv"] = fall
+            worst_fall = max(worst_fall, fall)
+
+        inside = (time >= start) & (time <= end)
+        steps = np.diff(time)
+        away = inside[:-1] & (np.abs(vout[:-1] - final) > band)
+        outside += float(np.sum(steps[away]))
+
+    figures.update({
+        "ready_rises": len(intervals),
+        "ready_err_mv": worst_rise,
+        "fall_err_mv": worst_fall,
+        "ready_outside_ns": outside * 1e9,
+        "final_spread_mv": (max(finals) - min(finals)) * 1e3,
+    })
+    return figures
+
+
+def brownout_from(folder, name="brownout.txt"):
+    columns = read_columns(Path(folder) / name, 8)
+    return brownout_figures(columns[0], columns[1], columns[3], columns[5], columns[7])
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-FIGURES = {"loop": loop_figures, "wake": wake_from, "powerup": powerup_from}
+FIGURES = {"loop": loop_figures, "wake": wake_from, "powerup": powerup_from,
+           "brownout": brownout_from}
 
 
 def main(argv):

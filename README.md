@@ -19,15 +19,15 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
  CLK --->| seq     |------>+------+   | ota           |   |   OUT
          | (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
          |         |------>| POR  +-->| Miller Cc, Rc |   |  |
-         +--^---+--+       +--+---+   +--^------^-----+   | +--+------+
-            |   |         RST | clamps   |PBIAS |INN      | | divider |
-            +---|-------------+          |      +---------|-+ MID     |
-                |          +----------+  |                | +--+------+
-                |          | bias     +--+-------+        |   VSS
-                |          | beta mult|    PBIAS |        | VREF
-                |          +----------+          v        v
-                |  RDYIN                     +---------------+
-                +--------------------------->| uvlo          +------> READY
+         +--^---^--+       +--+---+   +--^------^-----+   | +--+------+
+     READY <-+  |   |     RST | clamps   |PBIAS |INN      | | divider |
+             |  +---|---------+          |      +---------|-+ MID     |
+             |      |      +----------+  |                | +--+------+
+  (seq out)--+      |      | bias     +--+-------+        |   VSS
+                    |      | beta mult|    PBIAS |        | VREF
+                    |      +----------+          v        v
+                    |  GOOD                  +---------------+
+                    +------------------------+ uvlo          |
                                              +---------------+
 ```
 
@@ -37,18 +37,23 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
 | `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
 | `cicro_pdsw` | power-down clamps, output pull-down, FAST legs, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT CS RST |
-| `cicro_uvlo` | supply monitor on VREF that passes the sequencer's READY only above about 1.44 V | VDD VSS EN PBIAS VREF RDYIN READY |
-| `cicro_seq` | wake-up sequencer, nine flops, clock stopped at the pin in power-down | CLK PD RST EN FAST READY VDD VSS |
-| `cicro_core` | bias, OTA, divider, switches and supply monitor | VDD VSS VREF VOUT EN FAST RST RDYIN READY |
+| `cicro_uvlo` | supply and reference monitor, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
+| `cicro_seq` | wake-up sequencer, ten flops, clock stopped in power-down and while READY is high | CLK PD RST GOOD EN FAST READY VDD VSS |
+| `cicro_core` | bias, OTA, divider, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD |
 | `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
 
 CS, the tail node of the OTA, is a port so that the FAST copy of the tail in `cicro_pdsw` can
 reach it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
 OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
 
-READY at the pin is the sequencer's READY passed by `cicro_uvlo`, which compares a tap of the
-supply with VREF. READY therefore stays low until the supply can hold the output in
-regulation, whatever the ramp rate. VREF must be up before the supply passes 1.35 V.
+READY is driven by the sequencer and qualified there by GOOD from `cicro_uvlo`. One comparator
+holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, falling back
+near 1.40 V), and a second holds it low while VREF is below 0.18 VDD, so an absent or late
+reference keeps READY low. GOOD low drops READY at once. When GOOD returns, READY follows only
+after the sequencer's settling count (20 cycles), and a dip deep enough to fire the power-on
+reset restarts the whole wake-up. The sequencer's clock stops once READY is high, so no cell
+of the sequencer switches on the analog rails in normal operation. A late VREF must be final
+within the settling count of passing 0.18 VDD.
 
 ## 2 Results
 
@@ -95,7 +100,7 @@ is run by `make test`.
 | `make` | builds the netlists and runs the `wake` bench at tt |
 | `make test` | pytest, then `signoff run signoff/cicro.toml`, then prints `signoff/pending` |
 | `make netlists` | netlists the xschem leaves into `build/netlist/` |
-| `make seq` | maps the sequencer with Yosys and writes its SPICE netlist |
+| `make seq` | runs the sequencer through the stock flow and writes the routed block's SPICE netlist |
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
 | `make powerup-slow` | the 100 us supply ramp of the whole macro at all four corners, of which CI runs ss_cold |

@@ -1,0 +1,42 @@
+# READY after a brown-out and without VREF
+
+## 1 Design
+
+READY is driven by the sequencer. The supply monitor `cicro_uvlo` gives GOOD, and GOOD low
+clears the sequencer's flop good_seen at once, which drops READY and opens the clock gate.
+good_seen returns at the first clock edge with GOOD high, and every edge with good_seen low
+in the settling or READY phase sends the counter back to the start of the settling count.
+READY therefore returns only 20 cycles (1 us) after GOOD. A dip deep enough to fire the
+power-on reset clears the whole sequencer, and the wake-up starts over.
+
+GOOD is the NOR of two comparators on one res_high_po string. The first holds GOOD low until
+the sense tap (10 of 28 units) passes VREF. The second holds it low while VREF is below the tap
+TV (5 of 28 units), 0.18 VDD or 0.32 V at 1.8 V. Both have a 2 uA tail from PBIAS and a weak
+pull-up on their output, so a comparator starved of headroom reads not good.
+
+## 2 Failure
+
+With READY gated in `cicro_uvlo` by the monitor alone, a dip of the supply below the falling
+trip and back brought READY back as soon as the monitor passed, with no settling count, and
+READY could stand high while VREF was absent, because the monitor compares the supply with
+VREF and passes at once with VREF at 0 V.
+
+## 3 Fix
+
+The design above. The `brownout` bench runs the macro with the sequencer on transistors: PD
+falls with VREF at 0 V, VREF rises late, and the supply dips to 1.0 V and then to 0 V. In the
+first run at tt (dips falling in 2 us, 26 us of simulated time, 22 minutes) READY stayed at
+19 nV with VREF absent, and returned with the output 0.025 mV from its final value after VREF,
+0.42 mV after the dip to 1.0 V and 0.003 mV after the dip to 0 V, which fired the power-on
+reset and restarted the reference (final values within 0.025 mV of each other).
+
+## 4 Open case
+
+READY falls when the monitor trips, but on these ramps the output leaves its 1 mV band first.
+In the same run the output moved by more than 1 mV within 20 ns of the start of each supply
+fall (a PSRR transient of 5.5 mV at 0.9 V/us), and by 1 mV of steady error near 1.43 V of
+supply at 0.4 V/us, while GOOD fell at 1.355 V and 1.320 V. READY fell with the output 1.97 mV
+and 6.07 mV from its final value, and stood high for 919 ns in all while the output was outside
+its band. A supply monitor that compares levels cannot see the first of these, and the second
+needs a falling trip above about 1.45 V, which the 1.30 to 1.55 V range of the rising trip
+leaves no room for with the present hysteresis. The `brownout_ready_fall` row holds this case.
