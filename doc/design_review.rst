@@ -243,16 +243,66 @@ one. The table below gives each case and the run that covers it.
    * - U4
      - VREF is late on the supply ramp, so GOOD trips early against a low reference
      - moderate
-     - none in the macro. VREF must be up before the supply passes 1.35 V, a rule for the
-       datasheet
-     - not run
+     - a second comparator holds GOOD low while VREF is below 0.18 VDD (R13)
+     - ``brownout`` at tt, see R13
    * - U5
      - after a brown-out below the falling trip, READY returns with no settling count
      - moderate
-     - none yet
-     - not run, and listed as open
+     - GOOD goes to the sequencer, which restarts its settling count (R13)
+     - ``brownout`` at tt, see R13
 
-7 Observations
+7 Review of the first circuit
+=============================
+
+The first circuit was reviewed as a whole. The cases below are those of READY, the
+sequencer's clock and its netlist, and the supply monitor's repairs. Figures are from
+``signoff sim`` runs of single benches on this revision, on schematic transistors with the
+routed sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R13
+     - a supply dip below the falling trip and back brings READY back as soon as the monitor
+       passes, and READY can rise with VREF absent
+     - serious
+     - GOOD clears a flop of the sequencer, which drops READY and restarts the settling count,
+       and a second comparator holds GOOD low while VREF is below 0.18 VDD
+     - ``brownout`` at tt, 26 us version: READY at 19 nV with VREF at 0 V, READY returns
+       0.025, 0.42 and 0.003 mV from final after a late VREF, a dip to 1.0 V and a dip to 0 V.
+       READY falls with the output already 1.97 and 6.07 mV off, listed as open
+       (``brownout_ready_fall``)
+   * - R14
+     - the sequencer's clock tree toggles at 20 MHz on the analog rails while the IP is on
+     - moderate
+     - the kit's clock gate cell stops the clock while READY is high, and negative-edge flops
+       keep the gate's latch open in power-down
+     - RTL bench: no gated edge in 10519 cycles with READY high. ``wake`` at the four
+       corners: 44 gated clock falls before READY and none in the 2.81 us after it
+   * - R15
+     - ``wake``, ``supply`` and ``powerdown`` simulate the Yosys mapping, not the routed block
+     - moderate
+     - ``make seq`` runs the stock flow and turns its 6_final.v into SPICE, clock tree
+       included
+     - every transistor-level bench of the macro on the routed netlist (84 cells)
+   * - R16
+     - the monitor's res_high_po are 1 um wide, not a kit width
+     - minor
+     - 1.41 um wide, units 51 um long
+     - ``supply_monitor_trip`` at tt: 1.391 to 1.490 V
+   * - R17
+     - READY drives no load in any bench
+     - minor
+     - a sky130_fd_sc_hd__buf_1 input and 10 fF on READY in every bench that has it
+     - every bench with READY
+
+8 Observations
 ==============
 
 On release of PD the output overshoots before it settles. The start-up kick turns M7 on hard
