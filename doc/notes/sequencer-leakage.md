@@ -7,7 +7,7 @@ benches as the routed block of the stock flow. `make seq` runs `flow/run_flow.sh
 6_final.v into a SPICE subcircuit of kit cells with `tools/seq_to_spice.py`. The flow writes
 6_final.v without its physical-only cells, and the writer drops any cell whose kit subcircuit
 holds no device (fill and tap cells) and keeps every other, decaps included. The routed block
-has 84 cells, against 75 in the Yosys mapping. The clock tree, the input and output buffers and
+has 84 cells, against 74 in the Yosys mapping. The clock tree, the input and output buffers and
 the resizer's buffers make the difference.
 
 ## 2 Failure
@@ -33,7 +33,7 @@ below.
 The Liberty figure is the sum of cell_leakage_power over the cells of the routed netlist in
 sky130_fd_sc_hd__ff_100C_1v95.lib, 950 nW, divided by 1.95 V. The kit has no Liberty at 125 C,
 and leakage there is higher again, so by the Liberty the sequencer alone could take most of the
-1 uA row. A dfrtp_1 there is 18.1 nA against 0.64 nA in ngspice.
+1 uA row. A single dfrtp_1 there is 18.1 nA by the Liberty.
 
 If the Liberty were ever to be trusted over the transistor models, the sequencer's supply
 would need a PMOS header that PD turns off, as the architecture allows. The header must carry
