@@ -59,8 +59,10 @@ within the settling count of passing 0.18 VDD.
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C),
-from `signoff run signoff/cicro.toml` on this revision. Every figure is on schematic
-transistors, because no block is drawn yet.
+from `signoff run signoff/cicro.toml` on the previous revision, except the rows of wake-up,
+supply and power-down current, READY, the supply monitor, the brown-out and the sequencer,
+which were run again with `signoff sim` on this revision, with READY qualified in the routed
+sequencer. Every figure is on schematic transistors, because no block is drawn yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -68,17 +70,20 @@ transistors, because no block is drawn yet.
 | Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 81.7 deg | ff_hot, 10 pF | schematic |
 | Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -7.55 mV | ss_cold | schematic |
 | Wake-up to within 1 mV | at most 3 us | 1.52 us | ss_cold | schematic |
-| Supply current, load included | at most 520 uA | 404 uA | tt | schematic |
-| Power-down current, clock running | at most 1 uA | 0.143 uA | ff_hot | schematic |
+| Supply current, load included | at most 520 uA | 405 uA | tt | schematic |
+| Power-down current, clock running | at most 1 uA | 0.234 uA | ff_hot | schematic |
 | Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
 | Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
+| Gated clock edges after READY, wake run | none | 0 | every corner | schematic |
+| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0030 mV | tt | schematic |
+| Output distance from final when READY falls in a supply dip | at most 1 mV | 18.5 mV, missed | tt | schematic |
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
-| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
+| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0046 mV | tt | schematic |
 | READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
-| Supply at which the monitor passes READY, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.390 to 1.508 V | tt, ss_cold | schematic |
+| Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.490 V | tt | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
-| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.49 and 0.297 ns | slow and fast | stock flow |
+| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.40 and 0.309 ns | slow and fast | stock flow |
 | Sequencer routing violations | 0 | 0 | routed block | stock flow |
 | Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 24.6 uVrms, missed | ff_hot | schematic |
 | Supply rejection at 100 kHz (stretch) | at least 26 dB | 60.6 dB | ss_cold | schematic |
