@@ -17,17 +17,17 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
                             | INP                         |
  PD  --->+---------+  EN    v         +---------------+   |
  CLK --->| seq     |------>+------+   | ota           |   |   OUT
-         | (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
+READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
          |         |------>| POR  +-->| Miller Cc, Rc |   |  |
          +--^---^--+       +--+---+   +--^------^-----+   | +--+------+
-     READY <-+  |   |     RST | clamps   |PBIAS |INN      | | divider |
-             |  +---|---------+          |      +---------|-+ MID     |
-             |      |      +----------+  |                | +--+------+
-  (seq out)--+      |      | bias     +--+-------+        |   VSS
-                    |      | beta mult|    PBIAS |        | VREF
-                    |      +----------+          v        v
-                    |  GOOD                  +---------------+
-                    +------------------------+ uvlo          |
+            |   |         RST | clamps   |PBIAS |INN      | | divider |
+            +---|-------------+          |      +---------|-+ MID     |
+                |          +----------+  |                | +--+------+
+                |          | bias     +--+-------+        |   VSS
+                |          | beta mult|    PBIAS |        | VREF
+                |          +----------+          v        v
+                |  GOOD                      +---------------+
+                +----------------------------+ uvlo          |
                                              +---------------+
 ```
 
