@@ -294,7 +294,8 @@ routed sequencer.
      - the monitor's res_high_po are 1 um wide, not a kit width
      - minor
      - 1.41 um wide, units 51 um long
-     - ``supply_monitor_trip`` at tt: 1.391 to 1.490 V
+     - ``supply_monitor_trip``, mean and 3 sigma of 30 seeds: 1.391 to 1.490 V at tt, 1.408 to
+       1.498 V at ss_cold
    * - R17
      - READY drives no load in any bench
      - minor

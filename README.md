@@ -80,7 +80,7 @@ sequencer. Every figure is on schematic transistors, because no block is drawn y
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0046 mV | tt | schematic |
 | READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
-| Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.490 V | tt | schematic |
+| Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.498 V | tt, ss_cold | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
 | Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.40 and 0.309 ns | slow and fast | stock flow |

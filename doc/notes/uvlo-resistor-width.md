@@ -14,9 +14,11 @@ from the bottom, so the trip is where it was. The same string now also carries t
 tap TV, 5 units from the bottom, for the second comparator that holds GOOD low while VREF is
 absent.
 
-The `supply_monitor_trip` row was run again with 30 seeds (`signoff sim signoff/cicro.toml
-uvlo --samples 30`, schematic). The figures are in the table below.
+The `supply_monitor_trip` row was run again with 30 seeds at tt and ss_cold (`signoff sim
+signoff/cicro.toml uvlo --corner CORNER --samples 30`, schematic). The figures are in the table
+below, against 1.390 to 1.508 V for mean and 3 sigma before the change.
 
 | Corner | Rising trip, 30 seeds | Mean minus and plus 3 sigma | Hysteresis |
 |---|---|---|---|
 | tt | 1.408 to 1.474 V | 1.391 to 1.490 V | 41.6 to 44.4 mV |
+| ss_cold | 1.423 to 1.484 V | 1.408 to 1.498 V | 43.7 to 47.3 mV |
