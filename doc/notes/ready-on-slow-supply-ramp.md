@@ -48,3 +48,7 @@ The monitor is trimmed by nothing, so its trip depends on VREF, on the ratio of 
 res_high_po strips, and on the comparator's offset. Two runs remain open. VREF is assumed up
 before the supply passes 1.35 V, and READY returns at once, with no settling count, when the
 supply comes back above the rising trip after a brown-out.
+
+READY has since moved into the sequencer, which counts its settling from GOOD, as described in
+the note READY after a brown-out and without VREF. The 100 us ramp has not been run again on
+that revision.
