@@ -274,9 +274,10 @@ routed sequencer.
      - serious
      - GOOD clears a flop of the sequencer, which drops READY and restarts the settling count,
        and a second comparator holds GOOD low while VREF is below 0.18 VDD
-     - ``brownout`` at tt: READY at 19 nV with VREF at 0 V, READY returns 0.003, 0.001 and
-       0.003 mV from final after a late VREF, a dip to 1.0 V and a dip to 0 V. READY falls
-       with the output already 5.1 and 18.5 mV off, listed as open (``brownout_ready_fall``)
+     - ``brownout`` at tt and ss_cold: READY at 19 nV at most with VREF at 0 V, READY
+       returns 0.0063 mV from final at worst after a late VREF, a dip to 1.0 V and a dip to
+       0 V. READY falls with the output already 5.1 to 64.5 mV off, listed as open
+       (``brownout_ready_fall``)
    * - R14
      - the sequencer's clock tree toggles at 20 MHz on the analog rails while the IP is on
      - moderate

@@ -75,10 +75,10 @@ sequencer. Every figure is on schematic transistors, because no block is drawn y
 | Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
 | Output distance from final when READY rises | at most 1 mV | 0.0094 mV | ss_hot | schematic |
 | Gated clock edges after READY, wake run | none | 0 | every corner | schematic |
-| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0030 mV | tt | schematic |
-| Output distance from final when READY falls in a supply dip | at most 1 mV | 18.5 mV, missed | tt | schematic |
+| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0063 mV | ss_cold | schematic |
+| Output distance from final when READY falls in a supply dip | at most 1 mV | 64.5 mV, missed | ss_cold | schematic |
 | Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
-| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0046 mV | tt | schematic |
+| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0077 mV | ss_cold | schematic |
 | READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
 | Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.498 V | tt, ss_cold | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |

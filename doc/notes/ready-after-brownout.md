@@ -27,20 +27,21 @@ The design above. The `brownout` bench runs the macro with the sequencer on tran
 falls with VREF at 0 V, VREF rises late, and the supply dips to 1.0 V and then to 0 V. Its
 results at tt are given below. The first version of the bench (dips falling in 2 us and
 holding 1 us, 26 us of simulated time) took 22 minutes, so the dips were shortened to 1 us
-falls and 0.5 us holds, 17 us in all, which took 14 minutes.
+falls and 0.5 us holds, 17 us in all, which took 14 minutes at tt and at ss_cold.
 
-| Figure | 26 us version | 17 us version |
-|---|---|---|
-| READY with VREF at 0 V | 19 nV | 19 nV |
-| Output from final when READY returns after VREF | 0.025 mV | 0.003 mV |
-| Same, after the dip to 1.0 V | 0.42 mV | 0.001 mV |
-| Same, after the dip to 0 V | 0.003 mV | 0.003 mV |
-| Spread of the three final values | 0.025 mV | 0.003 mV |
-| Output from final when READY falls, worst | 6.07 mV | 18.5 mV |
-| Time READY stood high with the output outside 1 mV | 919 ns | 868 ns |
+| Figure | 26 us, tt | 17 us, tt | 17 us, ss_cold |
+|---|---|---|---|
+| READY with VREF at 0 V | 19 nV | 19 nV | 8 nV |
+| Output from final when READY returns after VREF | 0.025 mV | 0.003 mV | 0.006 mV |
+| Same, after the dip to 1.0 V | 0.42 mV | 0.001 mV | 0.0004 mV |
+| Same, after the dip to 0 V | 0.003 mV | 0.003 mV | 0.0002 mV |
+| Spread of the three final values | 0.025 mV | 0.003 mV | 0.005 mV |
+| Output from final when READY falls, dip to 1.0 V | 1.97 mV | 5.1 mV | 8.4 mV |
+| Output from final when READY falls, dip to 0 V | 6.07 mV | 18.5 mV | 64.5 mV |
+| Time READY stood high with the output outside 1 mV | 919 ns | 868 ns | 660 ns |
 
-The dip to 0 V restarted the reference in both versions. In the 17 us version the power-on
-reset did not fire (RST at most 1.1 mV after the dip), so the sequencer came back from
+The dip to 0 V restarted the reference in every run. In the 17 us version the power-on reset
+did not fire at either corner (RST at most 1.1 mV after the dip), so the sequencer came back from
 whatever state its flops took. READY still returned only after GOOD and the settling count,
 because GOOD holds good_seen clear while the supply is below the trip.
 
@@ -50,7 +51,7 @@ READY falls when the monitor trips, but on these ramps the output leaves its 1 m
 In the 26 us version the output moved by more than 1 mV within 20 ns of the start of each
 supply fall (a PSRR transient of 5.5 mV at 0.9 V/us), and by 1 mV of steady error near 1.43 V
 of supply at 0.4 V/us, while GOOD fell at 1.355 V and 1.320 V. READY fell with the output
-1.97 mV and 6.07 mV from its final value. The faster falls of the 17 us version made it 5.1 mV
-and 18.5 mV. A supply monitor that compares levels cannot see the first of these, and the second
+1.97 mV and 6.07 mV from its final value. The faster falls of the 17 us version made it 5.1 and
+18.5 mV at tt, and 8.4 and 64.5 mV at ss_cold. A supply monitor that compares levels cannot see the first of these, and the second
 needs a falling trip above about 1.45 V, which the 1.30 to 1.55 V range of the rising trip
 leaves no room for with the present hysteresis. The `brownout_ready_fall` row holds this case.
