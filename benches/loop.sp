@@ -34,7 +34,7 @@ xota    VDD OTA_GND VREF INN VOUT PBIAS N1 CS        cicro_ota
 vota_gnd OTA_GND VSS 0
 xdiv    VOUT MID VSS                                 cicro_divider
 xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT RST      cicro_pdsw
-xuvlo   VDD VSS EN PBIAS VREF VSS READY              cicro_uvlo
+xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 vinject INN MID dc 0 ac {inject_v}
 iinject 0 MID dc 0 ac {inject_i}
 

@@ -243,21 +243,21 @@ one. The table below gives each case and the run that covers it.
    * - U4
      - VREF is late on the supply ramp, so GOOD trips early against a low reference
      - moderate
-     - none in the macro. VREF must be up before the supply passes 1.35 V, a rule for the
-       datasheet
-     - not run
+     - a second comparator holds GOOD low while VREF is below 0.18 VDD (R13)
+     - ``brownout`` at tt, see R13
    * - U5
      - after a brown-out below the falling trip, READY returns with no settling count
      - moderate
-     - none yet
-     - not run, and listed as open
+     - GOOD goes to the sequencer, which restarts its settling count (R13)
+     - ``brownout`` at tt, see R13
 
 7 Review of the first circuit
 =============================
 
-The first circuit's ``wake`` runs were read against the downstream regulators. The table below
-gives the case that changed the circuit, and the design note on the output overshoot has the
-details.
+The first circuit was reviewed as a whole. The cases below are those of READY, the
+sequencer's clock and its netlist, and the supply monitor's repairs. Figures are from
+``signoff sim`` runs of single benches on this revision, on schematic transistors with the
+routed sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -268,15 +268,40 @@ details.
      - Severity
      - Fix
      - Test or run, and result
-   * - R12
-     - on release of PD the PBIAS kick drove M7 to milliamperes while M6 was still off, and the
-       output peaked at 1.23 to 1.58 V. The FAST legs then stepped it by 50 to 75 mV
+   * - R13
+     - a supply dip below the falling trip and back brings READY back as soon as the monitor
+       passes, and READY can rise with VREF absent
      - serious
-     - the output is held with M6 as a diode on M7 until FAST, the PBIAS kick and the FAST legs
-       are removed
-     - ``wake_overshoot`` (peak less final, at most 10 mV): 0.0089 mV at most over the four
-       corners, wake time 0.717 to 0.948 us. ``dip``: the reference restarts after a 5 us dip
-       to 1.2 down to 0 V with EN high, 7.05 uA at the least
+     - GOOD clears a flop of the sequencer, which drops READY and restarts the settling count,
+       and a second comparator holds GOOD low while VREF is below 0.18 VDD
+     - ``brownout`` at tt and ss_cold: READY at 19 nV at most with VREF at 0 V, READY
+       returns 0.0063 mV from final at worst after a late VREF, a dip to 1.0 V and a dip to
+       0 V. READY falls with the output already 5.1 to 64.5 mV off, listed as open
+       (``brownout_ready_fall``)
+   * - R14
+     - the sequencer's clock tree toggles at 20 MHz on the analog rails while the IP is on
+     - moderate
+     - the kit's clock gate cell stops the clock while READY is high, and negative-edge flops
+       keep the gate's latch open in power-down
+     - RTL bench: no gated edge in 10519 cycles with READY high. ``wake`` at the four
+       corners: 44 gated clock falls before READY and none in the 2.81 us after it
+   * - R15
+     - ``wake``, ``supply`` and ``powerdown`` simulate the Yosys mapping, not the routed block
+     - moderate
+     - ``make seq`` runs the stock flow and turns its 6_final.v into SPICE, clock tree
+       included
+     - every transistor-level bench of the macro on the routed netlist (84 cells)
+   * - R16
+     - the monitor's res_high_po are 1 um wide, not a kit width
+     - minor
+     - 1.41 um wide, units 51 um long
+     - ``supply_monitor_trip``, mean and 3 sigma of 30 seeds: 1.391 to 1.490 V at tt, 1.408 to
+       1.498 V at ss_cold
+   * - R17
+     - READY drives no load in any bench
+     - minor
+     - a sky130_fd_sc_hd__buf_1 input and 10 fF on READY in every bench that has it
+     - every bench with READY
 
 8 Observations
 ==============

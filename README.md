@@ -17,17 +17,17 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
                             | INP                         |
  PD  --->+---------+  EN    v         +---------------+   |
  CLK --->| seq     |------>+------+   | ota           |   |   OUT
-         | (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
+READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
          |         |------>| POR  +-->| Miller Cc, Rc |   |  |
-         +--^---+--+       +--+---+   +--^------^-----+   | +--+------+
+         +--^---^--+       +--+---+   +--^------^-----+   | +--+------+
             |   |         RST | clamps   |PBIAS |INN      | | divider |
             +---|-------------+          |      +---------|-+ MID     |
                 |          +----------+  |                | +--+------+
                 |          | bias     +--+-------+        |   VSS
                 |          | beta mult|    PBIAS |        | VREF
                 |          +----------+          v        v
-                |  RDYIN                     +---------------+
-                +--------------------------->| uvlo          +------> READY
+                |  GOOD                      +---------------+
+                +----------------------------+ uvlo          |
                                              +---------------+
 ```
 
@@ -37,9 +37,9 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
 | `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
 | `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT RST |
-| `cicro_uvlo` | supply monitor on VREF that passes the sequencer's READY only above about 1.44 V | VDD VSS EN PBIAS VREF RDYIN READY |
-| `cicro_seq` | wake-up sequencer, nine flops, clock stopped at the pin in power-down | CLK PD RST EN FAST READY VDD VSS |
-| `cicro_core` | bias, OTA, divider, switches and supply monitor | VDD VSS VREF VOUT EN FAST RST RDYIN READY |
+| `cicro_uvlo` | supply and reference monitor, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
+| `cicro_seq` | wake-up sequencer, ten flops, clock stopped in power-down and while READY is high | CLK PD RST GOOD EN FAST READY VDD VSS |
+| `cicro_core` | bias, OTA, divider, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD |
 | `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
 
 From the rise of EN until FAST, `cicro_pdsw` ties N1 to OUT, so that M6 runs as a diode on M7
@@ -48,18 +48,23 @@ and the loop carries the output to 1.000 V without overshoot. CS, the tail node 
 remains a port of the OTA and is not wired outside it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
 OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
 
-READY at the pin is the sequencer's READY passed by `cicro_uvlo`, which compares a tap of the
-supply with VREF. READY therefore stays low until the supply can hold the output in
-regulation, whatever the ramp rate. VREF must be up before the supply passes 1.35 V.
+READY is driven by the sequencer and qualified there by GOOD from `cicro_uvlo`. One comparator
+holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, falling back
+near 1.40 V), and a second holds it low while VREF is below 0.18 VDD, so an absent or late
+reference keeps READY low. GOOD low drops READY at once. When GOOD returns, READY follows only
+after the sequencer's settling count (20 cycles), and a dip deep enough to fire the power-on
+reset restarts the whole wake-up. The sequencer's clock stops once READY is high, so no cell
+of the sequencer switches on the analog rails in normal operation. A late VREF must be final
+within the settling count of passing 0.18 VDD.
 
 ## 2 Results
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C),
-from `signoff run signoff/cicro.toml` on the previous revision. The rows of wake-up, overshoot,
-phase margin, noise, supply and power-down current and the reference's start-up and restart were
-taken again on this revision from `signoff sim` runs, of `wake` at all four corners and of the
-others at tt, ss_cold and ff_hot or at their row's own corner. Every figure is on schematic transistors, because no block is drawn yet.
+from `signoff run signoff/cicro.toml` on the previous revision, except the rows of wake-up,
+supply and power-down current, READY, the supply monitor, the brown-out and the sequencer,
+which were run again with `signoff sim` on this revision, with READY qualified in the routed
+sequencer. Every figure is on schematic transistors, because no block is drawn yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -76,11 +81,14 @@ others at tt, ss_cold and ff_hot or at their row's own corner. Every figure is o
 | Reference current after a 100 us ramp, 30 seeds | at least 1 uA | 6.29 uA | ss_cold | schematic |
 | Reference current after a supply dip, EN high | at least 1 uA | 7.05 uA | ss_cold | schematic |
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
+| Gated clock edges after READY, wake run | none | 0 | every corner | schematic |
+| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0063 mV | ss_cold | schematic |
+| Output distance from final when READY falls in a supply dip | at most 1 mV | 64.5 mV, missed | ss_cold | schematic |
 | READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
-| Supply at which the monitor passes READY, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.390 to 1.508 V | tt, ss_cold | schematic |
+| Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.498 V | tt, ss_cold | schematic |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
-| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.49 and 0.297 ns | slow and fast | stock flow |
+| Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.40 and 0.309 ns | slow and fast | stock flow |
 | Sequencer routing violations | 0 | 0 | routed block | stock flow |
 | Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 24.6 uVrms, missed | ff_hot | schematic |
 | Supply rejection at 100 kHz (stretch) | at least 26 dB | 60.6 dB | ss_cold | schematic |
@@ -102,7 +110,7 @@ is run by `make test`.
 | `make` | builds the netlists and runs the `wake` bench at tt |
 | `make test` | pytest, then `signoff run` on `signoff/cicro_ota.toml` and `signoff/cicro.toml`, then prints `signoff/pending` |
 | `make netlists` | netlists the xschem leaves into `build/netlist/` |
-| `make seq` | maps the sequencer with Yosys and writes its SPICE netlist |
+| `make seq` | runs the sequencer through the stock flow and writes the routed block's SPICE netlist |
 | `make layout`, `make layout-png` | draws the OTA in batch Magic into `build/layout/`, and its picture in `doc/` |
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
