@@ -10,7 +10,10 @@ vss      VSS 0 0
 vref     REF 0 0.5
 rsource  REF VREF 1k
 xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
-xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
+* FAST high clears the output hold in cicro_pdsw, so the operating point is
+* the released state that follows every wake-up, not whichever state the
+* hold latch happens to take in .op.
+xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * Core, loop closed

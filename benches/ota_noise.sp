@@ -12,7 +12,10 @@ vss      VSS 0 0
 vref     REF 0 0.5 ac 1
 rsource  REF INP 1k noisy=0
 xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
-xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
+* FAST high clears the output hold in cicro_pdsw, so the operating point is
+* the released state that follows every wake-up, not whichever state the
+* hold latch happens to take in .op.
+xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
 * OTA with its bias, switches and divider
@@ -20,7 +23,7 @@ xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD VSS INP INN OUT PBIAS N1 CS              cicro_ota
 xdiv    OUT MID VSS                                  cicro_divider
-xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 OUT CS RST    cicro_pdsw
+xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 OUT RST       cicro_pdsw
 
 * DC path only
 rservo  MID INN 1g noisy=0

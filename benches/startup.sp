@@ -3,7 +3,9 @@
 * startup.sp   Reference start-up under a slow supply ramp
 * ============================================================================
 * The whole core ramps with no clock, so PBIAS carries its real load (M5,
-* M7 and the supply monitor). EN follows VDD through a kit inverter.
+* M7 and the supply monitor). EN follows VDD through a kit inverter, so the
+* sequencer takes no part here. The macro's own start-up, with EN from the
+* sequencer after the power-on reset, is shown by powerup and powerup_slow.
 * iref_ua is the current of the reference's diode branch, read by a probe.
 
 vdd      VDD 0 pwl(0 0 100u {vdd})

@@ -8,10 +8,13 @@ CICRO Design Review Findings
 The plan of the buffer was reviewed before design by reviewers who had no part in it, and a
 second reading of the plan added two cases on the power-on reset. Further faults were found
 while the blocks were simulated, and the supply monitor that fixed one of them was worked
-through in the same way. Every case is listed below with its fix and the run that
-covers it. Figures come from ``signoff run signoff/cicro.toml`` on this revision unless the
-row names another run, and every one of them is on schematic transistors, because no block is
-drawn yet.
+through in the same way. The first whole circuit was then reviewed against its runs, and its
+cases are in section 7. Every case is listed below with its fix and the run that covers it.
+
+The figures of sections 2 to 6 come from the run that closed each case, on the first circuit
+with every block on schematic transistors (``signoff run signoff/cicro.toml`` of that
+revision unless the row names another run). Section 7 and the README give the figures of the
+present revision, with the OTA drawn and extracted.
 
 2 Findings of the plan review
 =============================
@@ -254,10 +257,11 @@ one. The table below gives each case and the run that covers it.
 7 Review of the first circuit
 =============================
 
-The first circuit was reviewed as a whole. The cases below are those of READY, the
-sequencer's clock and its netlist, and the supply monitor's repairs. Figures are from
-``signoff sim`` runs of single benches on this revision, on schematic transistors with the
-routed sequencer.
+The first circuit was reviewed as a whole against its runs. The table below gives each case,
+its fix and the run of this revision that covers it. Figures come from ``signoff run
+signoff/cicro.toml`` on this revision, with the OTA extracted from its layout, every other
+analog block on schematic transistors and the routed sequencer, unless the row names another
+run.
 
 .. list-table::
    :header-rows: 1
@@ -268,40 +272,81 @@ routed sequencer.
      - Severity
      - Fix
      - Test or run, and result
+   * - R11
+     - on another machine the sizing test compared the optimiser's constraint values with the
+       committed record bit for bit, and failed in the fourteenth digit
+     - serious
+     - drawn sizes and met flags compared exactly, computed values within a relative 1e-6
+     - pytest on this machine (68 passed), and ``.ci/run`` on a clean clone with an empty HOME
+   * - R12
+     - on release of PD the start-up kick drove M7 to milliamperes while M6 was still off, and
+       the output peaked at 1.23 to 1.58 V. The FAST legs then stepped it by 50 to 75 mV
+     - serious
+     - the output is held with M6 as a diode on M7 (MD in ``cicro_pdsw``) from EN until FAST,
+       the PBIAS kick and the FAST legs are removed, and the start-up's MS1 is made weak so
+       that NBIAS does not overshoot
+     - ``wake_overshoot`` (peak less final, at most 10 mV): 0.021 mV at the most (ff_hot).
+       ``wake_time``: 0.721 to 0.950 us. ``dip``: the reference restarts after a 5 us dip to
+       any level down to 0 V with EN high, 7.05 uA at the least
    * - R13
      - a supply dip below the falling trip and back brings READY back as soon as the monitor
        passes, and READY can rise with VREF absent
      - serious
      - GOOD clears a flop of the sequencer, which drops READY and restarts the settling count,
        and a second comparator holds GOOD low while VREF is below 0.18 VDD
-     - ``brownout`` at tt and ss_cold: READY at 19 nV at most with VREF at 0 V, READY
-       returns 0.0063 mV from final at worst after a late VREF, a dip to 1.0 V and a dip to
-       0 V. READY falls with the output already 5.1 to 64.5 mV off, listed as open
+     - ``brownout`` at tt and ss_cold: READY stays at 0 V with VREF at 0 V, and it returns
+       0.0056 mV from final at worst after a late VREF, a dip to 1.0 V and a dip to 0 V.
+       READY falls with the output already 3.7 to 65.1 mV off, listed as open
        (``brownout_ready_fall``)
    * - R14
      - the sequencer's clock tree toggles at 20 MHz on the analog rails while the IP is on
      - moderate
      - the kit's clock gate cell stops the clock while READY is high, and negative-edge flops
-       keep the gate's latch open in power-down
+       keep the gate's latch open in power-down. The sequencer has ten flip-flops, one more
+       than the plan's nine, for the flop that GOOD clears
      - RTL bench: no gated edge in 10519 cycles with READY high. ``wake`` at the four
-       corners: 44 gated clock falls before READY and none in the 2.81 us after it
+       corners: 44 gated clock edges before READY and none in the 2.81 us after it
    * - R15
-     - ``wake``, ``supply`` and ``powerdown`` simulate the Yosys mapping, not the routed block
+     - ``wake``, ``supply`` and ``powerdown`` simulated the Yosys mapping, not the routed block
      - moderate
      - ``make seq`` runs the stock flow and turns its 6_final.v into SPICE, clock tree
        included
-     - every transistor-level bench of the macro on the routed netlist (84 cells)
+     - every transistor-level bench of the macro on the routed netlist (84 cells).
+       ``powerdown_current`` at ff_hot: 0.234 uA, of which the sequencer draws 0.132 uA. The
+       kit's Liberty at ff, 100 C, 1.95 V gives 0.487 uA for the same cells, so no header is
+       needed by either figure
    * - R16
      - the monitor's res_high_po are 1 um wide, not a kit width
      - minor
      - 1.41 um wide, units 51 um long
-     - ``supply_monitor_trip``, mean and 3 sigma of 30 seeds: 1.391 to 1.490 V at tt, 1.408 to
-       1.498 V at ss_cold
+     - ``supply_monitor_trip``, mean and 3 sigma of 30 seeds: 1.401 to 1.485 V at tt, 1.417 to
+       1.493 V at ss_cold
    * - R17
-     - READY drives no load in any bench
+     - READY drives no load in any bench, the loop bench's comment named a script that does
+       not exist, and ``startup`` does not show the macro's own start-up
      - minor
-     - a sky130_fd_sc_hd__buf_1 input and 10 fF on READY in every bench that has it
-     - every bench with READY
+     - a sky130_fd_sc_hd__buf_1 input and 10 fF on READY in every bench that has it. The loop
+       bench says where its injections are combined and saves only what it uses. The
+       ``startup`` bench says that it ties EN high through an inverter and that the macro's
+       own start-up, EN from the sequencer after the power-on reset, is shown by ``powerup``
+       and ``powerup_slow``
+     - ``powerup`` at the four corners: READY 0.0002 mV from final at the most
+
+The plan's FAST phase doubled the tail and output currents. In this revision FAST ends the
+output hold instead, and the FAST interval is the loop's settling time before the settling
+count. The output stage is precharged to the M6 diode's level (0.67 to 0.76 V) by M7's own
+current during the bias interval, so MD is the output's fast-charge device.
+
+Noise margin. The output noise at 100 kHz was 42.1 of 45 nV/rtHz at ss_hot. The OTA's tail
+was raised from 40 to 50 uA in the sizing case, and the OTA was sized and drawn again (design
+note on the OTA input noise). ``output_noise`` on the extracted OTA is now 30.5 to 39.2
+nV/rtHz, a margin of 13 % at ss_hot, and the supply current at tt is 419 uA.
+
+The reference came back after every dip of the ``dip`` runs, but mostly from its own residual
+current and not through the start-up pulse. Its weak-inversion loop has a gain of about 8 at
+zero current, so the zero state is not stable. The ``brownout`` dip to 0 V (1 us fall, 0.5 us
+at 0 V) did not fire the power-on reset, so the sequencer came back from whatever state its
+flops held. READY still waited for GOOD and the settling count.
 
 8 Observations
 ==============

@@ -61,43 +61,47 @@ within the settling count of passing 0.18 VDD.
 
 The figures below are the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C),
-from `signoff run signoff/cicro.toml` on the previous revision, except the rows of wake-up,
-supply and power-down current, READY, the supply monitor, the brown-out and the sequencer,
-which were run again with `signoff sim` on this revision, with READY qualified in the routed
-sequencer. Every figure is on schematic transistors, because no block is drawn yet.
+from `signoff run signoff/cicro.toml` on this revision. The OTA is drawn, and every figure is
+taken with its extracted netlist (C only) and with every other analog block on schematic
+transistors. The benches of the macro simulate the routed sequencer. The output error comes
+from `signoff sim signoff/cicro.toml error` after the last change of its bench, which drives
+FAST high so that `.op` finds the released output hold. The crossings of the corners are in
+`doc/crossings.rst`, and the review of each case in `doc/design_review.rst`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output noise at 100 kHz | at most 45 nV/rtHz | 42.1 nV/rtHz | ss_hot | schematic |
-| Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 82.0 deg | ff_hot, 10 pF | schematic |
-| Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -7.55 mV | ss_cold | schematic |
-| Wake-up to within 1 mV | at most 3 us | 0.948 us | ss_cold | schematic |
-| Output overshoot on wake-up | at most 10 mV | 0.0089 mV | ff_hot | schematic |
-| Supply current, load included | at most 520 uA | 404 uA | tt | schematic |
-| Power-down current, clock running | at most 1 uA | 0.143 uA | ff_hot | schematic |
-| Output error at the end of wake-up | within 5 mV | -0.084 mV | tt | schematic |
-| Output distance from final when READY rises | at most 1 mV | 2.4e-6 mV | ff_hot | schematic |
-| Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | schematic |
-| Reference current after a 100 us ramp, 30 seeds | at least 1 uA | 6.29 uA | ss_cold | schematic |
-| Reference current after a supply dip, EN high | at least 1 uA | 7.05 uA | ss_cold | schematic |
-| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0097 mV | ss_hot | schematic |
-| Gated clock edges after READY, wake run | none | 0 | every corner | schematic |
-| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0063 mV | ss_cold | schematic |
-| Output distance from final when READY falls in a supply dip | at most 1 mV | 64.5 mV, missed | ss_cold | schematic |
-| READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.115 mV | ss_cold | schematic |
-| Supply at which the monitor passes GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.391 to 1.498 V | tt, ss_cold | schematic |
+| Output noise at 100 kHz | at most 45 nV/rtHz | 39.2 nV/rtHz | ss_hot | extracted OTA |
+| Phase margin, 2 pF and 10 pF with 50 kOhm | at least 55 deg | 82.4 deg | ff_hot, 10 pF | extracted OTA |
+| Output error, mean plus and minus 3 sigma, 30 seeds | within 15 mV | -6.62 mV | ss_cold | extracted OTA |
+| Wake-up to within 1 mV | at most 3 us | 0.950 us | ss_cold | extracted OTA |
+| Output overshoot on wake-up | at most 10 mV | 0.021 mV | ff_hot | extracted OTA |
+| Supply current, load included | at most 520 uA | 419 uA | tt | extracted OTA |
+| Power-down current, clock running | at most 1 uA | 0.234 uA | ff_hot | extracted OTA |
+| Output error at the end of wake-up | within 5 mV | -0.008 mV | tt | extracted OTA |
+| Output distance from final when READY rises | at most 1 mV | 0.0000 mV | every corner | extracted OTA |
+| Reference current after a 100 us ramp | at least 1 uA | 7.05 uA | ss_cold | extracted OTA |
+| Reference current after a 100 us ramp, least of 30 seeds | at least 1 uA | 6.29 uA | ss_cold | extracted OTA |
+| Reference current after a supply dip, EN high | at least 1 uA | 7.05 uA | ss_cold | extracted OTA |
+| READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0002 mV | ff_hot | extracted OTA |
+| READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0056 mV | ss_cold | extracted OTA |
+| Output distance from final when READY falls in a supply dip | at most 1 mV | 65.1 mV, missed | ss_cold | extracted OTA |
+| READY after a 100 us supply ramp, distance from final | at most 1 mV | see below | ss_cold | extracted OTA |
+| Supply at which the monitor raises GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.401 to 1.493 V | tt, ss_cold | extracted OTA |
+| OTA input noise at 100 kHz, OTA alone | at most 18 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted OTA |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
 | Sequencer reset test, unknown outputs | 0 | 0 | mapped netlist | Icarus |
 | Sequencer setup and hold slack, 5 % derate | at least 0 ns | 8.40 and 0.309 ns | slow and fast | stock flow |
 | Sequencer routing violations | 0 | 0 | routed block | stock flow |
-| Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 24.6 uVrms, missed | ff_hot | schematic |
-| Supply rejection at 100 kHz (stretch) | at least 26 dB | 60.6 dB | ss_cold | schematic |
+| Integrated noise, 10 Hz to 100 kHz (stretch) | at most 18 uVrms | 22.0 uVrms, missed | ff_hot | extracted OTA |
+| Supply rejection at 100 kHz (stretch) | at least 26 dB | 59.6 dB | ss_cold | extracted OTA |
 | Model's output noise against the transistors' | within 15 % | not built | | |
 | Model's load term against ngspice | within 1 deg | not built | | |
 
-The 100 us ramp runs at ss_cold alone in CI. `make powerup-slow` on this revision gave 0.098
-to 0.242 mV at the four corners, with READY rising at 1.429 to 1.453 V of supply. Open items,
-with their reasons, are listed in `signoff/pending`, which CI prints.
+The OTA alone meets its DRC and LVS in `signoff run signoff/cicro_ota.toml`, with an area of
+20605 um2. The 100 us ramp runs at ss_cold alone in CI, and `make powerup-slow` runs all four
+corners, which was not run on this revision. The ss_cold run of the 100 us ramp had not ended
+when this table was written, and its figure is in the CI log of this revision. Open items, with their reasons, are listed in
+`signoff/pending`, which CI prints.
 
 ## 3 Use
 
@@ -115,11 +119,12 @@ is run by `make test`.
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
 | `make powerup-slow` | the 100 us supply ramp of the whole macro at all four corners, of which CI runs ss_cold |
+| `make crossings` | the buffer's rows at the crossings of process, passives, supply and temperature, outside CI |
 
 The project needs `signoff`, its sign-off command. Only a last line of SIGNOFF PASS from
 `signoff run` means signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`. The project also needs ngspice, xschem, Yosys, Icarus Verilog,
-OpenROAD-flow-scripts, the SKY130 PDK under `PDK_ROOT`, and Python 3 with numpy, scipy,
+`signoff/pending`. The project also needs ngspice, xschem, Magic, Netgen, KLayout, Yosys,
+Icarus Verilog, OpenROAD-flow-scripts, the SKY130 PDK under `PDK_ROOT`, and Python 3 with numpy, scipy,
 pytest and matplotlib, which `.ci/run` installs.
 
 ## 4 Repository

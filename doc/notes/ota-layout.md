@@ -4,8 +4,8 @@
 
 `cicro_ota` is drawn by `layout/cicro_ota.tcl`, a Magic script that places the kit's device
 generators and wires them. `make layout` runs it in batch Magic and writes
-`build/layout/cicro_ota.gds`, which is never committed. The cell measures 204.5 by 85.7 um,
-17,521 um2 by the LVS check's area figure, and about half of it is the MIM array. The
+`build/layout/cicro_ota.gds`, which is never committed. The cell measures 20,605 um2 by the
+LVS check's area figure, and about half of it is the MIM array. The
 floorplan is shown in the figure `doc/cicro_ota_layout.png`, drawn by `make layout-png` from
 the built GDS.
 
@@ -14,23 +14,23 @@ and Rc below the array.
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| Bias | M5, M7 | M5 (4 fingers) beside M7 (31 fingers), one well |
+| Bias | M5, M7 | M5 (4 fingers) beside M7 (25 fingers), one well |
 | Pair, upper | M1, M2 | dummy, A B B A, dummy |
 | Pair, lower | M1, M2 | dummy, B A A B, dummy |
 | Mirror and driver | M3, M4, M6 | A B B A units of one finger, then M6 (12 fingers) |
-| Passives | Rc, Cc | res_high_po 5.73 by 7.52 um, 3 by 3 MIM units of 20.88 um |
+| Passives | Rc, Cc | res_high_po 5.73 by 7.77 um, 3 by 3 MIM units of 23.38 um |
 
 ## 2 Matching
 
-Each pair device is four units of eight fingers, 9.99 by 2.75 um, placed across the two rows
+Each pair device is four units of nine fingers, 9.45 by 2.66 um, placed across the two rows
 so that both devices share one centroid. Every pair row ends in a two-finger dummy with its
 gate, drain and source on the well. Neighbouring units share a guard ring. The mirror is two
 units of one finger for each device in A B B A order. Each finger width equals the
-schematic's W over its nf on a 10 nm grid. M6 and M7 are drawn at 8.71 and 7.87 um a finger,
-which is 0.04 % and 0.05 % above the schematic's totals.
+schematic's W over its nf on a 10 nm grid. M6 is drawn at 8.89 um a finger, 0.02 % above the
+schematic's total.
 
-The schematic's Cc is nine cap_mim_m3_1 units of 20.88 um, the drawn array, which gives
-7.99 pF at tt against 7.98 pF for the former single 63.01 um plate. The top plates are OUT,
+The schematic's Cc is nine cap_mim_m3_1 units of 23.38 um, the drawn array, which gives
+9.97 pF at tt, within 0.1 % of the sizing tool's single 70.45 um plate. The top plates are OUT,
 as the kit's order of terminals requires, and the bottom plates are NC, the node between Cc
 and Rc.
 
@@ -43,28 +43,27 @@ against the estimates that the schematic carried before the layout.
 
 | Node | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| N1 | 140 | 20 |
-| OUT | 447 | 60 |
-| CS | 122 | 15 |
-| N2 | 95 | 10 |
+| N1 | 144 | 20 |
+| OUT | 534 | 60 |
+| CS | 139 | 15 |
+| N2 | 97 | 10 |
 
-Of the capacitance on OUT, 362 fF couples to NC across the edges of the MIM array, so it adds
-about 4.5 % to Cc. The extraction holds 1,376 fF of wiring in all.
+Most of the capacitance on OUT couples to NC across the edges of the MIM array, so it adds a
+few percent to Cc. The extraction holds 1,502 fF of wiring in all.
 
 ## 4 Results
 
-The buffer's rows with the extracted OTA are listed below. They come from `signoff sim
-signoff/cicro.toml noise` and `loop` at each corner with `-j 1`, and the OTA's own row from
-`signoff sim signoff/cicro_ota.toml ota_noise`. Every figure is from the extracted OTA with
-the other blocks on their schematics.
+The layout was first drawn for the 40 uA tail (17,521 um2), and then redrawn from its size
+table for the 50 uA tail (design note on the OTA input noise). The buffer's rows with the
+extracted OTA of this revision are listed below, from `signoff run signoff/cicro.toml`, and
+the OTA's own row from `signoff run signoff/cicro_ota.toml`. Every figure is from the
+extracted OTA with the other blocks on their schematics.
 
 | Corner | Output noise at 100 kHz (nV/rtHz) | Phase margin, 2 pF (deg) | Phase margin, 10 pF (deg) | OTA input noise (nV/rtHz) |
 |---|---|---|---|---|
-| tt | 34.23 | 88.09 | 83.93 | 15.37 |
-| ss_cold | 32.95 | 88.03 | 84.26 | 14.99 |
-| ss_hot | 42.20 | 86.83 | 83.19 | 18.97 |
-| ff_hot | 36.72 | 86.70 | 81.54 | 16.36 |
+| tt | 31.68 | 88.70 | 84.57 | 13.93 |
+| ss_cold | 30.51 | 88.37 | 84.61 | 13.63 |
+| ss_hot | 39.17 | 89.07 | 85.37 | 17.27 |
+| ff_hot | 34.26 | 87.51 | 82.42 | 14.97 |
 
-The limits are 45 nV/rtHz, 55 deg and 18 nV/rtHz. The OTA's input noise misses its row at
-ss_hot, on the schematic OTA as well, which the note on the OTA's input noise at ss_hot
-explains.
+The limits are 45 nV/rtHz, 55 deg and 18 nV/rtHz, and every row is met.

@@ -7,18 +7,20 @@ sizing/ota_sizes.json` (`make sizing`), which runs on the fits of `make fits`. T
 the OTA as it is built. The pair is pfet_01v8_lvt with its bodies at VDD, the mirror and driver
 are nfet_01v8_lvt, and the tail and output source are pfet_01v8 copies of the bias block's MPO
 diode. The tool minimises the input-referred thermal noise at 100 kHz and ss_hot, and holds
-every other budget line as an inequality. The drawn sizes are listed below.
+every other budget line as an inequality. The drawn sizes, for the 50 uA tail of this revision,
+are listed below. Sections 3 to 5 describe the first sizing, at a 40 uA tail, and the design
+note on the OTA input noise gives the change to 50 uA.
 
 | Device | Type | W (um) | L (um) | nf |
 |---|---|---|---|---|
-| M1, M2 | pfet_01v8_lvt, bodies at VDD | 319.68 | 2.75 | 32 |
-| M3, M4 | nfet_01v8_lvt | 10.86 | 2.23 | 2 |
-| M5 | pfet_01v8 | 31.20 | 1.00 | 4 |
-| M6 | nfet_01v8_lvt | 104.48 | 2.23 | 12 |
-| M7 | pfet_01v8 | 243.85 | 1.00 | 31 |
-| MPO | pfet_01v8 | 7.80 | 1.00 | 1 |
-| Rc (499 Ohm at tt) | res_high_po | 5.73 | 7.52 | |
-| Cc (7.98 pF at tt) | cap_mim_m3_1 | 63.01 | 63.01 | |
+| M1, M2 | pfet_01v8_lvt, bodies at VDD | 340.26 | 2.66 | 36 |
+| M3, M4 | nfet_01v8_lvt | 13.86 | 2.42 | 2 |
+| M5 | pfet_01v8 | 36.36 | 0.99 | 4 |
+| M6 | nfet_01v8_lvt | 106.66 | 2.42 | 12 |
+| M7 | pfet_01v8 | 227.34 | 0.99 | 25 |
+| MPO | pfet_01v8 | 9.09 | 0.99 | 1 |
+| Rc (513 Ohm at tt) | res_high_po | 5.73 | 7.77 | |
+| Cc (9.97 pF at tt) | cap_mim_m3_1, nine units | 23.38 | 23.38 | |
 
 The pair runs 0.035 V above the kit's vth at tt, so its fit uses a threshold 0.15 V below the
 kit's vth to keep the muCox form valid there. Its body effect is fitted as a square-root law in

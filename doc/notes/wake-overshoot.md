@@ -61,3 +61,31 @@ no undershoot after FAST and no step when FAST ends. The precharge peak comes fr
 undershoot that follows the NBIAS kick, and it stays below the final value. A scratch core deck
 with EN and FAST from kit inverters showed the same shape at ff with -40 C, ff_hot at 1.62 V and
 ss_cold at 1.98 V, with no sample above the final value.
+
+## 6 Second failure, after the 50 uA tail
+
+With the OTA sized for a 50 uA tail, MNO grew to 1.25 units of MN1 for the 12.5 uA PBIAS unit.
+The `wake` run at ff_hot then overshot by 56.8 mV: the held output peaked at 1.058 V 0.11 us
+after PD fell. A core deck with EN and FAST from kit inverters (EN at 0.1 us, FAST at 0.75 us)
+showed the cause. The start-up's MS1 (1/0.15 um) drove NBIAS to 0.645 V against its final
+0.477 V, the larger MNO then pulled PBIAS to 0.59 V, and M7's current spike lifted OUT above the
+M6 diode's level before N1 could follow.
+
+MS1 was made 0.42/1 um. The same deck then gave the precharge peaks below, with the reference
+at its final current before 0.7 us at every corner.
+
+| MS1 (um) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 1/0.15 | 0.916 V | 0.765 V | 0.931 V | 1.049 V |
+| 0.42/1 | 0.744 V | 0.750 V | 0.789 V | 0.816 V |
+
+`startup` with 30 seeds at the four corners and `dip` at tt, ss_cold and ff_hot still met their
+rows (6.29 uA and 7.05 uA at the least), and `wake` at ff_hot gave 0.020 mV of overshoot.
+
+## 7 Operating point of the hold latch
+
+The small-signal benches drove FAST low, the level that follows wake-up, and the latch then
+has two stable states in `.op`. The OTA noise bench found the held state at ss_cold, ss_hot and
+ff_hot (535 to 1670 nV/rtHz), while the buffer's benches happened to find the released one.
+Every `.op` bench now drives FAST high, which clears the latch, so the operating point is the
+released state that the macro keeps after every wake-up.
