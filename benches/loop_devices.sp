@@ -21,8 +21,8 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD VSS VREF MID VOUT PBIAS N1 CS            cicro_ota
 xdiv    VOUT MID VSS                                 cicro_divider
-xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT CS RST   cicro_pdsw
-xuvlo   VDD VSS EN PBIAS VREF VSS READY              cicro_uvlo
+xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT RST      cicro_pdsw
+xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 
 * ----------------------------------------------------------------------------
 * Load

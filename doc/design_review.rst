@@ -313,8 +313,9 @@ run.
        included
      - every transistor-level bench of the macro on the routed netlist (84 cells).
        ``powerdown_current`` at ff_hot: 0.234 uA, of which the sequencer draws 0.132 uA. The
-       kit's Liberty at ff, 100 C, 1.95 V gives 0.487 uA for the same cells, so no header is
-       needed by either figure
+       kit's Liberty at ff, 100 C, 1.95 V gives 0.487 uA for the same cells, which with the
+       core's 0.102 uA still meets the row. The Liberty has no 125 C figure, so no header is
+       fitted and the header rule stays open
    * - R16
      - the monitor's res_high_po are 1 um wide, not a kit width
      - minor

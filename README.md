@@ -85,7 +85,7 @@ FAST high so that `.op` finds the released output hold. The crossings of the cor
 | READY after a 5 us supply ramp, distance from final | at most 1 mV | 0.0002 mV | ff_hot | extracted OTA |
 | READY after a late VREF and two supply dips, distance from final | at most 1 mV | 0.0056 mV | ss_cold | extracted OTA |
 | Output distance from final when READY falls in a supply dip | at most 1 mV | 65.1 mV, missed | ss_cold | extracted OTA |
-| READY after a 100 us supply ramp, distance from final | at most 1 mV | see below | ss_cold | extracted OTA |
+| READY after a 100 us supply ramp, distance from final | at most 1 mV | 0.092 mV | ss_cold | extracted OTA |
 | Supply at which the monitor raises GOOD, mean and 3 sigma, 30 seeds | 1.30 to 1.55 V | 1.401 to 1.493 V | tt, ss_cold | extracted OTA |
 | OTA input noise at 100 kHz, OTA alone | at most 18 nV/rtHz | 17.3 nV/rtHz | ss_hot | extracted OTA |
 | Sequencer RTL bench failures | 0 | 0 | RTL | Icarus |
@@ -99,8 +99,8 @@ FAST high so that `.op` finds the released output hold. The crossings of the cor
 
 The OTA alone meets its DRC and LVS in `signoff run signoff/cicro_ota.toml`, with an area of
 20605 um2. The 100 us ramp runs at ss_cold alone in CI, and `make powerup-slow` runs all four
-corners, which was not run on this revision. The ss_cold run of the 100 us ramp had not ended
-when this table was written, and its figure is in the CI log of this revision. Open items, with their reasons, are listed in
+corners, which was not run on this revision. At ss_cold READY rose at 1.469 V of supply, and
+that one run took 58 minutes, so a whole CI run now takes about an hour (listed as open). Open items, with their reasons, are listed in
 `signoff/pending`, which CI prints.
 
 ## 3 Use
