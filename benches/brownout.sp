@@ -4,8 +4,9 @@
 * ============================================================================
 * PD falls at 0.5 us with VREF still at 0 V, and VREF rises from 3 to
 * 3.5 us. The supply then dips to 1.0 V, below the monitor's falling trip,
-* and later to 0 V, which fires the power-on reset. Each dip falls in 1 us,
-* holds for 0.5 us and recovers in 1 us.
+* and later to 0 V. Each dip falls in 1 us, holds for 0.5 us and recovers
+* in 1 us. The dip to 0 V is too short to fire the power-on reset, so the
+* sequencer comes back from whatever state its flops kept.
 
 .param t_vref=3u t_dip=5.5u t_deep=10u
 vdd      VDD 0 pwl(0 {vdd}
