@@ -85,7 +85,7 @@ C {lab_pin.sym} 400 -460 0 0 {name=lmhg lab=GOODB}
 C {lab_pin.sym} 440 -430 0 1 {name=lmhd lab=T1}
 C {lab_pin.sym} 440 -490 0 1 {name=lmhs lab=VDD}
 C {lab_pin.sym} 440 -460 0 1 {name=lmhb lab=VDD}
-T {Comparator on VREF, 2 uA tail from PBIAS, off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
+T {Comparator on VREF, tail of about 2 uA from PBIAS, off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MT
 W=1.56
 L=1

@@ -11,7 +11,7 @@ power-on reset clears the whole sequencer, and the wake-up starts over.
 
 GOOD is the NOR of two comparators on one res_high_po string. The first holds GOOD low until
 the sense tap (10 of 28 units) passes VREF. The second holds it low while VREF is below the tap
-TV (5 of 28 units), 0.18 VDD or 0.32 V at 1.8 V. Both have a 2 uA tail from PBIAS and a weak
+TV (5 of 28 units), 0.18 VDD or 0.32 V at 1.8 V. Both have a tail of about 2 uA from PBIAS and a weak
 pull-up on their output, so a comparator starved of headroom reads not good.
 
 ## 2 Failure

@@ -45,8 +45,9 @@ sequencer's counts are unchanged (BIAS_CYCLES 10, FAST_CYCLES 12, SETTLE_CYCLES 
 
 ## 5 Results
 
-The table below gives the `wake` runs of this revision, one `signoff sim` run a corner, schematic
-transistors with the sequencer's mapped netlist. The precharge peak is the highest output before
+The table below gives the `wake` runs that closed the case, one `signoff sim` run a corner, with
+the 40 uA tail, schematic transistors and the sequencer's mapped netlist. Section 6 gives the
+runs after the 50 uA tail. The precharge peak is the highest output before
 FAST rises.
 
 | Corner | Wake time (us) | Overshoot (mV) | Output error (mV) | READY distance (mV) | Precharge level and peak (V) |
