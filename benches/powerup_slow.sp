@@ -3,16 +3,18 @@
 * powerup_slow.sp   Slow supply ramp with PD low
 * ============================================================================
 * VDD rises to v_start in 2 us and then ramps to the corner's supply in
-* `ramp`, with PD held low and the clock running. The reset falls long
-* before the output can regulate, so READY must wait for the supply monitor.
-* The 100 us ramp from 0 V runs for about 40 minutes a corner, so CI rises
-* to 0.6 V and ramps from there in 25 us (about 41 mV/us at ss_cold, where
-* the reset falls at 1.16 V and the count alone would end 1.7 us before the
-* output is within 1 mV), and `make powerup-slow` runs the 100 us ramp at
-* all four corners.
+* `ramp`, with PD held low and the clock running, and the record runs on
+* for `tail`. The reset falls long before the output can regulate, so READY
+* must wait for the supply monitor. The 100 us ramp from 0 V runs for about
+* 40 minutes a corner, so CI rises to 0.9 V in 2 us and ramps from there in
+* 17.6 us (about 41 mV/us at ss_cold, where the reset falls at 1.17 V and
+* the count alone would end 1.6 us before the output is within 1 mV), and
+* `make powerup-slow` runs the 100 us ramp from 0 V at all four corners.
+* The reset falls 6.5 us into that ramp, so its level detector and its
+* delay both act on the slow part.
 
-.param ramp=100u v_start=0
-.csparam tstop={ramp+12u}
+.param ramp=100u v_start=0 tail=10u
+.csparam tstop={2u+ramp+tail}
 vdd      VDD 0 pwl(0 0 2u {v_start} {2u+ramp} {vdd})
 vss      VSS 0 0
 vref     REF 0 0.5
