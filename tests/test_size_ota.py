@@ -49,6 +49,49 @@ def test_thermal_noise_term_scales_as_inverse_gm():
     assert single == pytest.approx(4.0 * 1.380649e-23 * 300.0 * 0.7 / 1e-4, rel=1e-12)
 
 
+def test_mirror_flicker_has_a_known_answer():
+    # Nf 1e-10 V^2 um^2 at 100 kHz, 10/2 um, exponent 1.2, gm3/gm1 = 0.5, at 10 Hz:
+    # 2 x 1e-10 / (20 x 1e5) x 1e4^1.2 x 0.25 = 1.5774e-12 V^2/Hz, 1.256 uV/rtHz
+    psd = size_ota.mirror_flicker_psd(1e-10, 1.2, 1e5, 10.0, 10.0, 2.0, 0.5)
+    assert psd == pytest.approx(1.5774e-12, rel=1e-4)
+    assert math.sqrt(psd) == pytest.approx(1.256e-6, rel=1e-3)
+
+    # a 1/f law would give 1e4 / 1e4^1.2 = 0.158 of it
+    assert size_ota.mirror_flicker_psd(1e-10, 1.0, 1e5, 10.0, 10.0, 2.0, 0.5) / psd == \
+        pytest.approx(10.0 ** -0.8, rel=1e-9)
+
+
+def test_mirror_flicker_falls_as_the_square_of_l3_at_fixed_overdrive():
+    # At a fixed overdrive and current W3 follows L3 and gm3 stays, so the term
+    # goes as Nf(L3) / L3^2, with the fitted Nf rising as L3^n3.
+    fit = size_ota.load_fits(FITS)["nfet_01v8_lvt"]
+    n3 = fit.nf_coefficients[3]
+    assert 0.1 < n3 < 0.5
+
+    def term(length):
+        width = 6.0 * length
+        return size_ota.mirror_flicker_psd(fit.flicker_constant(0.17, length), fit.flicker_exponent,
+                                           fit.noise_frequency, 10.0, width, length, 0.66)
+
+    assert term(4.0) / term(2.0) == pytest.approx(2.0 ** (n3 - 2.0), rel=1e-9)
+    assert 0.25 < term(4.0) / term(2.0) < 0.4
+    assert fit.flicker_exponent == pytest.approx(1.2, abs=0.01)
+
+
+def test_mirror_flicker_of_the_committed_sizes():
+    # the drawn mirror at tt, recomputed from the committed operating point
+    record = json.loads(open(COMMITTED_SIZES).read())
+    fit = size_ota.load_fits(FITS)["nfet_01v8_lvt"]
+    figures = record["figures"]
+    m3 = record["sizes"]["m3"]
+    ratio = figures["gm3_s"]["tt"] / figures["gm1_s"]["tt"]
+    psd = size_ota.mirror_flicker_psd(fit.flicker_constant(figures["vov_v"]["tt"]["m3"], m3["l_um"]),
+                                      fit.flicker_exponent, fit.noise_frequency, 10.0,
+                                      m3["w_um"], m3["l_um"], ratio)
+    assert math.sqrt(psd) == pytest.approx(figures["mirror_flicker_v_rthz"]["tt"], rel=1e-9)
+    assert 0.7e-6 < math.sqrt(psd) <= 0.78e-6
+
+
 def test_cc_is_set_by_the_corner_that_needs_most_in_either_order():
     # the largest gm1 and the smallest gm6 sit at different corners
     gm1 = {"tt": 3e-4, "ss_cold": 2e-4, "ff_hot": 4e-4}
@@ -215,6 +258,25 @@ def test_fit_of_the_wrong_device_is_refused(tmp_path, capsys):
     assert "expected 'sky130_fd_pr__pfet_01v8_lvt'" in capsys.readouterr().err
 
 
+def test_fit_without_a_flicker_exponent_is_refused(tmp_path, capsys):
+    copy_fits(tmp_path)
+    path = tmp_path / "nfet_01v8_lvt.json"
+    record = json.loads(path.read_text())
+    del record["nf_fit"]["flicker_exponent_mean"]
+    path.write_text(json.dumps(record))
+    assert run_tool(PROJECT_SPEC, tmp_path, tmp_path / "out.json") == 2
+    assert "missing key 'nf_fit.flicker_exponent_mean'" in capsys.readouterr().err
+
+
+def test_specification_without_the_mirror_flicker_limit_is_refused(tmp_path, capsys):
+    spec = json.loads(open(PROJECT_SPEC).read())
+    del spec["limits"]["mirror_flicker_max"]
+    path = tmp_path / "spec.json"
+    path.write_text(json.dumps(spec))
+    assert run_tool(str(path), FITS, tmp_path / "out.json") == 2
+    assert "missing key 'limits.mirror_flicker_max'" in capsys.readouterr().err
+
+
 def test_specification_without_a_limit_is_refused(tmp_path, capsys):
     spec = json.loads(open(PROJECT_SPEC).read())
     del spec["limits"]["offset_sigma_max"]
@@ -260,6 +322,15 @@ def test_feasible_specification_meets_every_constraint(tmp_path, capsys):
     for (_, label, *_), row in zip(rows, record["constraints"]):
         line = next(line for line in printed.splitlines() if line.startswith(label + " "))
         assert f"{row['slack']:+.3f}" in line and "met" in line
+
+    # the mirror's 10 Hz flicker is held, and its slack is printed in uV/rtHz
+    mirror = next(row for row in record["constraints"] if row["name"] == "mirror_flicker")
+    assert mirror["kind"] == "max" and mirror["unit"] == "uV/rtHz"
+    assert mirror["bound"] == pytest.approx(spec["limits"]["mirror_flicker_max"] * 1e6, rel=1e-12)
+    assert 0 <= mirror["slack"] < 0.1 * mirror["bound"]
+    assert mirror["value"] == pytest.approx(record["figures"]["mirror_flicker_v_rthz"]["tt"] * 1e6, rel=1e-9)
+    line = next(line for line in printed.splitlines() if line.startswith("mirror flicker at f_mirror"))
+    assert f"{mirror['slack']:+.3f}" in line and line.rstrip().endswith("met")
 
     sizes = record["sizes"]
     for device in size_ota.DEVICES:
@@ -320,6 +391,18 @@ def test_project_specification_meets_every_constraint(tmp_path):
             assert row[name] == expected[name], (row["name"], name)
         for name in ("value", "slack"):
             assert row[name] == pytest.approx(expected[name], **CONSTRAINT_TOLERANCE), (row["name"], name)
+
+
+def test_unreachable_mirror_flicker_exits_non_zero(tmp_path, capsys):
+    # with the tail held at the MPO's overdrive, the mirror cannot reach 0.5 uV/rtHz
+    spec = json.loads(open(PROJECT_SPEC).read())
+    spec["limits"]["mirror_flicker_max"] = 0.5e-6
+    path = tmp_path / "spec.json"
+    path.write_text(json.dumps(spec))
+    output = tmp_path / "sizes.json"
+    assert run_tool(str(path), FITS, output) == 1
+    assert "no design meets every constraint" in capsys.readouterr().err
+    assert not json.loads(output.read_text())["feasible"]
 
 
 def test_infeasible_specification_exits_non_zero(tmp_path, capsys):

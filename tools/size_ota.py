@@ -34,6 +34,9 @@ DEVICE_TYPE = {"m1": PAIR, "m2": PAIR, "m3": MIRROR, "m4": MIRROR,
 # M5 is four PBIAS units and the unit is the bias block's MPO diode
 TAIL_UNITS = 4
 
+# Each pair device is drawn as four common-centroid units of equal fingers
+PAIR_UNITS = 4
+
 
 class FitError(Exception):
     pass
@@ -246,6 +249,7 @@ class DeviceFit:
         self.kgg = _scalar(record, "kgg", where, positive=True)
         self.nf_coefficients = _array(record, "nf_fit.coefficients", where, shape=(4,))
         self.noise_frequency = _scalar(record, "nf_fit.frequency_hz", where, positive=True)
+        self.flicker_exponent = _scalar(record, "nf_fit.flicker_exponent_mean", where, positive=True)
         self.gamma_coefficients = _array(record, "gamma_fit.coefficients", where, shape=(3,))
         self.cvt = _scalar(record, "cvt", where, positive=True)
         self.cbeta = _scalar(record, "cbeta", where, non_negative=True)
@@ -362,6 +366,7 @@ SPEC_NUMBERS = [
     "limits.gbw_min", "limits.slew_rate_min", "limits.area_max_um2", "limits.headroom_margin",
     "limits.pair_saturation_margin", "limits.l5_max", "limits.m6_current_min_cold",
     "limits.feedback_pole_ratio_min", "limits.input_noise_expected",
+    "limits.mirror_flicker_max", "limits.mirror_flicker_frequency",
     "technology.contact_length", "technology.grid", "technology.finger_width_max",
     "technology.rounding_margin",
 ]
@@ -393,7 +398,7 @@ def load_spec(path):
     if (not isinstance(gain_corners, list) or not gain_corners
             or not all(corner in CORNERS for corner in gain_corners)):
         raise SpecError(f"{path}: 'limits.dc_gain_corners' must list corners out of {', '.join(CORNERS)}")
-    for key in ("pair_saturation_corner", "headroom_corner", "noise_corner"):
+    for key in ("pair_saturation_corner", "headroom_corner", "noise_corner", "mirror_flicker_corner"):
         if limits.get(key) not in CORNERS:
             raise SpecError(f"{path}: 'limits.{key}' must be one of {', '.join(CORNERS)}")
     for variable in VARIABLES:
@@ -456,6 +461,16 @@ def compensation_corner(gm1_by_corner, gm6_by_corner, c1, c2, pole_ratio, drawn=
 def thermal_psd(gm, temperature_k, gamma):
     """Gate-referred channel thermal noise of one device, V^2/Hz."""
     return 4.0 * BOLTZMANN * temperature_k * gamma / gm
+
+
+def mirror_flicker_psd(constant, exponent, fit_frequency, frequency, width, length, gm_ratio):
+    """Flicker of M3 and M4 at the input, V^2/Hz, from Nf fitted at fit_frequency.
+
+    The kit's NMOS flicker falls as 1/f^1.2, so a constant taken at 100 kHz
+    is carried down to low frequency by the fitted exponent, not by 1/f.
+    """
+    return (2.0 * constant / (width * length * fit_frequency)
+            * (fit_frequency / frequency) ** exponent * gm_ratio ** 2)
 
 
 def pair_saturation(vcm, vsg1, vgs3, vgs6, vdsat1):
@@ -662,6 +677,12 @@ def evaluate(fits, spec, sizes, currents, vov_tt=None, cc=None):
                          "flicker": math.sqrt(flicker),
                          "total": math.sqrt(first + second + flicker)}
     worst = noise[limits["noise_corner"]]
+    mirror_flicker = {
+        corner: math.sqrt(mirror_flicker_psd(
+            mirror.flicker_constant(typical["vov"]["m3"], l3), mirror.flicker_exponent,
+            mirror.noise_frequency, limits["mirror_flicker_frequency"], w3, l3,
+            points[corner]["gm"]["m3"] / points[corner]["gm"]["m1"]))
+        for corner in CORNERS}
 
     # offset, pair and mirror
     ratio = typical["gm"]["m3"] / typical["gm"]["m1"]
@@ -701,6 +722,7 @@ def evaluate(fits, spec, sizes, currents, vov_tt=None, cc=None):
         "thermal_second_stage": worst["thermal_second_stage"],
         "flicker_noise": worst["flicker"],
         "input_noise": worst["total"],
+        "mirror_flicker": mirror_flicker,
         "offset_sigma": offset,
         "area": area, "area_gates": gate_area, "area_diffusion": diffusion_area, "area_cc": cc_area,
         "feedback_pole": feedback_pole, "crossover": crossover,
@@ -716,6 +738,7 @@ CONSTRAINTS = [
     ("tail_current_max",   "tail current I5 at budget (max)",         "uA",      1e6),
     ("tail_current_min",   "tail current I5 at budget (min)",         "uA",      1e6),
     ("flicker_noise",      "flicker noise at f_noise, input",         "nV/rtHz", 1e9),
+    ("mirror_flicker",     "mirror flicker at f_mirror, input",       "uV/rtHz", 1e6),
     ("offset_sigma",       "offset sigma, input (pair, mirror)",      "mV",      1e3),
     ("dc_gain",            "A0, loaded, at",                          "dB",      1.0),
     ("gbw",                "GBW at tt",                               "MHz",     1e-6),
@@ -753,6 +776,8 @@ def constraint_values(result, sizes, currents, spec):
         "tail_current_max":  (currents["i5"], "max", budget),
         "tail_current_min":  (currents["i5"], "min", budget * (1.0 - spec["tail_current_tolerance"])),
         "flicker_noise":     (result["flicker_noise"], "max", limits["flicker_noise_max"]),
+        "mirror_flicker":    (result["mirror_flicker"][limits["mirror_flicker_corner"]], "max",
+                              limits["mirror_flicker_max"]),
         "offset_sigma":      (result["offset_sigma"], "max", limits["offset_sigma_max"]),
         "gbw":               (result["gbw"]["tt"], "min", limits["gbw_min"]),
         "slew_rate":         (result["slew_rate"], "min", limits["slew_rate_min"]),
@@ -906,15 +931,16 @@ def rounded_design(fits, spec, sizes, currents):
     return snapped, flow, result, drawn
 
 
-def finger_plan(width, limit, grid):
+def finger_plan(width, limit, grid, multiple=2):
     fingers = max(1, math.ceil(width / limit - 1e-9))
-    if fingers > 1 and fingers % 2:
-        fingers += 1
+    if fingers > 1 and fingers % multiple:
+        fingers += multiple - fingers % multiple
     return fingers, snap(width / fingers, grid)
 
 
 def size_table(sizes, spec, unit=None):
-    """Fingers of at most the finger limit, M5 and M7 in fingers of about one PBIAS unit."""
+    """Fingers of at most the finger limit, M5 and M7 in fingers of about one PBIAS unit,
+    the pair in a multiple of its common-centroid units."""
     grid = spec["technology"]["grid"]
     limit = spec["technology"]["finger_width_max"]
     table = {}
@@ -924,6 +950,8 @@ def size_table(sizes, spec, unit=None):
             per_unit = max(1, math.ceil(unit / limit - 1e-9))
             fingers = max(1, round(width / unit)) * per_unit
             finger_width = snap(width / fingers, grid)
+        elif device in ("m1", "m2"):
+            fingers, finger_width = finger_plan(width, limit, grid, PAIR_UNITS)
         else:
             fingers, finger_width = finger_plan(width, limit, grid)
         table[device] = {"w_um": width, "l_um": length, "nf": fingers, "finger_w_um": finger_width}
@@ -998,6 +1026,7 @@ def figures(result, currents):
         "thermal_noise_first_stage_v_rthz": result["thermal_first_stage"],
         "thermal_noise_second_stage_v_rthz": result["thermal_second_stage"],
         "flicker_noise_v_rthz": result["flicker_noise"],
+        "mirror_flicker_v_rthz": result["mirror_flicker"],
         "input_noise_total_v_rthz": result["input_noise"],
         "offset_sigma_v": result["offset_sigma"],
         "slew_rate_v_per_s": result["slew_rate"],
@@ -1059,6 +1088,8 @@ def report(problem, outcome, raw, rounded, spec):
          % (spec["limits"]["input_noise_expected"] * 1e9), f"{r['input_noise'] * 1e9:.3f}", "nV/rtHz"],
         ["input noise " + " / ".join(CORNERS), joined({c: noise[c]["total"] for c in CORNERS}, 1e9, 2),
          "nV/rtHz"],
+        ["mirror flicker at %g Hz, input, " % spec["limits"]["mirror_flicker_frequency"]
+         + " / ".join(CORNERS), joined(r["mirror_flicker"], 1e9, 0), "nV/rtHz"],
         ["gm1 " + " / ".join(CORNERS), joined({c: points[c]["gm"]["m1"] for c in CORNERS}, 1e6, 0), "uS"],
         ["gm6 " + " / ".join(CORNERS), joined({c: points[c]["gm"]["m6"] for c in CORNERS}, 1e6, 0), "uS"],
         ["VSB of M1 " + " / ".join(CORNERS), joined({c: points[c]["vsb1"] for c in CORNERS}, 1.0, 3), "V"],
@@ -1096,6 +1127,8 @@ MODEL_NOTES = [
     "corner currents: tail and M7 scale with the bias ratio of the corner, the divider "
     "current with its own ratio, the load current is VOUT / R_load",
     "flicker from ln(Nf) fitted at tt, with the gm ratio of the corner",
+    "mirror flicker at low frequency from the Nf of 100 kHz and the fitted 1/f exponent "
+    "(1.2 for nfet_01v8_lvt), typical Nf with the gm ratio of the corner",
     "offset from the kit's Vt mismatch constants (model file), pair and mirror",
     "M5 is four PBIAS units of the bias block's MPO diode (W5 / 4, L5), M7 = M5 I7 / I5",
 ]

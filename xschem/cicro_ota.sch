@@ -37,9 +37,9 @@ C {lab_pin.sym} 120 -300 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -270 0 1 {name=l4 lab=CS}
 T {Input pair, bodies at VDD for headroom at ff and 125 C, near weak inversion for noise, L1 for A0} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=M1
-W=340.26
-L=2.66
-nf=36
+W=297.87
+L=2.13
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,9 +55,9 @@ C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=CS}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=N2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 0 {name=M2
-W=340.26
-L=2.66
-nf=36
+W=297.87
+L=2.13
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,11 +72,11 @@ C {lab_pin.sym} 180 -120 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 220 -150 0 1 {name=l10 lab=CS}
 C {lab_pin.sym} 220 -120 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 220 -90 0 1 {name=l12 lab=N1}
-T {NMOS mirror, lvt to keep the pair saturated at ff and 125 C, L3 = L6 for A0} 0 0 0 0 0.25 0.25 {}
+T {NMOS mirror, lvt to keep the pair saturated at ff and 125 C, L3 = L6 long for its 10 Hz flicker} 0 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=M3
-W=13.86
-L=2.42
-nf=2
+W=23.33
+L=3.82
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,9 +92,9 @@ C {lab_pin.sym} 20 50 0 1 {name=l14 lab=N2}
 C {lab_pin.sym} 20 80 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 110 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 80 0 0 {name=M4
-W=13.86
-L=2.42
-nf=2
+W=23.33
+L=3.82
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 220 80 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 220 110 0 1 {name=l20 lab=VSS}
 T {Output source, 25 MPO units (312 uA), L7 = L5 and the overdrive of M5} 500 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M7
-W=227.34
+W=228.72
 L=0.99
 nf=25
 mult=1
@@ -130,9 +130,9 @@ C {lab_pin.sym} 620 -300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 620 -270 0 1 {name=l24 lab=OUT}
 T {Driver, current density of M3 for zero systematic offset, overdrive of M7} 500 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 80 0 0 {name=M6
-W=106.66
-L=2.42
-nf=12
+W=180.64
+L=3.82
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,42 +147,42 @@ C {lab_pin.sym} 580 80 0 0 {name=l25 lab=N1}
 C {lab_pin.sym} 620 50 0 1 {name=l26 lab=OUT}
 C {lab_pin.sym} 620 80 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 110 0 1 {name=l28 lab=VSS}
-T {Rc = 1/gm6 at tt, 513 Ohm} 400 -200 0 0 0.25 0.25 {}
+T {Rc = 1/gm6 at tt, 509 Ohm} 400 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 420 -120 0 0 {name=R1
 W=5.73
-L=7.77
+L=7.70
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 420 -150 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 420 -90 0 0 {name=l30 lab=NC}
 C {lab_pin.sym} 400 -120 0 0 {name=l31 lab=VSS}
-T {Cc 9.97 pF typical for a pole ratio of 3 at ff_hot with the low MIM corner, the corner that needs most} 500 -200 0 0 0.25 0.25 {}
-T {Nine 23.38 um units, the drawn array, within 0.1 % of one 70.45 um plate} 500 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+T {Cc 12.96 pF typical for a pole ratio of 3 at ff_hot with the low MIM corner, the corner that needs most} 500 -200 0 0 0.25 0.25 {}
+T {Nine 26.69 um units, the drawn array, within 0.1 % of one 80.36 um plate} 500 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -120 0 0 {name=C1 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l32 lab=OUT}
 C {lab_pin.sym} 540 -90 0 0 {name=l33 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -120 0 0 {name=C2 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -120 0 0 {name=C2 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -150 0 0 {name=l34 lab=OUT}
 C {lab_pin.sym} 600 -90 0 0 {name=l35 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -120 0 0 {name=C3 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -120 0 0 {name=C3 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 660 -150 0 0 {name=l36 lab=OUT}
 C {lab_pin.sym} 660 -90 0 0 {name=l37 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -120 0 0 {name=C4 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -120 0 0 {name=C4 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -150 0 0 {name=l38 lab=OUT}
 C {lab_pin.sym} 720 -90 0 0 {name=l39 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -120 0 0 {name=C5 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -120 0 0 {name=C5 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 -150 0 0 {name=l40 lab=OUT}
 C {lab_pin.sym} 780 -90 0 0 {name=l41 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -120 0 0 {name=C6 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -120 0 0 {name=C6 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 -150 0 0 {name=l42 lab=OUT}
 C {lab_pin.sym} 840 -90 0 0 {name=l43 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -120 0 0 {name=C7 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -120 0 0 {name=C7 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -150 0 0 {name=l44 lab=OUT}
 C {lab_pin.sym} 900 -90 0 0 {name=l45 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -120 0 0 {name=C8 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -120 0 0 {name=C8 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 -150 0 0 {name=l46 lab=OUT}
 C {lab_pin.sym} 960 -90 0 0 {name=l47 lab=NC}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -120 0 0 {name=C9 model=cap_mim_m3_1 W=23.38 L=23.38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -120 0 0 {name=C9 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 0 {name=l48 lab=OUT}
 C {lab_pin.sym} 1020 -90 0 0 {name=l49 lab=NC}
