@@ -14,18 +14,18 @@
 
 #       role     device                        finger_w  l      fingers  units
 set devices {
-        pair     sky130_fd_pr__pfet_01v8_lvt   9.45      2.66   9        4
-        dummy    sky130_fd_pr__pfet_01v8_lvt   9.45      2.66   2        1
-        mirror   sky130_fd_pr__nfet_01v8_lvt   6.93      2.42   1        2
+        pair     sky130_fd_pr__pfet_01v8_lvt   9.31      2.13   8        4
+        dummy    sky130_fd_pr__pfet_01v8_lvt   9.31      2.13   2        1
+        mirror   sky130_fd_pr__nfet_01v8_lvt   5.83      3.82   2        2
         tail     sky130_fd_pr__pfet_01v8       9.09      0.99   4        1
-        source   sky130_fd_pr__pfet_01v8       9.09      0.99   25       1
-        driver   sky130_fd_pr__nfet_01v8_lvt   8.89      2.42   12       1
+        source   sky130_fd_pr__pfet_01v8       9.15      0.99   25       1
+        driver   sky130_fd_pr__nfet_01v8_lvt   9.03      3.82   20       1
 }
 
 #       role     device                        w         l      columns  rows
 set passives {
-        rc       sky130_fd_pr__res_high_po_5p73  5.73    7.77   1        1
-        cc       sky130_fd_pr__cap_mim_m3_1      23.38   23.38  3        3
+        rc       sky130_fd_pr__res_high_po_5p73  5.73    7.70   1        1
+        cc       sky130_fd_pr__cap_mim_m3_1      26.69   26.69  3        3
 }
 
 foreach {role device fw l nf units} $devices {
@@ -231,7 +231,9 @@ foreach kind {A B} {
 }
 set ring_left  $pair_left
 
-set x_n1  [expr {$pair_right + 2.0}]
+# N1 and OUT columns clear of both the pair and the driver, the wider row
+set driver_edge [expr {$pair_left + 8.0 * [ring_x mirror] + 1.5 + 2.0 * [ring_x driver]}]
+set x_n1  [expr {max($pair_right, $driver_edge) + 2.0}]
 set x_out [expr {$x_n1 + 1.6}]
 
 foreach row {1 2} {
@@ -263,7 +265,7 @@ foreach row {1 2} {
         }
         set device [expr {$kind eq "A" ? "m1" : "m2"}]
         place_mos ${device}_${row}_$index pair $cx $cy
-        drains_sources pair $cx [expr {$kind eq "A" ? $y_n2 : $y_n1}] $y_cs
+        drains_sources pair $cx $y_cs [expr {$kind eq "A" ? $y_n2 : $y_n1}]
 
         # gate to its input track
         set gy [gate_bar pair $cx $cy $side]
@@ -358,10 +360,11 @@ foreach kind {A B B A} {
     set x [expr {$x + 2.0 * $mirror_rx}]
     set device [expr {$kind eq "A" ? "m3" : "m4"}]
     place_mos ${device}_[llength $mirror_x] mirror $cx $y_bottom
-    drains_sources mirror $cx [expr {$kind eq "A" ? $y_n2m : $y_n1m}] $y_vss
+    drains_sources mirror $cx $y_vss [expr {$kind eq "A" ? $y_n2m : $y_n1m}]
     set gy [gate_bar mirror $cx $y_bottom 1]
-    cut via1 $cx $gy
-    vwire m2 $cx $gy $y_n2m 0.26
+    set gx [finger_x mirror $cx 0]
+    cut via1 $gx $gy
+    vwire m2 $gx $gy $y_n2m 0.26
 }
 set mirror_right $x
 
