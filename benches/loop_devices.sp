@@ -38,6 +38,7 @@ let i_ref_ua = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 let i_m6_ua = 1e6*@m.xota.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
 let m5_headroom_mv = 1e3*(abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat]))
 let m1_headroom_mv = 1e3*(abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-print i_ref_ua i_m6_ua m5_headroom_mv m1_headroom_mv
+let m2_headroom_mv = 1e3*(abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+print i_ref_ua i_m6_ua m5_headroom_mv m1_headroom_mv m2_headroom_mv
 .endc
 .end

@@ -14,3 +14,6 @@ The mirror's current noise reaches the input through gm3/gm1, and the headroom a
 the mirror's overdrive, so the pair's transconductance was raised instead: a 400/1 pair in weak
 inversion lowered the same run to 39.9 nV/rtHz once its bodies had moved to VDD. The sizing
 tool's objective includes M3 and M4.
+
+This note is about the thermal noise at 100 kHz. The mirror's flicker at low frequency, which
+makes nearly all of the output noise at 10 Hz, is in the design note on the OTA mirror flicker.

@@ -7,24 +7,26 @@ sizing/ota_sizes.json` (`make sizing`), which runs on the fits of `make fits`. T
 the OTA as it is built. The pair is pfet_01v8_lvt with its bodies at VDD, the mirror and driver
 are nfet_01v8_lvt, and the tail and output source are pfet_01v8 copies of the bias block's MPO
 diode. The tool minimises the input-referred thermal noise at 100 kHz and ss_hot, and holds
-every other budget line as an inequality. The drawn sizes, for the 50 uA tail of this revision,
-are listed below. Sections 3 to 5 describe the first sizing, at a 40 uA tail, and the design
-note on the OTA input noise gives the change to 50 uA.
+every other budget line as an inequality. The drawn sizes, for the 50 uA tail and the mirror
+flicker line of this revision, are listed below. Sections 3 to 5 describe the first sizing, at a
+40 uA tail. The design note on the OTA input noise gives the change to 50 uA, and the design note
+on the OTA mirror flicker the longer mirror and driver.
 
 | Device | Type | W (um) | L (um) | nf |
 |---|---|---|---|---|
-| M1, M2 | pfet_01v8_lvt, bodies at VDD | 340.26 | 2.66 | 36 |
-| M3, M4 | nfet_01v8_lvt | 13.86 | 2.42 | 2 |
+| M1, M2 | pfet_01v8_lvt, bodies at VDD | 297.87 | 2.13 | 32 |
+| M3, M4 | nfet_01v8_lvt | 23.33 | 3.82 | 4 |
 | M5 | pfet_01v8 | 36.36 | 0.99 | 4 |
-| M6 | nfet_01v8_lvt | 106.66 | 2.42 | 12 |
-| M7 | pfet_01v8 | 227.34 | 0.99 | 25 |
+| M6 | nfet_01v8_lvt | 180.64 | 3.82 | 20 |
+| M7 | pfet_01v8 | 228.72 | 0.99 | 25 |
 | MPO | pfet_01v8 | 9.09 | 0.99 | 1 |
-| Rc (513 Ohm at tt) | res_high_po | 5.73 | 7.77 | |
-| Cc (9.97 pF at tt) | cap_mim_m3_1, nine units | 23.38 | 23.38 | |
+| Rc (509 Ohm at tt) | res_high_po | 5.73 | 7.70 | |
+| Cc (12.96 pF at tt) | cap_mim_m3_1, nine units | 26.69 | 26.69 | |
 
 The pair runs 0.035 V above the kit's vth at tt, so its fit uses a threshold 0.15 V below the
 kit's vth to keep the muCox form valid there. Its body effect is fitted as a square-root law in
-VSB at every corner, to 6 mV, and its capacitances and noise at 0.6 V of VSB. Cc is the largest
+VSB at every corner, to 6 mV, and its capacitances and noise at 0.6 V of VSB. W5 and L5 are held
+to four units of the bias block's MPO, so the mirror's overdrive is the MPO's. Cc is the largest
 plate that gives a pole ratio of 3 at each corner with that corner's gm1, gm6 and MIM corner
 (high at ss_cold and ss_hot, low at ff_hot). It is set by ff_hot, where the low MIM corner
 leaves 11 % less capacitance than at tt.
@@ -40,11 +42,14 @@ rebudgeted as below. No row of the specification changes.
 | Finite-gain line of the error budget | 1.0 mV | 2.0 mV |
 | Flicker at 100 kHz, input | 7 nV/rtHz | 12 nV/rtHz |
 | Thermal at 100 kHz, input | 15 nV/rtHz | minimised, thermal and flicker together expected under 18 nV/rtHz |
-| Area, Cc included | 4000 um2 | 8000 um2 |
+| Area, Cc included | 4000 um2 | 8000 um2, then 9500 um2 for the longer mirror |
 | Pair VSD less Vdsat at ff_hot, 1.57 times the typical tail current | none | 50 mV |
+| Slew rate I5/Cc | 5 V/us | 3.5 V/us, for the longer mirror |
+| Mirror flicker at 10 Hz, input, tt | none | 0.78 uV/rtHz |
 
-GBW (4 MHz), slew (5 V/us), offset sigma (1.2 mV), the 40 uA tail, L5 of 1 um or less and the
-tail headroom at ss_cold (50 mV) are unchanged. The specification keeps its margin on the new
+GBW (4 MHz), offset sigma (1.2 mV), the 40 uA tail, L5 of 1 um or less and the tail headroom
+at ss_cold (50 mV) are unchanged. The area and slew lines were moved with the mirror flicker
+line (design note on the OTA mirror flicker). The specification keeps its margin on the new
 lines. The output error becomes 2.0 + 2.0 + (7.2^2 + 3.0^2)^0.5 = 11.8 mV against 15 mV. An
 input noise of 18 nV/rtHz gives (36^2 + 9.4^2 + 16.2^2 + 5^2)^0.5 = 40.9 nV/rtHz at the output
 against 45 nV/rtHz.
