@@ -109,4 +109,5 @@ The integrated stretch row is met at every corner, with 10 % margin at ss_hot. T
 still makes 95 to 97 % of the noise power at 10 Hz, and the pair 2.5 to 4.4 %. The wake-up
 overshoot is 0.0015 mV at the most (ff_hot) and READY rises with the output within 2.1e-6 mV of
 final. The supply current at tt is 421.2 uA (`supply`) and the model's noise agrees with the
-transistors within 0.57 % at tt (`model`).
+transistors within 0.57 % at tt (`model`). The power-down current at ff_hot is 0.194 uA
+(`powerdown`, clock running).
