@@ -375,3 +375,92 @@ def test_brownout_without_absent_vref_fails():
     time, vout, ready, supply, vref = brownout_record()
     with pytest.raises(measure.MeasureError):
         measure.brownout_figures(time, vout, ready, supply, np.full_like(vref, 0.5))
+
+
+# ----------------------------------------------------------------------------
+# Late reference
+# ----------------------------------------------------------------------------
+
+def late_vref_record(ready_at, good_at=8e-6, release=0.5e-6, start=5.5e-6, ramp=5e-6,
+                     end=12e-6, vdd=1.8, tau=0.1e-6):
+    """VREF ramps from 0 to 0.5 V, and VOUT follows twice it through one
+    pole of tau. READY and GOOD step at the given times."""
+    time = np.linspace(0, end, 48001)
+    pd = np.where(time < release, vdd, 0.0)
+    vref = 0.5 * np.clip((time - start) / ramp, 0.0, 1.0)
+    step = time[1] - time[0]
+    vout = np.zeros_like(time)
+    for i in range(1, len(time)):
+        vout[i] = vout[i - 1] + (2 * vref[i] - vout[i - 1]) * step / tau
+    ready = np.where(time < ready_at, 0.0, vdd)
+    good = np.where(time < good_at, 0.0, vdd)
+    supply = np.full_like(time, vdd)
+    return time, vout, ready, pd, supply, vref, good
+
+
+def test_late_vref_ready_on_the_ramp():
+    # on the ramp the output lags twice VREF by its slope times tau
+    figures = measure.late_vref_figures(*late_vref_record(ready_at=9e-6))
+    expected = 1000 * (1.0 - 2 * 0.5 * 3.5 / 5 + 0.2 * 0.1)
+    assert figures["ready_err_mv"] == pytest.approx(expected, rel=0.01)
+    assert figures["t_ready_us"] == pytest.approx(8.5, abs=0.01)
+    assert figures["t_vref_final_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["ready_lead_us"] == pytest.approx(1.5, abs=0.01)
+    assert figures["ready_early"] == 1
+    assert figures["t_good_us"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_late_vref_ready_after_the_ramp():
+    figures = measure.late_vref_figures(*late_vref_record(ready_at=11.5e-6))
+    assert figures["ready_err_mv"] < 0.01
+    assert figures["ready_lead_us"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["ready_early"] == 0
+    assert figures["vout_final_v"] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_late_vref_ready_inside_the_last_half_millivolt():
+    # VREF is final once within 0.5 mV of 0.5 V, 5 ns before the ramp ends
+    early = measure.late_vref_figures(*late_vref_record(ready_at=10.493e-6))
+    late = measure.late_vref_figures(*late_vref_record(ready_at=10.497e-6))
+    assert late["t_vref_final_us"] == pytest.approx(9.995, abs=0.001)
+    assert early["ready_early"] == 1
+    assert late["ready_early"] == 0
+
+
+def test_late_vref_without_ready_fails():
+    record = list(late_vref_record(ready_at=9e-6))
+    record[2] = np.zeros_like(record[2])
+    with pytest.raises(measure.MeasureError):
+        measure.late_vref_figures(*record)
+
+
+def test_late_vref_still_ramping_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.late_vref_figures(*late_vref_record(ready_at=9e-6, end=10.1e-6))
+
+
+def test_late_vref_without_a_ramp_fails():
+    record = list(late_vref_record(ready_at=9e-6))
+    record[5] = np.full_like(record[5], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.late_vref_figures(*record)
+
+
+def test_missing_and_garbled_late_vref_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.late_vref_from(tmp_path)
+    (tmp_path / "late_vref.txt").write_text("0 1 0 1\n1e-9 1 1e-9 1\n2e-9 1 2e-9 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.late_vref_from(tmp_path)
+
+
+def test_late_vref_file_round_trip(tmp_path):
+    record = late_vref_record(ready_at=9e-6)
+    time = record[0]
+    columns = []
+    for values in record[1:]:
+        columns += [time, values]
+    np.savetxt(tmp_path / "late_vref.txt", np.array(columns).T)
+    figures = measure.late_vref_from(tmp_path)
+    assert figures["ready_early"] == 1
+    assert figures["t_ready_us"] == pytest.approx(8.5, abs=0.01)

@@ -298,11 +298,55 @@ def brownout_from(folder, name="brownout.txt"):
 
 
 # ----------------------------------------------------------------------------
+# Late reference
+# ----------------------------------------------------------------------------
+
+def late_vref_figures(time, vout, ready, pd, vdd, vref, good, band=1e-3, tail=0.2e-6):
+    """Where READY rises after the release of PD against the output's final
+    value and against the time that VREF comes within band/2 of its own."""
+    time, vout, ready, pd, vdd, vref, good = (np.asarray(c, float)
+                                               for c in (time, vout, ready, pd, vdd, vref, good))
+    if time[-1] - time[0] <= 2 * tail:
+        raise MeasureError("record too short for a final value")
+    supply = float(np.max(vdd))
+    release = crossing(time, pd, supply / 2, rising=False)
+    last = time >= time[-1] - tail
+    final = float(np.mean(vout[last]))
+    if np.ptp(vout[last]) > band:
+        raise MeasureError(f"VOUT still moves by {np.ptp(vout[last]) * 1e3:.3g} mV at the end of the record")
+
+    # VREF is final from the step after its last one outside half the band
+    moving = np.nonzero(np.abs(vref - vref[-1]) > band / 2)[0]
+    if not len(moving):
+        raise MeasureError("VREF never moves, so the record has no late reference")
+    if moving[-1] + 1 >= len(time) or time[-1] - time[moving[-1] + 1] < tail:
+        raise MeasureError("VREF is still moving at the end of the record")
+    vref_final_at = time[moving[-1] + 1]
+
+    ready_at = crossing(time, ready, supply / 2, rising=True, after=release)
+    good_at = crossing(time, good, supply / 2, rising=True, after=release)
+    return {
+        "t_ready_us": (ready_at - release) * 1e6,
+        "t_good_us": (good_at - release) * 1e6,
+        "t_vref_final_us": (vref_final_at - release) * 1e6,
+        "ready_lead_us": (vref_final_at - ready_at) * 1e6,
+        "ready_early": float(ready_at < vref_final_at),
+        "ready_err_mv": abs(float(np.interp(ready_at, time, vout)) - final) * 1e3,
+        "vout_final_v": final,
+    }
+
+
+def late_vref_from(folder, name="late_vref.txt"):
+    columns = read_columns(Path(folder) / name, 12)
+    return late_vref_figures(*(columns[i] for i in (0, 1, 3, 5, 7, 9, 11)))
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 FIGURES = {"loop": loop_figures, "wake": wake_from, "powerup": powerup_from,
-           "brownout": brownout_from}
+           "brownout": brownout_from, "late_vref": late_vref_from}
 
 
 def main(argv):
