@@ -23,6 +23,7 @@ DECKS = Path(__file__).resolve().parent / "decks"
 # leaves ngspice spinning rather than failing, so the limit is short.
 TIMEOUT_S          = 120
 LEAST_REFERENCE_UA = 1.0
+SERVO_HELD_MV      = 0.1
 NOISE_AT_HZ        = 1e5
 LOOP_CLOAD         = 2e-12
 LOOP_RLOAD         = 50e3
@@ -89,6 +90,15 @@ def checked_reference(values, where):
     return current
 
 
+def checked_servo(values):
+    """The servo leaves the output an offset over its gain of 100 from
+    1.000 V. A false operating point leaves it far off."""
+    away = values["ota_vout_mv"]
+    if abs(away) > SERVO_HELD_MV:
+        raise BenchError(f"blocks: the servo left OUT {away:.3g} mV from 1.000 V")
+    return away
+
+
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
@@ -97,6 +107,7 @@ def read_blocks(folder):
     """Two-ports, noise and operating point of the blocks from blocks.sp."""
     op = model.read_values(folder / "op_blocks.txt", ["i_ref_ua", "ota_vout_mv", "ota_vd_uv", "divider_ratio"])
     checked_reference(op, "blocks")
+    checked_servo(op)
     run_inn = model.read_table(folder / "ac_inn.txt", AC_COLUMNS + DIVIDER_COLUMNS)
     run_ref = model.read_table(folder / "ac_ref.txt", AC_COLUMNS + DIVIDER_COLUMNS)
     run_out = model.read_table(folder / "ac_out.txt", AC_COLUMNS)

@@ -295,6 +295,14 @@ def test_runner_refuses_zero_current_state():
         run_model.checked_reference({"i_ref_ua": 0.002}, "blocks")
 
 
+def test_runner_refuses_output_not_held_by_the_servo():
+    import run_model
+    assert run_model.checked_servo({"ota_vout_mv": -0.026}) == -0.026
+    for away in (0.2, -0.2, -949.7):
+        with pytest.raises(run_model.BenchError, match="servo"):
+            run_model.checked_servo({"ota_vout_mv": away})
+
+
 GOOD_TABLE = " frequency  v(out)  v(out)\n 10 1 0\n 100 1 0\n 1000 1 0\n"
 
 

@@ -20,11 +20,14 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 * ----------------------------------------------------------------------------
 * OTA with bias, switches and monitor, loop open for AC
 * ----------------------------------------------------------------------------
-* The divider tap reaches INN through 1 GOhm and 1 F holds INN, so the
-* operating point is the buffer's while every AC drive sees an open loop.
-* The OTA's output port is OUT_AMP, and vsense_out carries the current that
-* it gives to the load, so g21 and g22 are solved from two drives with the
-* buffer's own load in place.
+* The divider is the OTA's load only. Its tap is left open, and a servo of
+* bench equipment sets INN through 1 GOhm so that OUT sits within a few
+* tens of uV of 1.000 V. The input offset is then read from the OTA alone,
+* not from the buffer's feedback, whose error it must predict. 1 F holds
+* INN, so every AC drive sees an open loop. The OTA's output port is
+* OUT_AMP, and vsense_out carries the current that it gives to the load, so
+* g21 and g22 are solved from two drives with the buffer's own load in
+* place.
 vref       REF 0 dc 0.5 ac 0
 rsource    REF INP 1k noisy=0
 xuvlo      VDD VSS EN PBIAS INP GOOD                  cicro_uvlo
@@ -37,7 +40,12 @@ iinject    0 OUT_AMP dc 0 ac 0
 xdiv       OUT MID VSS                                cicro_divider
 rload      OUT VSS 50k noisy=0
 cload      OUT VSS 10p
-rservo     MID INN 1g noisy=0
+* The servo has a gain of 100 and swings only from 0.3 to 0.7 V. A linear
+* servo of gain 1000 let 10 of 60 mismatch samples find an operating point
+* with OUT near 0 V and INN near -950 V, and a steeper one needs gmin
+* stepping.
+bservo     SERVO 0 v = 0.5 + 0.2*tanh(500*(v(out) - 1.0))
+rservo     SERVO INN 1g noisy=0
 chold      INN HOLD 1
 vhold      HOLD 0 dc 0 ac 0
 
