@@ -271,6 +271,27 @@ def test_error_draws_match_their_moments():
     assert len(errors) == 20000
 
 
+def deck_elements(text):
+    return [line.split() for line in text.splitlines() if line[:1].isalpha()]
+
+
+def test_block_deck_takes_the_offset_without_the_buffer_loop():
+    # the load divider's tap must reach nothing else, and the servo must sense OUT
+    deck = (Path(__file__).resolve().parents[1] / "model" / "decks" / "blocks.sp").read_text()
+    elements = deck_elements(deck)
+    load = [words for words in elements if words[0].lower() == "xdiv"]
+    assert len(load) == 1 and load[0][1] == "OUT"
+    tap = load[0][2]
+    assert [words[0] for words in elements if tap in words[1:]] == ["xdiv"]
+    servo = [words for words in elements if words[0].lower() == "bservo"]
+    assert len(servo) == 1 and "v(out)" in " ".join(servo[0]).lower()
+
+
+def test_deck_elements_see_a_feedback_resistor():
+    elements = deck_elements("* title\nxdiv OUT MID VSS cicro_divider\nrservo MID INN 1g\n")
+    assert [words[0] for words in elements if "MID" in words[1:]] == ["xdiv", "rservo"]
+
+
 def test_error_draws_need_samples():
     with pytest.raises(model.ModelError, match="too few"):
         model.error_draws([0.0, 1e-3], [0.5, 0.5, 0.5], 1e4)

@@ -20,8 +20,9 @@ used it.
 The divider stays on the OTA's output as its load, with its tap open, and a servo of bench
 equipment in the block deck sets INN so that the output stands at 1.000 V. The offset is then
 the OTA's alone. The first servo, a linear source of gain 1000, let 10 of 60 mismatch samples
-at tt settle with the output near 0 V and INN near -950 V, and on the nominal run at ss_cold it
-put the offset 2.2 uV off, because it multiplied the solver's residual at the output into INN.
+at tt settle with the output near 0 V and INN near -950 V. On the nominal run at ss_cold it also
+gave an offset 2.2 uV away from the one on which the bounded servo and the buffer agree, most
+likely because its gain carried the solver's residual at the output into INN.
 The servo now has a gain of 100 and a swing bounded to 0.3 to 0.7 V by a tanh, and the runner
 refuses a run whose output is more than 0.1 mV from 1.000 V.
 
