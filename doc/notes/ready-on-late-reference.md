@@ -29,10 +29,10 @@ twice VREF with a lag of 9.8 mV at tt and 14.4 mV at ss_cold (7.5 us after PD fa
 came within 1 mV of its final value 0.10 us (tt) and 0.17 us (ss_cold) after the ramp
 ended.
 
-A bandgap settles exponentially rather than on a linear ramp. GOOD rises when VREF is 0.5 V less
-0.18 VDD from its final value, whatever the time constant, and READY follows about 1.02 us
-later, so the output is about 2 (0.5 V - 0.18 VDD) exp(-1.02 us / tau) from final when READY
-rises. For 1 mV this needs tau below about 0.17 us at 1.8 V and 0.16 us at 1.62 V. Two
+A bandgap settles exponentially rather than on a linear ramp. GOOD rises when VREF is still 0.5 V
+less 0.18 VDD below its final value, whatever the time constant, and READY follows about
+1.02 us later, so the output is about 2 (0.5 V - 0.18 VDD) exp(-1.02 us / tau) from final when READY
+rises. For 1 mV this needs tau below about 0.17 us over the supply range. Two
 scratch runs of the same deck at tt, with VREF rising as 0.5 V (1 - exp(-t / tau)) from 2 us
 after PD falls and the record ended 4.5 us after PD falls, bear this out, as the table below
 shows.
@@ -73,7 +73,7 @@ rule, and every normal wake-up pays for it.
 No change was made to the design. Only the source of the reference knows when it is final, so
 the rule stays in the datasheet and the chip must meet it: VREF must be within 0.5 mV of its
 final value 1 us after it passes 0.18 VDD, or PD must be held high until it is. A reference
-that settles exponentially meets the rule only with a time constant below about 0.16 us, so
+that settles exponentially meets the rule only with a time constant below about 0.17 us, so
 in practice PD is held high until the reference is final. A later
 revision could take a reference-good input from the bandgap into the sequencer. The
 `late_vref` bench stays as the record, and no row holds it.
