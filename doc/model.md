@@ -127,5 +127,7 @@ specification.
 the buffer becomes a follower at 0.5 V while the model's blocks stay as drawn. At tt the
 `model_noise` figure rose from 0.44 % to 86.2 % (31.82 nV/rtHz from the model against 17.08
 nV/rtHz from the buffer), and at ss_cold from 0.53 % to 87.8 %, in `signoff sim
-signoff/cicro.toml model` on a patched copy. The `model_load` figure does not move, because the
+signoff/cicro.toml model` on a patched copy. The same run at tt with the servo in the block deck
+gave 86.2 % again, and the model's output error stayed at -0.008 mV while the buffer's fell to
+-499.9 mV. The `model_load` figure does not move, because the
 model's loop reference wires the blocks leaf by leaf as the loop gain bench does.
