@@ -129,5 +129,5 @@ the buffer becomes a follower at 0.5 V while the model's blocks stay as drawn. A
 nV/rtHz from the buffer), and at ss_cold from 0.53 % to 87.8 %, in `signoff sim
 signoff/cicro.toml model` on a patched copy. The same run at tt with the servo in the block deck
 gave 86.2 % again, and the model's output error stayed at -0.008 mV while the buffer's fell to
--499.9 mV. The `model_load` figure does not move, because the
-model's loop reference wires the blocks leaf by leaf as the loop gain bench does.
+-499.9 mV. The `model_load` figure does not move, because the model's loop reference wires the
+blocks leaf by leaf as the loop gain bench does.
