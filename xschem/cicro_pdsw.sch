@@ -459,3 +459,84 @@ C {lab_pin.sym} 900 30 0 0 {name=l37 lab=VSS}
 C {capa.sym} 1000 0 0 0 {name=C5 value=3f m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l38 lab=HOLDB}
 C {lab_pin.sym} 1000 30 0 0 {name=l39 lab=VSS}
+T {PBIAS wake-up aid. While HOLD is high, MPB and MNB add four units of the bias's MPO and MNO
+to the PBIAS branch, so the bypass MCB in cicro_bias charges five times faster while PBIAS
+settles at its own level. FAST opens MSP and MSN with PBIAS already there.} 2200 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=MPB
+W=36.36
+L=0.99
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 -220 0 0 {name=lMPBg lab=PBIAS}
+C {lab_pin.sym} 2220 -190 0 1 {name=lMPBd lab=PBD}
+C {lab_pin.sym} 2220 -250 0 1 {name=lMPBs lab=VDD}
+C {lab_pin.sym} 2220 -220 0 1 {name=lMPBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -220 0 0 {name=MSP
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2380 -220 0 0 {name=lMSPg lab=HOLD}
+C {lab_pin.sym} 2420 -250 0 1 {name=lMSPd lab=PBD}
+C {lab_pin.sym} 2420 -190 0 1 {name=lMSPs lab=PBIAS}
+C {lab_pin.sym} 2420 -220 0 1 {name=lMSPb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -220 0 0 {name=MNB
+W=480
+L=1
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2580 -220 0 0 {name=lMNBg lab=NBIAS}
+C {lab_pin.sym} 2620 -250 0 1 {name=lMNBd lab=PBN}
+C {lab_pin.sym} 2620 -190 0 1 {name=lMNBs lab=VSS}
+C {lab_pin.sym} 2620 -220 0 1 {name=lMNBb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -220 0 0 {name=MSN
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 -220 0 0 {name=lMSNg lab=HOLD}
+C {lab_pin.sym} 2820 -250 0 1 {name=lMSNd lab=PBIAS}
+C {lab_pin.sym} 2820 -190 0 1 {name=lMSNs lab=PBN}
+C {lab_pin.sym} 2820 -220 0 1 {name=lMSNb lab=VSS}
+C {capa.sym} 1100 0 0 0 {name=C6 value=5f m=1}
+C {lab_pin.sym} 1100 -30 0 0 {name=l40 lab=PBD}
+C {lab_pin.sym} 1100 30 0 0 {name=l41 lab=VSS}
+C {capa.sym} 1200 0 0 0 {name=C7 value=5f m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l42 lab=PBN}
+C {lab_pin.sym} 1200 30 0 0 {name=l43 lab=VSS}
