@@ -1,8 +1,7 @@
 * CICRO supply rejection bench, wide sweep
 * ============================================================================
-* psrr_wide.sp   VDD to VOUT rejection, 10 Hz to 100 MHz
+* psrr_wide.sp   VDD to VOUT rejection over the band, 10 Hz to 100 MHz
 * ============================================================================
-* The curve of the datasheet. No row uses it, so it runs by hand only.
 
 vdd      VDD 0 {vdd} ac 1
 vss      VSS 0 0
@@ -25,12 +24,33 @@ op
 let i_ref_ua = 1e6*@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 print v(vout) i_ref_ua
 
-* ten points a decade from 10 Hz to 100 MHz
-ac dec 10 10 100meg
+* forty points a decade, so that a notch or a peak is not stepped over
+ac dec 40 10 100meg
+let psrr_db = -db(v(vout))
+let pbias_lag_db = db(v(vdd) - v(xdut.pbias))
 let n = length(frequency)
-let psrr_100m_db = -db(v(vout)[n-1])
-let psrr_dc_db = -db(v(vout)[0])
-print psrr_dc_db psrr_100m_db
+let psrr_dc_db = psrr_db[0]
+let psrr_100m_db = psrr_db[n-1]
+
+* least rejection up to 10 MHz, and where it falls
+let psrr_band_db = psrr_db[0]
+let psrr_band_f_mhz = 1e-5
+let f_hz = real(frequency)
+let i = 1
+while f_hz[i] < 10.001e6
+  if psrr_db[i] < psrr_band_db
+    let psrr_band_db = psrr_db[i]
+    let psrr_band_f_mhz = 1e-6*f_hz[i]
+  end
+  let i = i + 1
+end
+
+* A run that found the reference's zero-current state must not pass.
+if op1.i_ref_ua < 1
+  let psrr_band_db = 0
+end
+print psrr_dc_db psrr_100m_db psrr_band_db psrr_band_f_mhz
 wrdata psrr_wide.txt v(vout)
+wrdata psrr_wide_pbias.txt pbias_lag_db
 .endc
 .end

@@ -138,3 +138,33 @@ this Miller OTA lets the output leave its 1 mV band
 within about 15 ns of a supply fall of 1.6 V/us or more, sooner than the slope detectors
 tried here can react once their threshold clears their own mismatch.
 
+
+## 7 Attempt 4, supply rejection of the output stage
+
+The level monitor of attempt 1 stays, and the output's own supply rejection was raised instead
+(design note on supply rejection over the switching band). MCB bypasses PBIAS to VDD in
+`cicro_bias`, and a wake-up aid in `cicro_pdsw` keeps the wake-up within its rows. The runs
+`signoff sim signoff/cicro.toml brownout --corner tt` and `--corner ss_cold` on this revision
+(OTA extracted, other analog blocks on schematic transistors, routed sequencer) gave the
+figures below.
+
+| Figure | Attempt 1, tt | Attempt 1, ss_cold | Attempt 4, tt | Attempt 4, ss_cold |
+|---|---|---|---|---|
+| Output from final when READY falls, dip to 1.0 V | 3.68 mV | 8.20 mV | 2.45 mV | 5.00 mV |
+| Same, dip to 0 V | 13.1 mV | 65.1 mV | 7.13 mV | 15.1 mV |
+| Time READY stood high with the output outside 1 mV | 868 ns | 659 ns | 681 ns | 531 ns |
+| Output from final when READY returns, worst | 0.004 mV | 0.006 mV | 0.275 mV | 0.497 mV |
+
+The output now leaves its 1 mV band 47 to 121 ns after a fall begins, at 1.54 to 1.70 V of
+supply, against about 20 ns before, and READY falls 171 to 466 ns later, when the monitor trips
+at 1.27 to 1.34 V. The row is still missed.
+
+The return of READY moved closer to its limit. After the dip to 0 V the reference restarts with
+EN still high, so HOLD is not set and the wake-up aid does not act, and PBIAS recovers through
+MNO alone with MCB to charge. READY returned with the output 0.275 mV (tt) and 0.497 mV
+(ss_cold) from final, against the 1 mV of `brownout_ready`.
+
+The row now carries `out_of_reach` with the records of the four attempts. A level monitor
+cannot be fast enough, a slope detector whose threshold clears its own mismatch is too slow for
+a fall of 1.6 V/us, and the output stage's rejection at the 26 dB that the bias and switches
+blocks reach still lets a fall of 0.8 V/us move the output by 1 mV.
