@@ -45,6 +45,8 @@ revision de48200 at tt and on this branch.
 | ss_hot | +3.52 | -4.99 | 4.99 |
 | ff_hot | +3.30 | -4.38 | 4.38 |
 
+The macro with the routed sequencer, `supply_step` at tt on this branch, gave the same rise and
+fall (+2.10 and -5.39 mV) with READY and GOOD high throughout, in 221 s against 6 s for the core.
 The output came back within 0.001 mV of its starting value at the end of each run. GOOD stayed
 high in every run. The output still leaves its 1 mV band on every step with READY high, so a
 consumer that needs 1 mV through supply steps of 100 ns must filter the reference.
