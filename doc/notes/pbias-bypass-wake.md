@@ -33,7 +33,7 @@ PBIAS through two 4/0.5 um NMOS switches. The branch then runs at five times its
 same current density in its diodes, so PBIAS settles about five times faster and at the level it
 will keep. FAST clears HOLD, the switches open, and PBIAS is already where M7 needs it. In
 power-down NBIAS is held at VSS and PBIAS at VDD, so the aid draws no current then. MNB's gate
-adds about 4 pF to NBIAS, and with it in place MCB was reduced to 250 um for the rejection
+adds an estimated 4 pF to NBIAS, and with it in place MCB was reduced to 250 um for the rejection
 balance.
 
 ## 5 Results
