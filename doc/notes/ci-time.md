@@ -40,3 +40,24 @@ within 1 mV of its final value only at 19.75 us (1.324 V). READY rose at 24.04 u
 A plain 20 us ramp from 0 V was tried first and rejected, because there the reset fell at
 1.236 V and the count alone would have ended after the output had settled, so the monitor was
 not needed. The 100 us ramp from 0 V stays in `make powerup-slow` at all four corners.
+
+## 4 Shorter slow ramp
+
+A later review timed the 25 us version of the row at 32.1 minutes on an otherwise idle machine
+of the same kind, so the row still set the wall time of CI. Much of its record was spent where
+nothing is judged: the climb from 0.6 to 0.9 V, below the reset's level detector, and 10 us of
+flat supply after the ramp. The row now rises to 0.9 V in 2 us, ramps on at the
+same 41 mV/us (17.6 us to 1.62 V), and ends 3 us after the ramp. Both versions were run at
+ss_cold on the circuits of revision de48200 with this bench, by `signoff sim signoff/cicro.toml powerup_slow --corner ss_cold
+-j 1`, each with other simulations on the machine.
+
+| Version | Record | Time points | Wall time | Reset falls at | Within 1 mV at | READY at | READY from final |
+|---|---|---|---|---|---|---|---|
+| 0.6 V, 25 us ramp, 10 us after | 37 us | 107076 | 16.0 min | 1.164 V | 1.324 V | 1.499 V | 0.0036 mV |
+| 0.9 V, 17.6 us ramp, 3 us after | 22.6 us | 70151 | 14.7 min | 1.167 V | 1.324 V | 1.499 V | 0.0038 mV |
+
+The reset falls 6.5 us into the new ramp, so the level detector and the reset's delay act on the
+slow part, and the count alone would have ended 1.6 us before the output was within 1 mV, so
+the monitor is still needed. The new run has 0.66 of the time points of the old one. Its wall
+time fell less than that, because the machine carried more load during it, so the two wall
+times are not a clean comparison.
