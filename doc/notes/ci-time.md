@@ -46,10 +46,10 @@ not needed. The 100 us ramp from 0 V stays in `make powerup-slow` at all four co
 A later review timed the 25 us version of the row at 32.1 minutes on an otherwise idle machine
 of the same kind, so the row still set the wall time of CI. Much of its record was spent where
 nothing is judged: the climb from 0.6 to 0.9 V, below the reset's level detector, and 10 us of
-flat supply after the ramp. The row now rises to 0.9 V in 2 us, ramps on at the
-same 41 mV/us (17.6 us to 1.62 V), and ends 3 us after the ramp. Both versions were run at
-ss_cold on the circuits of revision de48200 with this bench, by `signoff sim signoff/cicro.toml powerup_slow --corner ss_cold
--j 1`, each with other simulations on the machine.
+flat supply after the ramp. The row now rises to 0.9 V in 2 us, ramps on at the same 41 mV/us
+(17.6 us to 1.62 V), and ends 3 us after the ramp. Both versions were run at ss_cold on the
+circuits of revision de48200 with this bench, by `signoff sim signoff/cicro.toml powerup_slow
+--corner ss_cold -j 1`, each with other simulations on the machine.
 
 | Version | Record | Time points | Wall time | Reset falls at | Within 1 mV at | READY at | READY from final |
 |---|---|---|---|---|---|---|---|
