@@ -33,10 +33,10 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 * Core, loop broken at INN
 * ----------------------------------------------------------------------------
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
-xota    VDD OTA_GND VREF INN VOUT PBIAS N1 CS        cicro_ota
+xota    VDD OTA_GND VREF INN VOUT PGATE N1 CS        cicro_ota
 vota_gnd OTA_GND VSS 0
 xdiv    VOUT MID VSS                                 cicro_divider
-xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 VOUT RST      cicro_pdsw
+xpdsw   VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 VOUT RST cicro_pdsw
 xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 vinject INN MID dc 0 ac {inject_v}
 iinject 0 MID dc 0 ac {inject_i}

@@ -21,9 +21,10 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 * OTA with its bias, switches and divider
 * ----------------------------------------------------------------------------
 xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
-xota    VDD VSS INP INN OUT PBIAS N1 CS              cicro_ota
+xota    VDD VSS INP INN OUT PGATE N1 CS              cicro_ota
 xdiv    OUT MID VSS                                  cicro_divider
-xpdsw   VDD VSS EN FAST PBIAS NBIAS N1 OUT RST       cicro_pdsw
+* There is no supply monitor here, so EN stands in for GOOD.
+xpdsw   VDD VSS EN FAST EN PBIAS PGATE NBIAS N1 OUT RST cicro_pdsw
 
 * DC path only
 rservo  MID INN 1g noisy=0

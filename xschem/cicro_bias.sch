@@ -507,24 +507,3 @@ C {lab_pin.sym} 2020 -650 0 1 {name=l201b lab=VSS}
 C {capa.sym} 1700 300 0 0 {name=CW8 value=10f m=1}
 C {lab_pin.sym} 1700 270 0 0 {name=l104 lab=PREF}
 C {lab_pin.sym} 1700 330 0 0 {name=l105 lab=VSS}
-T {PBIAS bypass. MCB holds the gates of M5 and M7 to VDD above the loop's crossover (about 17 pF at tt).
-Its size is set by supply_rejection_band, where the lag it leaves on PBIAS offsets the OTA's pair-body path.
-Regular Vt, so it inverts at MPO's own overdrive and adds little charge to the wake-up.} 2200 -1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -900 0 0 {name=MCB
-W=250
-L=10
-nf=30
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2180 -900 0 0 {name=lmcbg lab=PBIAS}
-C {lab_pin.sym} 2220 -870 0 1 {name=lmcbd lab=VDD}
-C {lab_pin.sym} 2220 -930 0 1 {name=lmcbs lab=VDD}
-C {lab_pin.sym} 2220 -900 0 1 {name=lmcbb lab=VDD}

@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {cicro_pdsw.sch   Power-down switches, output hold and power-on reset} 0 -620 0 0 0.5 0.5 {}
+T {cicro_pdsw.sch   Power-down switches, output hold, PBIAS filter, power-on reset} 0 -620 0 0 0.5 0.5 {}
 C {iopin.sym} -380 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -530 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -380 -500 0 0 {name=p3 lab=EN}
 C {ipin.sym} -380 -470 0 0 {name=p4 lab=FAST}
+C {ipin.sym} -380 -455 0 0 {name=p11 lab=GOOD}
 C {iopin.sym} -380 -440 0 0 {name=p5 lab=PBIAS}
+C {iopin.sym} -380 -425 0 0 {name=p12 lab=PGATE}
 C {iopin.sym} -380 -410 0 0 {name=p6 lab=NBIAS}
 C {iopin.sym} -380 -380 0 0 {name=p7 lab=N1}
 C {iopin.sym} -380 -350 0 0 {name=p8 lab=OUT}
@@ -459,9 +461,9 @@ C {lab_pin.sym} 900 30 0 0 {name=l37 lab=VSS}
 C {capa.sym} 1000 0 0 0 {name=C5 value=3f m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l38 lab=HOLDB}
 C {lab_pin.sym} 1000 30 0 0 {name=l39 lab=VSS}
-T {PBIAS wake-up aid. While HOLD is high, MPB and MNB add four units of the bias's MPO and MNO
-to the PBIAS branch, so the bypass MCB in cicro_bias charges five times faster while PBIAS
-settles at its own level. FAST opens MSP and MSN with PBIAS already there.} 2200 -320 0 0 0.25 0.25 {}
+T {PBIAS wake-up aid. While SHORT is high, MPB and MNB add four units of the bias's MPO and MNO
+to the PBIAS branch, so MCB charges five times faster while PBIAS settles at its own level.
+FAST opens MSP and MSN with PBIAS already there.} 2200 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=MPB
 W=36.36
 L=0.99
@@ -494,7 +496,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2380 -220 0 0 {name=lMSPg lab=HOLD}
+C {lab_pin.sym} 2380 -220 0 0 {name=lMSPg lab=SHORT}
 C {lab_pin.sym} 2420 -250 0 1 {name=lMSPd lab=PBD}
 C {lab_pin.sym} 2420 -190 0 1 {name=lMSPs lab=PBIAS}
 C {lab_pin.sym} 2420 -220 0 1 {name=lMSPb lab=VSS}
@@ -530,7 +532,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2780 -220 0 0 {name=lMSNg lab=HOLD}
+C {lab_pin.sym} 2780 -220 0 0 {name=lMSNg lab=SHORT}
 C {lab_pin.sym} 2820 -250 0 1 {name=lMSNd lab=PBIAS}
 C {lab_pin.sym} 2820 -190 0 1 {name=lMSNs lab=PBN}
 C {lab_pin.sym} 2820 -220 0 1 {name=lMSNb lab=VSS}
@@ -540,3 +542,188 @@ C {lab_pin.sym} 1100 30 0 0 {name=l41 lab=VSS}
 C {capa.sym} 1200 0 0 0 {name=C7 value=5f m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l42 lab=PBN}
 C {lab_pin.sym} 1200 30 0 0 {name=l43 lab=VSS}
+T {Fast-bias control. SHORT is HOLD or not GOOD, so the filter's bypass and the wake-up aid act
+from power-down until FAST, and again while the supply monitor reads a brown-out.} 3000 -620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -540 0 0 {name=MG1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -540 0 0 {name=lMG1g lab=HOLDB}
+C {lab_pin.sym} 3020 -510 0 1 {name=lMG1d lab=SHORT}
+C {lab_pin.sym} 3020 -570 0 1 {name=lMG1s lab=VDD}
+C {lab_pin.sym} 3020 -540 0 1 {name=lMG1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -540 0 0 {name=MG2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 -540 0 0 {name=lMG2g lab=GOOD}
+C {lab_pin.sym} 3220 -510 0 1 {name=lMG2d lab=SHORT}
+C {lab_pin.sym} 3220 -570 0 1 {name=lMG2s lab=VDD}
+C {lab_pin.sym} 3220 -540 0 1 {name=lMG2b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -440 0 0 {name=MG3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2980 -440 0 0 {name=lMG3g lab=HOLDB}
+C {lab_pin.sym} 3020 -470 0 1 {name=lMG3d lab=SHORT}
+C {lab_pin.sym} 3020 -410 0 1 {name=lMG3s lab=GX}
+C {lab_pin.sym} 3020 -440 0 1 {name=lMG3b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -440 0 0 {name=MG4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3180 -440 0 0 {name=lMG4g lab=GOOD}
+C {lab_pin.sym} 3220 -470 0 1 {name=lMG4d lab=GX}
+C {lab_pin.sym} 3220 -410 0 1 {name=lMG4s lab=VSS}
+C {lab_pin.sym} 3220 -440 0 1 {name=lMG4b lab=VSS}
+T {PBIAS filter. RF1 to RF4 (1 MOhm) and MCB (about 17 pF to VDD) hold PGATE, the gates of M5 and M7,
+to VDD above about 10 kHz, while the monitor and the bias's own loads stay on PBIAS. The resistors sit
+in an n-well on VDD and PGATE is routed over VDD, so that their capacitance is to VDD too.
+MSG shorts the filter while SHORT is high, and MC5 clamps PGATE in power-down.} 3000 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 -200 0 0 {name=RF1
+W=0.35
+L=257
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 -230 0 0 {name=lRF1t lab=PBIAS}
+C {lab_pin.sym} 3000 -170 0 0 {name=lRF1m lab=RFA}
+C {lab_pin.sym} 2980 -200 0 0 {name=lRF1b lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 3150 -200 0 0 {name=RF2
+W=0.35
+L=257
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 -230 0 0 {name=lRF2t lab=RFA}
+C {lab_pin.sym} 3150 -170 0 0 {name=lRF2m lab=RFB}
+C {lab_pin.sym} 3130 -200 0 0 {name=lRF2b lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 3300 -200 0 0 {name=RF3
+W=0.35
+L=257
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 -230 0 0 {name=lRF3t lab=RFB}
+C {lab_pin.sym} 3300 -170 0 0 {name=lRF3m lab=RFC}
+C {lab_pin.sym} 3280 -200 0 0 {name=lRF3b lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 3450 -200 0 0 {name=RF4
+W=0.35
+L=257
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 -230 0 0 {name=lRF4t lab=RFC}
+C {lab_pin.sym} 3450 -170 0 0 {name=lRF4m lab=PGATE}
+C {lab_pin.sym} 3430 -200 0 0 {name=lRF4b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -200 0 0 {name=MCB
+W=250
+L=10
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3680 -200 0 0 {name=lMCBg lab=PGATE}
+C {lab_pin.sym} 3720 -170 0 1 {name=lMCBd lab=VDD}
+C {lab_pin.sym} 3720 -230 0 1 {name=lMCBs lab=VDD}
+C {lab_pin.sym} 3720 -200 0 1 {name=lMCBb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -200 0 0 {name=MSG
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3880 -200 0 0 {name=lMSGg lab=SHORT}
+C {lab_pin.sym} 3920 -230 0 1 {name=lMSGd lab=PGATE}
+C {lab_pin.sym} 3920 -170 0 1 {name=lMSGs lab=PBIAS}
+C {lab_pin.sym} 3920 -200 0 1 {name=lMSGb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -200 0 0 {name=MC5
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4080 -200 0 0 {name=lMC5g lab=EN}
+C {lab_pin.sym} 4120 -170 0 1 {name=lMC5d lab=PGATE}
+C {lab_pin.sym} 4120 -230 0 1 {name=lMC5s lab=VDD}
+C {lab_pin.sym} 4120 -200 0 1 {name=lMC5b lab=VDD}
+T {Estimated wire loads of the filter} 3000 -20 0 0 0.25 0.25 {}
+C {capa.sym} 3000 60 0 0 {name=C8 value=5f m=1}
+C {lab_pin.sym} 3000 30 0 0 {name=lC8t lab=SHORT}
+C {lab_pin.sym} 3000 90 0 0 {name=lC8b lab=VSS}
+C {capa.sym} 3150 60 0 0 {name=C9 value=1f m=1}
+C {lab_pin.sym} 3150 30 0 0 {name=lC9t lab=GX}
+C {lab_pin.sym} 3150 90 0 0 {name=lC9b lab=VSS}
+C {capa.sym} 3300 60 0 0 {name=C10 value=20f m=1}
+C {lab_pin.sym} 3300 30 0 0 {name=lC10t lab=PGATE}
+C {lab_pin.sym} 3300 90 0 0 {name=lC10b lab=VDD}
+C {capa.sym} 3450 60 0 0 {name=C11 value=5f m=1}
+C {lab_pin.sym} 3450 30 0 0 {name=lC11t lab=PGATE}
+C {lab_pin.sym} 3450 90 0 0 {name=lC11b lab=VSS}

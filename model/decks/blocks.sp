@@ -32,8 +32,8 @@ vref       REF 0 dc 0.5 ac 0
 rsource    REF INP 1k noisy=0
 xuvlo      VDD VSS EN PBIAS INP GOOD                  cicro_uvlo
 xbias      VDD VSS EN PBIAS NBIAS                     cicro_bias
-xota       VDD VSS INP INN_PIN OUT_AMP PBIAS N1 CS    cicro_ota
-xpdsw      VDD VSS EN FAST PBIAS NBIAS N1 OUT_AMP RST cicro_pdsw
+xota       VDD VSS INP INN_PIN OUT_AMP PGATE N1 CS    cicro_ota
+xpdsw      VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 OUT_AMP RST cicro_pdsw
 vsense_inn INN INN_PIN 0
 vsense_out OUT_AMP OUT 0
 iinject    0 OUT_AMP dc 0 ac 0

@@ -20,9 +20,9 @@ xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
 xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 
 xbias     VDD VSS EN PBIAS NBIAS                     cicro_bias
-xota      VDD VSS VREF INN VOUT PBIAS N1 CS          cicro_ota
+xota      VDD VSS VREF INN VOUT PGATE N1 CS          cicro_ota
 xdiv      VOUT MID VSS                               cicro_divider
-xpdsw     VDD VSS EN FAST PBIAS NBIAS N1 VOUT RST    cicro_pdsw
+xpdsw     VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 VOUT RST cicro_pdsw
 xuvlo     VDD VSS EN PBIAS VREF GOOD                 cicro_uvlo
 vinject   INN MID dc 0 ac {inject_v}
 iinject   0 MID dc 0 ac {inject_i}
