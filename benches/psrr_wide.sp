@@ -27,7 +27,7 @@ print v(vout) i_ref_ua
 * forty points a decade, so that a notch or a peak is not stepped over
 ac dec 40 10 100meg
 let psrr_db = -db(v(vout))
-let pbias_lag_db = db(v(vdd) - v(xdut.pbias))
+let pgate_lag_db = db(v(vdd) - v(xdut.pgate))
 let n = length(frequency)
 let psrr_dc_db = psrr_db[0]
 let psrr_100m_db = psrr_db[n-1]
@@ -51,6 +51,6 @@ if op1.i_ref_ua < 1
 end
 print psrr_dc_db psrr_100m_db psrr_band_db psrr_band_f_mhz
 wrdata psrr_wide.txt v(vout)
-wrdata psrr_wide_pbias.txt pbias_lag_db
+wrdata psrr_wide_pgate.txt pgate_lag_db
 .endc
 .end
