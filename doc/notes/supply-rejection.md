@@ -2,33 +2,59 @@
 
 ## 1 Design
 
-The output stage is M7, a PMOS current source on PBIAS, against M6, an NMOS driver on N1. PBIAS
-comes from the diode MPO in `cicro_bias`, referred to VDD, so at low frequency M7's gate follows
-its source and the loop removes what is left. Above the loop's crossover (1.9 to 3.7 MHz) the
-loop no longer helps, and every path from VDD to OUT shows at the output directly. A buck
-converter on the same chip switches from 1 to 10 MHz, so the rejection is held over 10 Hz to
-10 MHz by the project row `supply_rejection_band` (at least 26 dB at every corner). The 100 ns
-supply steps within the range are held by `supply_step_excursion` (at most 10 mV).
+The output stage is M7, a PMOS current source, against M6, an NMOS driver on N1. Above the
+loop's crossover (1.5 to 2.9 MHz) the loop no longer helps, and every path from VDD to OUT shows
+at the output directly. A buck converter on the same chip switches from 1 to 10 MHz, so the
+rejection is held over 10 Hz to 10 MHz by the project row `supply_rejection_band` (at least
+26 dB at every corner, aim 40 dB). The 100 ns supply steps within the range are held by
+`supply_step_excursion` (at most 10 mV).
 
-PBIAS is now bypassed to VDD by MCB, a regular-Vt PMOS capacitor of 250/10 um (about 17 pF at tt)
-in `cicro_bias`. While HOLD is high, from power-down until FAST, `cicro_pdsw` adds four units
-of the PBIAS branch (MPB, a copy of MPO, and MNB, a copy of MNO, each through an NMOS switch on
-HOLD), so that PBIAS settles five times faster at its own level and no bias step is left at FAST.
+The gates of M5 and M7 are on PGATE, a filtered copy of PBIAS referred to VDD. The filter is in
+`cicro_pdsw` and contains the parts below.
+
+| Part | Size | Purpose |
+|---|---|---|
+| RF1 to RF4 | res_high_po, 0.35/257 um each, 1 MOhm in all | series arm from PBIAS to PGATE |
+| MCB | pfet_01v8, 250/10 um, about 17 pF | shunt arm from PGATE to VDD |
+| MSG | nfet_01v8, 4/0.5 um | shorts the series arm while SHORT is high |
+| MC5 | pfet_01v8, 1/1 um | clamps PGATE to VDD while EN is low |
+
+With the gate capacitance of M5 and M7 (about 1.5 pF) the corner is near 9 kHz. PBIAS keeps the
+bias block's own loads to VSS (the drains of MNO and of the start-up, the wire) and the monitor's
+tails, and none of them is on PGATE. Above the corner PGATE is a capacitive divider between
+VDD and what it sees to VSS, and that is M7's gate-drain overlap to OUT and a few femtofarads of
+junctions and wire. The resistors must therefore be drawn in an n-well on VDD and PGATE must be
+routed over VDD, so that their capacitance is to VDD as the schematic assumes (20 fF of the
+estimated wire to VDD, 5 fF to VSS).
+
+SHORT is HOLD or not GOOD. From power-down until FAST, and again while the supply monitor
+reads a brown-out, MSG shorts the series arm and the wake-up aid (design note on the PBIAS
+bypass and the wake-up) charges MCB at five times the PBIAS branch's current. In normal
+operation SHORT is low, and PGATE follows PBIAS only below the corner, where the loop has
+more than 40 dB of gain.
 
 ## 2 Failure
 
 On revision de48200 `psrr_wide` gave a least rejection of 8.1 dB at 7.9 MHz at tt and 7.1 dB at
-6.3 MHz at ss_cold (OTA extracted, other blocks on schematic transistors). The 100 kHz figure of
-the stretch row (58.8 to 73.5 dB) falls on a notch between 100 and 130 kHz and says little about
-the band. The design note on READY on supply steps gives the transient consequence.
+6.3 MHz at ss_cold (OTA extracted, other blocks on schematic transistors). The first repair,
+MCB on PBIAS itself, met the rows by 1 to 4 dB (section 4). After the OTA was resized for the
+mirror's flicker, both rows failed again. The runs `signoff sim signoff/cicro.toml psrr_wide
+supply_step_core --corner CORNER` on revision 49584e7 (OTA extracted) gave the figures below.
+
+| Corner | Least rejection (dB) | At (MHz) | Step excursion (mV) |
+|---|---|---|---|
+| tt | 24.5 | 2.82 | 11.9 |
+| ss_cold | 22.2 | 2.24 | 14.8 |
+| ss_hot | 23.9 | 2.37 | 11.9 |
+| ff_hot | 25.0 | 3.55 | 11.0 |
 
 ## 3 Cause
 
-The paths were separated by AC runs at tt with the source on VDD alone and VREF on its own
-source, in scratch decks that split the supply of each block into its own source, or locked
-PBIAS to VDD with a 1 F capacitor. The table below gives the rejection that each path alone
-leaves. The first three rows use the extracted OTA, and the pair-body row uses the OTA's
-schematic with the bodies of M1 and M2 on their own source.
+The paths were first separated on de48200 by AC runs at tt with the source on VDD alone and
+VREF on its own source, in scratch decks that split the supply of each block into its own
+source, or locked PBIAS to VDD with a 1 F capacitor. The table below gives the rejection that
+each path alone leaves. The first three rows use the extracted OTA, and the pair-body row uses
+the OTA's schematic with the bodies of M1 and M2 on their own source.
 
 | Path | 1 MHz (dB) | 3.2 MHz (dB) | 7.1 MHz (dB) | 10 MHz (dB) |
 |---|---|---|---|---|
@@ -41,25 +67,25 @@ schematic with the bodies of M1 and M2 on their own source.
 PBIAS lags VDD because the diode MPO drives it against its load to VSS (the drains of MNO and of
 the start-up, M7's and M5's gate-drain overlap, and the estimated wire load), while M5's and M7's
 gate-source capacitance is the only part tied to VDD. At 7.1 MHz the source-gate voltage of M7
-moved by 0.25 of the supply (-11.9 dB), against 0.039 at DC. M7 turns that into output
-current, and N1 followed the supply to -7.4 dB because the loop tried to take it back.
+moved by 0.25 of the supply (-11.9 dB), against 0.039 at DC. M7 turns that into output current.
 NBIAS moved by -19.4 dB at 7.1 MHz, which changes MNO's current and adds to the lag. The
-monitor's two tails and pull-ups hang on PBIAS as well. With their own supply moving alone they
-left 31.0 dB at 7.1 MHz, so they are part of the PBIAS lag, not a separate path to the output.
+monitor's two tails and pull-ups hang on PBIAS as well.
 
-With PBIAS locked, about 22 dB remain, and nearly all of it comes from the input pair's bodies,
-which sit at VDD (design note on the pair's headroom at ff_hot). The n-well moves the pair's
-channels and drains, the current enters N1, and the Miller loop turns it into a flat output
-share of about C/Cc above the crossover. Nothing in the bias or switches block can remove this
-path. It has the opposite sign to the current that a lagging PBIAS makes in M7.
+The second path is the input pair's n-well, which sits at VDD (design note on the pair's
+headroom at ff_hot). The well moves the pair's channels and drains, the current enters N1, and
+the Miller loop turns it into a flat output share of about C/Cc above the crossover. It has the
+opposite sign to the current that a lagging PBIAS makes in M7.
+
+The first repair rested on a balance of the two paths, and the resized OTA (larger Cc and pair)
+moved it. On 49584e7 the PBIAS node lagged VDD by -24 to -25 dB from 1 to 3 MHz.
 
 ## 4 Fix
 
-A bypass that locked PBIAS completely would leave the 22 dB of the pair bodies. A bypass of
-finite size leaves PBIAS lagging by a small amount, and that lag offsets the pair-body current in
-the band. A sweep of ideal capacitors from PBIAS to VDD (scratch deck on de48200) gave a least
-rejection at the four corners as below, and capacitance to VSS on PBIAS made it worse at every
-size.
+### 4.1 First repair, a bypass in balance
+
+A bypass of finite size leaves PBIAS lagging by a small amount, and on de48200 that lag offset
+the pair-body current in the band. A sweep of ideal capacitors from PBIAS to VDD (scratch deck
+on de48200) gave a least rejection at the four corners as below.
 
 | PBIAS to VDD | tt (dB) | ss_cold (dB) | ss_hot (dB) | ff_hot (dB) |
 |---|---|---|---|---|
@@ -70,41 +96,82 @@ size.
 | 100 pF | 23.4 | 23.4 | 22.9 | 23.1 |
 | 1 F (locked) | 22.1 | 22.2 | not run | not run |
 
-The margin over 26 dB therefore rests on a balance of two paths, of MCB's inversion capacitance
-against the pair's junction and body capacitance over Cc. Any change of Cc, M6, M7 or the pair
-moves it, and `supply_rejection_band` must be run again after every change of the OTA. The size
-of MCB was set with the wake-up aid in place, whose gates and switches add to PBIAS: 220, 250 and
-280 um gave a least rejection of 26.3, 27.1 and 26.4 dB at the worst corner.
+MCB, 250/10 um on PBIAS, met both rows on that OTA by 1.1 to 3.7 dB, and any change of Cc, M6,
+M7 or the pair could move the balance. A scratch deck of the OTA's schematic with the pair's
+n-well fed from VDD through 1 MOhm and held to VSS by 10 pF (ideal elements, a probe and not a
+design) gave 41.2 dB at tt and 38.1 dB at ss_hot with PBIAS locked, and 33.5 and 32.2 dB with
+100 pF from PBIAS to VDD. A quiet well therefore needs PBIAS held far more firmly than a bypass
+on the bias node can.
 
-MCB alone cost the wake-up its rows. `wake` at ss_cold with a 300 um MCB and no aid gave a wake
-time of 2.19 us, an overshoot of 20.5 mV and READY 1.008 mV from final, because MNO alone needed
-about 1 us to take the bypass's charge. The design note on the PBIAS bypass and the wake-up gives
-the run. The aid in `cicro_pdsw` restores it.
+### 4.2 PBIAS filter
 
-The cause of the remaining 22 dB floor lies in the OTA. A scratch deck of the OTA's schematic
-with the pair's n-well fed from VDD through 1 MOhm and held to VSS by 10 pF (ideal elements, a
-probe and not a design) gave a least rejection of 41.2 dB at tt and 38.1 dB at ss_hot with PBIAS
-locked, and 33.5 and 32.2 dB with 100 pF from PBIAS to VDD. With that well, the offsetting lag is
-gone, and 20 pF gives only 22.3 dB at tt, so a filtered well needs PBIAS held far more firmly, for
-example by an RC filter referred to VDD between MPO and the gates of M5 and M7.
+Each path is now repaired at its cause. The pair's well is the OTA's own part. In the bias and
+switches blocks the series arm of section 1 takes PGATE off PBIAS, so that the loads to VSS on
+PBIAS no longer divide the supply onto the gates. MCB moved from `cicro_bias` onto PGATE.
+
+The path was judged alone with the same probe on the OTA's schematic (pair bodies on an ideal
+1 MOhm from VDD and 10 pF to VSS), on revision 49584e7 and on this branch, in scratch decks made
+from the `psrr_wide` runs of `signoff sim ... --schematic`. The table below gives the least
+rejection from 10 Hz to 10 MHz.
+
+| Case, pair well on the probe | tt (dB) | ss_cold (dB) | ss_hot (dB) | ff_hot (dB) |
+|---|---|---|---|---|
+| 49584e7, MCB on PBIAS | 20.8 | 19.4 | 20.2 | 20.9 |
+| This branch, PBIAS filter | 38.2 | 38.4 | 35.8 | 36.0 |
+| This branch, PGATE locked by 1 F | 40.5 | 41.2 | 37.6 | 37.9 |
+| PBIAS and PGATE both locked by 1 F | 41.1 | 41.4 | 37.9 | 38.8 |
+
+In the filter case PGATE followed VDD to within -48 dB at 100 kHz and -52 dB or better from
+0.3 to 10 MHz at every corner, against -24 dB on 49584e7. The last 2 dB to the locked case are
+the divider of MCB against the VSS side of PGATE. A second MCB would return about 1 dB and
+double the wake-up charge, so it was not fitted. The gap between the last two rows comes from
+what still moves with PBIAS (the monitor's tails and the bias block's own nodes), and was not
+separated further.
+
+The corner was set by noise and area rather than rejection. With 250 kOhm in the series arm
+the probe gave 0.2 to 0.4 dB less than with 1 MOhm, and the resistor's own noise reaches PGATE
+filtered by the same RC, so the longer arm is the quieter. At 100 kHz the noise at the gates
+fell from 74 to 99 nV/rtHz on PBIAS (49584e7) to 11 to 17 nV/rtHz on PGATE.
+
+The wake-up aid stays. With its switches held open, `wake` at ss_cold (scratch copy of this
+branch's run) left the output at 0.38 V when READY rose, because MNO alone had not discharged
+MCB by FAST and the rest then crawled through the 18 us time constant of the filter.
 
 ## 5 Results
 
 The table below gives the runs of this branch, `signoff sim signoff/cicro.toml BENCH --corner
-CORNER`, with the OTA extracted and every other analog block on schematic transistors.
+CORNER`, with the OTA extracted and every other analog block on schematic transistors. The
+pair's well is still at VDD here, so the rejection rows are met by the filter alone.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Least rejection 10 Hz to 10 MHz (dB), `psrr_wide` | 28.5 | 27.8 | 27.1 | 29.7 |
-| Where it falls (MHz) | 10 | 2.24 | 10 | 10 |
-| Rejection at 100 kHz (dB), `psrr` | 68.5 | 58.8 | 71.2 | 73.5 |
-| Step excursion (mV), `supply_step_core` | 5.39 | 7.71 | 4.99 | 4.38 |
-| Output noise at 100 kHz (nV/rtHz), `noise` | 31.67 | 30.50 | 39.16 | 34.26 |
-| Integrated noise 10 Hz to 100 kHz (uVrms), `noise` | 18.61 | 16.07 | 21.34 | 21.98 |
-| Phase margin, 2 pF (deg), `loop` | 80.4 | 81.9 | 80.6 | 76.7 |
-| Phase margin, 10 pF (deg), `loop` | 76.3 | 78.1 | 76.9 | 71.8 |
+| Least rejection 10 Hz to 10 MHz (dB), `psrr_wide` | 27.4 | 26.6 | 26.8 | 27.6 |
+| Where it falls (MHz) | 10 | 10 | 10 | 10 |
+| Largest PGATE lag from 0.3 to 10 MHz (dB), `psrr_wide` | -48.9 | -48.8 | -48.3 | -48.8 |
+| Rejection at 100 kHz (dB), `psrr` | 58.8 | 57.1 | 57.3 | 61.8 |
+| Step excursion (mV), `supply_step_core` | 5.62 | 6.03 | 6.57 | 4.77 |
+| Output noise at 100 kHz (nV/rtHz), `noise` | 30.07 | 29.12 | 36.92 | 31.73 |
+| Integrated noise 10 Hz to 100 kHz (uVrms), `noise` | 13.89 | 12.63 | 16.10 | 15.60 |
+| Phase margin, 2 pF (deg), `loop` | 82.3 | 83.2 | 82.8 | 79.7 |
+| Phase margin, 10 pF (deg), `loop` | 78.8 | 80.1 | 79.6 | 75.3 |
 
-The noise and the phase margin stay close to the datasheet's figures of revision ad22f3b
-(30.5 to 39.2 nV/rtHz, 71.4 to 81.6 degrees). The area added is about 3800 um2 (MCB
-2500 um2 of gate with its diffusion and well, MNB 480 um2 of gate, MPB and the two switches),
-before any MIM is placed over it.
+The noise at 100 kHz fell by 0.5 to 1.4 nV/rtHz against 49584e7 (30.79, 30.57, 38.00 and 32.24
+nV/rtHz in a scratch copy of the same run with that revision's blocks), and the integrated
+noise by 0.05 to 0.15 uVrms.
+
+The other rows touched by the change were run on this branch in the same way. Their figures
+are given below.
+
+| Row or figure | Run | Result |
+|---|---|---|
+| `supply_current` | `supply`, tt | 418.3 uA |
+| `powerdown_current` | `powerdown`, ff_hot | 0.204 uA, of which the core draws 0.112 uA |
+| `output_error` | `error`, tt, 30 seeds | -4.81 to +4.46 mV (mean and 3 sigma) |
+| `bias_startup` | `startup`, four corners | 7.05 to 15.46 uA |
+| `bias_startup_mismatch` | `startup`, four corners, 30 seeds each | 6.29 uA at the least (ss_cold) |
+| `dip_restart` | `dip`, tt, ss_cold and ff_hot | 7.05 uA at the least |
+| `supply_monitor_trip` | `uvlo`, tt and ss_cold, 30 seeds each | 1.393 to 1.491 V (mean and 3 sigma) |
+| `model_noise`, `model_load` | `model`, tt | 0.12 %, 0.0011 deg |
+| OTA input noise at 100 kHz | `ota_noise` of `signoff/cicro_ota.toml`, tt | 13.0 nV/rtHz |
+| PD during READY | `pd_ready`, tt | READY falls 0.81 ns and the output is below 1 mV 122 ns after PD |
+| PD during the wake-up | `wake_pd`, tt | READY at most 0.2 uV while cut, and high 2.185 us after the release with the output at 0.99995 V |
