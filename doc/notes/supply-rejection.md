@@ -170,6 +170,7 @@ are given below.
 | `bias_startup` | `startup`, four corners | 7.05 to 15.46 uA |
 | `bias_startup_mismatch` | `startup`, four corners, 30 seeds each | 6.29 uA at the least (ss_cold) |
 | `dip_restart` | `dip`, tt, ss_cold and ff_hot | 7.05 uA at the least |
+| `powerup_ready` | `powerup`, four corners | 0.010 to 0.048 mV |
 | `supply_monitor_trip` | `uvlo`, tt and ss_cold, 30 seeds each | 1.393 to 1.491 V (mean and 3 sigma) |
 | `model_noise`, `model_load` | `model`, tt | 0.12 %, 0.0011 deg |
 | OTA input noise at 100 kHz | `ota_noise` of `signoff/cicro_ota.toml`, tt | 13.0 nV/rtHz |
