@@ -124,9 +124,10 @@ rejection from 10 Hz to 10 MHz.
 In the filter case PGATE followed VDD to within -48 dB at 100 kHz and -52 dB or better from
 0.3 to 10 MHz at every corner, against -24 dB on 49584e7. The same probe in a copy of this
 branch's `supply_step_core` (OTA schematic) gave a largest excursion of 2.44, 2.44, 2.96 and
-2.94 mV at tt, ss_cold, ss_hot and ff_hot, against 4.92 to 6.82 mV with the well at VDD. The last 2 dB to the locked case are
-the divider of MCB against the VSS side of PGATE. A second MCB would return about 1 dB and
-double the wake-up charge, so it was not fitted. The gap between the last two rows comes from
+2.94 mV at tt, ss_cold, ss_hot and ff_hot, against 4.92 to 6.82 mV with the well at VDD.
+
+The last 2 dB to the locked case are the divider of MCB against the VSS side of PGATE. A second
+MCB would return about 1 dB and double the wake-up charge, so it was not fitted. The gap between the last two rows comes from
 what still moves with PBIAS (the monitor's tails and the bias block's own nodes), and was not
 separated further.
 
