@@ -34,9 +34,9 @@ READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
 | Block | Function | Ports |
 |---|---|---|
 | `cicro_bias` | weak-inversion beta multiplier on res_high_po with start-up, PBIAS from a regular-Vt branch | VDD VSS EN PBIAS NBIAS |
-| `cicro_ota` | PMOS lvt input pair, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
+| `cicro_ota` | PMOS lvt input pair in an RC-filtered well, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
-| `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset | VDD VSS EN FAST PBIAS NBIAS N1 OUT RST |
+| `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset, PBIAS filter onto PGATE with its bypass | VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 OUT RST |
 | `cicro_uvlo` | supply and reference monitor, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
 | `cicro_seq` | wake-up sequencer, ten flops, clock stopped in power-down and while READY is high | CLK PD RST GOOD EN FAST READY VDD VSS |
 | `cicro_core` | bias, OTA, divider, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD |
@@ -45,8 +45,17 @@ READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
 From the rise of EN until FAST, `cicro_pdsw` ties N1 to OUT, so that M6 runs as a diode on M7
 and the output waits below its final value with the driver already conducting. FAST releases it
 and the loop carries the output to 1.000 V without overshoot. CS, the tail node of the OTA,
-remains a port of the OTA and is not wired outside it. The OTA's sizes come from `tools/size_ota.py`, an SQP sizing of the two-stage Miller
-OTA on device fits that `tools/fit_devices.py` takes from ngspice sweeps of the PDK.
+remains a port of the OTA and is not wired outside it. The OTA's sizes come from
+`tools/size_ota.py`, an SQP sizing of the two-stage Miller OTA on device fits that
+`tools/fit_devices.py` takes from ngspice sweeps of the PDK.
+
+The OTA's tail M5 and output source M7 take their gates from PGATE, which `cicro_pdsw` filters
+from the bias block's PBIAS through 1 MOhm of res_high_po and a PMOS capacitor to VDD, so that
+their gates follow VDD over the band where the chip's buck converter switches. The filter is
+bypassed while SHORT (HOLD or not GOOD) is high, so that the wake-up and the recovery from a
+brown-out do not wait on its time constant. The input pair sits in an n-well of its own, fed
+from VDD through a res_high_po and held to VSS by an NMOS capacitor inside the OTA, because a
+well at VDD carries supply ripple into N1.
 
 READY is driven by the sequencer and qualified there by GOOD from `cicro_uvlo`. One comparator
 holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, falling back
