@@ -20,12 +20,14 @@ set devices {
         tail     sky130_fd_pr__pfet_01v8       9.09      0.99   4        1
         source   sky130_fd_pr__pfet_01v8       9.15      0.99   25       1
         driver   sky130_fd_pr__nfet_01v8_lvt   9.03      3.82   20       1
+        filter   sky130_fd_pr__nfet_01v8       20.0      8.0    8        1
 }
 
 #       role     device                        w         l      columns  rows
 set passives {
         rc       sky130_fd_pr__res_high_po_5p73  5.73    7.70   1        1
         cc       sky130_fd_pr__cap_mim_m3_1      26.69   26.69  3        3
+        well     sky130_fd_pr__res_high_po_0p35  0.35    25.0   8        1
 }
 
 foreach {role device fw l nf units} $devices {
@@ -193,6 +195,8 @@ snap internal
 
 set wire       0.6
 set pair_left  12.0
+set x_vss     -1.2
+set x_nw       0.4
 set x_vdd      2.0
 set x_inn      3.6
 set x_inp      5.2
@@ -289,11 +293,12 @@ foreach row {1 2} {
     cut via2 $x_inp $y_inp
     cut via2 $x_inn $y_inn
 
-    # shared ring to VDD
+    # shared ring to the pair's well
     set y_tie [expr {$cy - $side * 1.5}]
+    set y_tie_row($row) $y_tie
     stack $ring_left $y_tie li m2
-    hwire m2 $y_tie $x_vdd $ring_left 0.4
-    cut via2 $x_vdd $y_tie
+    hwire m2 $y_tie $x_nw $ring_left 0.4
+    cut via2 $x_nw $y_tie
 }
 
 # ----------------------------------------------------------------------------
@@ -341,6 +346,44 @@ foreach role {tail source} cx [list $x_tail $x_source] {
         cut via1 $sx $y_pbias
     }
 }
+
+# ----------------------------------------------------------------------------
+# Pair well filter
+# ----------------------------------------------------------------------------
+# The pair's well NW is fed from VDD through a snake of res_high_po and held
+# to VSS by an NMOS capacitor, both above the tail row. The resistor's heads
+# sit at its lower end, 2.905 um either side of its centre.
+
+set y_nw_bus [expr {$y_pbias + 2.0}]
+lassign [place well well [expr {$x_vdd + 2.905}] 0.0 w $fw_(well) l $l_(well) nx $nx_(well) snake 1] well_width well_height
+set y_well [expr {$y_nw_bus + 2.0 + $well_height / 2.0}]
+select cell well
+move to [um [expr {$x_vdd + 2.905 - $well_width / 2.0}]] [um [expr {$y_well - $well_height / 2.0}]]
+select clear
+set y_head [expr {$y_well - $well_height / 2.0 + 1.91}]
+set x_head [expr {$x_vdd + 5.81}]
+stack $x_vdd $y_head li m3
+stack $x_head $y_head li m2
+vwire m2 $x_head $y_head $y_nw_bus $wire
+
+set x_filter [expr {$x_vdd + 2.905 + $well_width / 2.0 + 1.7 + [ring_x filter]}]
+set y_filter [expr {$y_nw_bus + 0.9 + [ring_y filter]}]
+place_mos m8 filter $x_filter $y_filter
+drains_sources filter $x_filter $y_filter $y_filter
+set gy [gate_bar filter $x_filter $y_filter -1]
+set x_gate [finger_x filter $x_filter 0]
+vwire m1 $x_gate $gy [expr {$y_nw_bus - 0.05}] 0.3
+cut via1 $x_gate $y_nw_bus
+hwire m2 $y_nw_bus $x_nw $x_gate $wire
+cut via2 $x_nw $y_nw_bus
+
+# capacitor, its ring and the resistor's ring to VSS
+set filter_right [expr {$x_filter + [ring_x filter]}]
+hwire m2 $y_filter $x_vss $filter_right $wire
+cut via2 $x_vss $y_filter
+stack [expr {$x_filter - [ring_x filter]}] $y_filter li m2
+stack $filter_right $y_filter li m2
+stack [expr {$x_vdd + 2.905 - $well_width / 2.0 + 0.265}] $y_filter li m2
 
 # ----------------------------------------------------------------------------
 # Mirror and driver
@@ -401,7 +444,8 @@ set rc_head [expr {$rc_height / 2.0 - 1.8575}]
 set rc_left [expr {$x_rc - $rc_width / 2.0 + 0.21}]
 stack $rc_left $y_vss li m2
 set vss_right $rc_left
-hwire m2 $y_vss $pair_left $vss_right $wire
+hwire m2 $y_vss $x_vss $vss_right $wire
+cut via2 $x_vss $y_vss
 
 set y_rc_n1 [expr {$y_bottom - $rc_head}]
 set y_rc_nc [expr {$y_bottom + $rc_head}]
@@ -444,7 +488,9 @@ stack $x_out $y_top_bus m3 m4
 # Columns
 # ----------------------------------------------------------------------------
 
-vwire m3 $x_vdd $y_inn_row(2) $y_vdd $wire
+vwire m3 $x_vss $y_vss $y_filter $wire
+vwire m3 $x_nw  $y_tie_row(2) $y_nw_bus $wire
+vwire m3 $x_vdd $y_vdd $y_head $wire
 vwire m3 $x_inn $y_inn_row(2) $y_inn_row(1) $wire
 vwire m3 $x_inp $y_inp_row(2) $y_inp_row(1) $wire
 vwire m3 $x_n2  $y_n2m $y_pair1 $wire

@@ -35,7 +35,7 @@ C {lab_pin.sym} 80 -300 0 0 {name=l1 lab=PBIAS}
 C {lab_pin.sym} 120 -330 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -300 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -270 0 1 {name=l4 lab=CS}
-T {Input pair, bodies at VDD for headroom at ff and 125 C, near weak inversion for noise, L1 for A0} 0 -200 0 0 0.25 0.25 {}
+T {Input pair, bodies on the filtered well NW for headroom at ff and 125 C, near weak inversion for noise, L1 for A0} 0 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -120 0 0 {name=M1
 W=297.87
 L=2.13
@@ -52,7 +52,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=INN}
 C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=CS}
-C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=NW}
 C {lab_pin.sym} 20 -90 0 1 {name=l8 lab=N2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -120 0 0 {name=M2
 W=297.87
@@ -70,7 +70,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 -120 0 0 {name=l9 lab=INP}
 C {lab_pin.sym} 220 -150 0 1 {name=l10 lab=CS}
-C {lab_pin.sym} 220 -120 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 220 -120 0 1 {name=l11 lab=NW}
 C {lab_pin.sym} 220 -90 0 1 {name=l12 lab=N1}
 T {NMOS mirror, lvt to keep the pair saturated at ff and 125 C, L3 = L6 long for its 10 Hz flicker} 0 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=M3
@@ -186,3 +186,32 @@ C {lab_pin.sym} 960 -90 0 0 {name=l47 lab=NC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -120 0 0 {name=C9 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 0 {name=l48 lab=OUT}
 C {lab_pin.sym} 1020 -90 0 0 {name=l49 lab=NC}
+T {Pair well filter, 200 kOhm and 10 pF, pole near 80 kHz} 0 200 0 0 0.25 0.25 {}
+T {A time constant of 2 us keeps the well within reach of a 5 us supply ramp before the tail turns on} 0 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 20 300 0 0 {name=R2
+W=0.35
+L=196.75
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 20 270 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 20 330 0 0 {name=l51 lab=NW}
+C {lab_pin.sym} 0 300 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M8
+W=160
+L=8
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 180 300 0 0 {name=l53 lab=NW}
+C {lab_pin.sym} 220 270 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 220 300 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 220 330 0 1 {name=l56 lab=VSS}
