@@ -4,7 +4,7 @@
 
 `cicro_ota` is drawn by `layout/cicro_ota.tcl`, a Magic script that places the kit's device
 generators and wires them. `make layout` runs it in batch Magic and writes
-`build/layout/cicro_ota.gds`, which is never committed. The cell measures 23,542 um2 by the
+`build/layout/cicro_ota.gds`, which is never committed. The cell measures 23,873 um2 by the
 LVS check's area figure, and about a third of it is the MIM array. The
 floorplan is shown in the figure `doc/cicro_ota_layout.png`, drawn by `make layout-png` from
 the built GDS.
@@ -14,6 +14,7 @@ and Rc below the array.
 
 | Row | Devices | Arrangement |
 |---|---|---|
+| Well filter | R2, M8 | snake of eight 0.35 um legs beside the NMOS capacitor (8 fingers) |
 | Bias | M5, M7 | M5 (4 fingers) beside M7 (25 fingers), one well |
 | Pair, upper | M1, M2 | dummy, A B B A, dummy |
 | Pair, lower | M1, M2 | dummy, B A A B, dummy |
@@ -21,6 +22,10 @@ and Rc below the array.
 | Passives | Rc, Cc | res_high_po 5.73 by 7.70 um, 3 by 3 MIM units of 26.69 um |
 
 The mirror and driver row is the widest, so the N1 and OUT columns stand to the right of M6.
+The pair's well is apart from the well of M5 and M7, and its rings are tied to NW, which runs
+up a metal3 column at the left edge to R2 and the gate of M8 (design note on the OTA input pair
+on a filtered well). A VSS column beside it ties M8 and the rings of M8 and R2 to the VSS track
+of the mirror row.
 
 ## 2 Matching
 
@@ -50,24 +55,27 @@ against the estimates that the schematic carried before the layout.
 | OUT | 674 | 534 | 60 |
 | CS | 125 | 139 | 15 |
 | N2 | 94 | 97 | 10 |
+| NW | 428 | | |
 
 Most of the capacitance on OUT couples to NC across the edges of the MIM array, so it adds a
-few percent to Cc. The extraction holds 1,541 fF of wiring in all.
+few percent to Cc. Most of NW's capacitance is its well's junction to the substrate (320 fF to
+VSS). The extraction holds 1,608 fF of wiring in all.
 
 ## 4 Results
 
 The layout was first drawn for the 40 uA tail (17,521 um2), redrawn for the 50 uA tail (20,605
 um2, design note on the OTA input noise), and redrawn again for the longer mirror and driver
-(design note on the OTA mirror flicker). The figures below are from this branch with the OTA
+(design note on the OTA mirror flicker), and then given the pair's filtered well and its
+filter (23,873 um2). The figures below are from the filtered well's revision with the OTA
 extracted and the other blocks on their schematics: `signoff sim signoff/cicro.toml noise` and
 `loop` at each corner, and `signoff run signoff/cicro_ota.toml` for the OTA's own row, which
 ended SIGNOFF PASS with DRC, LVS and the planted gate-via fault caught.
 
 | Corner | Output noise at 100 kHz (nV/rtHz) | Phase margin, 2 pF (deg) | Phase margin, 10 pF (deg) | OTA input noise (nV/rtHz) |
 |---|---|---|---|---|
-| tt | 30.79 | 82.0 | 78.4 | 13.43 |
-| ss_cold | 30.59 | 82.9 | 79.7 | 13.68 |
-| ss_hot | 38.01 | 82.5 | 79.3 | 16.61 |
-| ff_hot | 32.25 | 79.2 | 74.8 | 13.79 |
+| tt | 30.79 | 82.3 | 78.8 | 13.43 |
+| ss_cold | 30.57 | 83.2 | 80.1 | 13.67 |
+| ss_hot | 38.00 | 82.8 | 79.6 | 16.60 |
+| ff_hot | 32.24 | 79.7 | 75.3 | 13.79 |
 
 The limits are 45 nV/rtHz, 55 deg and 18 nV/rtHz, and every row is met.
