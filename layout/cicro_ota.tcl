@@ -27,7 +27,7 @@ set devices {
 set passives {
         rc       sky130_fd_pr__res_high_po_5p73  5.73    7.70   1        1
         cc       sky130_fd_pr__cap_mim_m3_1      26.69   26.69  3        3
-        well     sky130_fd_pr__res_high_po_0p35  0.35    12.5   8        1
+        well     sky130_fd_pr__res_high_po_0p35  0.35    10.0   4        1
 }
 
 foreach {role device fw l nf units} $devices {
@@ -351,22 +351,25 @@ foreach role {tail source} cx [list $x_tail $x_source] {
 # Pair well filter
 # ----------------------------------------------------------------------------
 # The pair's well NW is fed from VDD through a snake of res_high_po and held
-# to VSS by an NMOS capacitor, both above the tail row. The resistor's heads
-# sit at its lower end, 2.905 um either side of its centre.
+# to VSS by an NMOS capacitor, both above the tail row. An even number of
+# legs puts both of the resistor's heads at its lower end, on its outer legs
+# at a pitch of 0.83 um.
 
 set y_nw_bus [expr {$y_pbias + 2.0}]
-lassign [place well well [expr {$x_vdd + 2.905}] 0.0 w $fw_(well) l $l_(well) nx $nx_(well) snake 1] well_width well_height
+set head_offset [expr {($nx_(well) - 1) * 0.83 / 2.0}]
+set x_well [expr {$x_vdd + $head_offset}]
+lassign [place well well $x_well 0.0 w $fw_(well) l $l_(well) nx $nx_(well) snake 1] well_width well_height
 set y_well [expr {$y_nw_bus + 2.0 + $well_height / 2.0}]
 select cell well
-move to [um [expr {$x_vdd + 2.905 - $well_width / 2.0}]] [um [expr {$y_well - $well_height / 2.0}]]
+move to [um [expr {$x_well - $well_width / 2.0}]] [um [expr {$y_well - $well_height / 2.0}]]
 select clear
 set y_head [expr {$y_well - $well_height / 2.0 + 1.91}]
-set x_head [expr {$x_vdd + 5.81}]
+set x_head [expr {$x_well + $head_offset}]
 stack $x_vdd $y_head li m3
 stack $x_head $y_head li m2
 vwire m2 $x_head $y_head $y_nw_bus $wire
 
-set x_filter [expr {$x_vdd + 2.905 + $well_width / 2.0 + 1.7 + [ring_x filter]}]
+set x_filter [expr {$x_well + $well_width / 2.0 + 1.7 + [ring_x filter]}]
 set y_filter [expr {$y_nw_bus + 0.9 + [ring_y filter]}]
 place_mos m8 filter $x_filter $y_filter
 drains_sources filter $x_filter $y_filter $y_filter
@@ -383,7 +386,7 @@ hwire m2 $y_filter $x_vss $filter_right $wire
 cut via2 $x_vss $y_filter
 stack [expr {$x_filter - [ring_x filter]}] $y_filter li m2
 stack $filter_right $y_filter li m2
-stack [expr {$x_vdd + 2.905 - $well_width / 2.0 + 0.265}] $y_filter li m2
+stack [expr {$x_well - $well_width / 2.0 + 0.265}] $y_filter li m2
 
 # ----------------------------------------------------------------------------
 # Mirror and driver
