@@ -14,7 +14,7 @@ and Rc below the array.
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| Well filter | R2, M8 | snake of eight 0.35 um legs beside the NMOS capacitor (8 fingers) |
+| Well filter | R2, M8 | snake of four 0.35 um legs beside the NMOS capacitor (8 fingers) |
 | Bias | M5, M7 | M5 (4 fingers) beside M7 (25 fingers), one well |
 | Pair, upper | M1, M2 | dummy, A B B A, dummy |
 | Pair, lower | M1, M2 | dummy, B A A B, dummy |
@@ -55,7 +55,7 @@ against the estimates that the schematic carried before the layout.
 | OUT | 674 | 534 | 60 |
 | CS | 125 | 139 | 15 |
 | N2 | 94 | 97 | 10 |
-| NW | 428 | | |
+| NW | 427 | | |
 
 Most of the capacitance on OUT couples to NC across the edges of the MIM array, so it adds a
 few percent to Cc. Most of NW's capacitance is its well's junction to the substrate (320 fF to
