@@ -55,7 +55,8 @@ outside the OTA can remove this path.
 A filtered well lags a fast supply change by its time constant, and the output follows the
 well's lag at about 3 mV per volt (0.29 mV at 0.10 V in the ss_cold run above). EN rises during
 the 5 us ramp, and READY follows the end of the ramp by only 0.34 us at ff_hot and 1.64 us at
-ss_cold, so the well must settle within that time. The brown-out dips recover in 1 us with the same settling count.
+ss_cold, so the well must settle within that time. The brown-out dips recover in 1 us, with
+the same settling count.
 
 ## 4 Fix
 
