@@ -27,7 +27,7 @@ set devices {
 set passives {
         rc       sky130_fd_pr__res_high_po_5p73  5.73    7.70   1        1
         cc       sky130_fd_pr__cap_mim_m3_1      26.69   26.69  3        3
-        well     sky130_fd_pr__res_high_po_0p35  0.35    10.0   4        1
+        well     sky130_fd_pr__res_high_po_0p35  0.35    9.2    2        1
 }
 
 foreach {role device fw l nf units} $devices {

@@ -186,11 +186,11 @@ C {lab_pin.sym} 960 -90 0 0 {name=l47 lab=NC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -120 0 0 {name=C9 model=cap_mim_m3_1 W=26.69 L=26.69 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 0 {name=l48 lab=OUT}
 C {lab_pin.sym} 1020 -90 0 0 {name=l49 lab=NC}
-T {Pair well filter, 38 kOhm and 10 pF, pole near 420 kHz} 0 200 0 0 0.25 0.25 {}
-T {The well must settle between a supply ramp or dip and READY, which sets its time constant of 0.4 us} 0 220 0 0 0.25 0.25 {}
+T {Pair well filter, 15 kOhm and 10 pF, pole near 1 MHz} 0 200 0 0 0.25 0.25 {}
+T {The well must follow a supply ramp or dip closely by the time READY rises, which sets its time constant of 0.15 us} 0 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 20 300 0 0 {name=R2
 W=0.35
-L=36.23
+L=14.37
 model=res_high_po
 spiceprefix=X
 mult=1}
