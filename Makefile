@@ -102,7 +102,7 @@ powerup-slow: build
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowvdd
 
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml noise loop error psrr startup wake supply powerdown \
+	$(SIGNOFF) sim benches/crossings.toml noise loop error psrr psrr_wide supply_step_core startup wake supply powerdown \
 	    --corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
 
 # The model at every corner: its noise spectrum against the buffer's, its
