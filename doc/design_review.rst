@@ -9,12 +9,14 @@ The plan of the buffer was reviewed before design by reviewers who had no part i
 second reading of the plan added two cases on the power-on reset. Further faults were found
 while the blocks were simulated, and the supply monitor that fixed one of them was worked
 through in the same way. The first whole circuit was then reviewed against its runs, and its
-cases are in section 7. Every case is listed below with its fix and the run that covers it.
+cases are in section 7. The circuit with the OTA drawn was reviewed once more, and its cases
+are in section 8. Every case is listed below with its fix and the run that covers it.
 
 The figures of sections 2 to 6 come from the run that closed each case, on the first circuit
 with every block on schematic transistors (``signoff run signoff/cicro.toml`` of that
-revision unless the row names another run). Section 7 and the README give the figures of the
-present revision, with the OTA drawn and extracted.
+revision unless the row names another run). Sections 7 and 8 give the figures of the revisions
+that closed their cases, with the OTA drawn and extracted, and the datasheet those of the present
+revision.
 
 2 Findings of the plan review
 =============================
@@ -370,8 +372,97 @@ zero current, so the zero state is not stable. The ``brownout`` dip to 0 V (1 us
 at 0 V) did not fire the power-on reset, so the sequencer came back from whatever state its
 flops held. READY still waited for GOOD and the settling count.
 
-8 Observations
+8 Review of the circuit with the OTA drawn
+==========================================
+
+The circuit of revision de48200, with every binding row met and the OTA extracted, was
+reviewed against its runs once more. The table below gives each case, its fix and the run that
+covers it. Figures come from ``signoff sim signoff/cicro.toml`` runs of revision b23a2b2 with the
+OTA extracted from its layout, every other analog block on schematic transistors and the
+routed sequencer, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R19
+     - supply rejection fell to 7.1 to 8.1 dB between 6 and 8 MHz at every corner, where a buck
+       converter on the same chip switches, and 100 ns supply steps within the range moved the
+       output by up to 37.9 mV with READY high. The 100 kHz figure sat on a notch
+     - serious
+     - two paths were repaired at their cause (design note on supply rejection over the
+       switching band). The gates of M5 and M7 moved to PGATE, filtered from PBIAS by 1 MOhm
+       of res_high_po and MCB (250/10 um PMOS, about 17 pF) to VDD in ``cicro_pdsw``, with the
+       filter bypassed and four units of the PBIAS branch added while HOLD is high or GOOD is
+       low. The input pair's well moved to NW, fed from VDD by 15 kOhm of res_high_po and held
+       to VSS by a 10.1 pF NMOS capacitor inside the OTA (design note on the OTA input pair on
+       a filtered well). A first repair, MCB alone on PBIAS, met the new rows only through a
+       balance with the well's path and lost it when the OTA was resized. A 38 kOhm well left
+       READY 0.82 mV from final after a brown-out, so the well's resistor was cut to 15 kOhm.
+       New project rows ``supply_rejection_band`` and ``supply_step_excursion``
+     - ``supply_rejection_band``: 33.0 to 34.7 dB, least at 5.0 to 7.9 MHz, short of the
+       40 dB aim, which stays listed. ``supply_step_excursion``: 2.27 to 2.54 mV.
+       ``wake_time`` 0.81 to 1.12 us, ``wake_overshoot`` 0.027 mV at the most,
+       ``brownout_ready`` 0.13 mV, ``powerup_ready`` 0.23 mV at the most (ff_hot),
+       ``supply_current`` 418 uA. ``brownout_ready_fall``, the row that these paths held open,
+       is met in its fourth attempt: 0.57 mV at tt and 0.53 mV at ss_cold. At ss_cold the output
+       still left its band for 93 ns with READY high at the start of the 1.6 V/us fall to 0 V,
+       which is listed
+   * - R20
+     - the ``noise`` bench printed the divider's share from two of its eight units (6.3 nV/rtHz
+       at tt, where the divider's share is about 12.8)
+     - minor
+     - the body and head of all eight units are summed
+     - ``noise``: ``divider_nv`` 11.9 to 16.2 nV/rtHz over the corners, 12.9 at tt
+   * - R21
+     - the model's output error took the OTA's offset from a block deck whose DC loop ran
+       through the divider, so it equalled the buffer's figure to seven digits and predicted
+       nothing
+     - minor
+     - the offset comes from the OTA alone with the buffer's load and a bounded servo of bench
+       equipment that holds its output at 1.000 V, and the model's runner refuses a block run
+       whose output is more than 0.1 mV from 1.000 V (design note on the OTA offset for the
+       model's output error)
+     - ``make model-sweeps`` on the branch that made the change (100 block samples a corner,
+       30 seeds of ``error``): the model gives a mean and sigma of 0.11 and 2.13 mV at tt
+       against 0.05 and 1.92 mV from the error bench, and its sigma is about 10 % above the
+       bench's at every corner. ``model_noise`` and ``model_load``: 0.046 to 0.28 % and 0.0047 deg at the most
+   * - R22
+     - a VREF that ramps from 0 to 0.5 V in 5 us, starting 5 us after PD falls, lets READY rise
+       before VREF is final
+     - moderate
+     - none in the macro. A slope, agreement or sampled test of VREF cannot tell an
+       exponential tail from a final value within the comparators' mismatch, so the
+       datasheet's rule stays, and PD must be held high until VREF is final (design note on
+       READY on a late reference)
+     - ``late_vref`` at tt and ss_cold (``signoff sim``, revision b23a2b2): READY rises 0.56
+       and 0.81 us before VREF is final, with the output 126.8 and 182.4 mV from final.
+       Listed as open
+   * - R23
+     - the integrated noise from 10 Hz to 100 kHz missed the 18 uVrms stretch row (16.1 to
+       22.0 uVrms) and was put on the input pair. The NMOS mirror made 99 % of the output
+       noise at 10 Hz (2.43 of 2.44 uV/rtHz at tt), because its flicker falls as 1/f^1.2 and
+       the sizing held flicker at 100 kHz only
+     - moderate
+     - a bound on the mirror's input-referred flicker at 10 Hz in ``tools/size_ota.py`` (0.78
+       uV/rtHz at tt) with the fitted exponent, so the mirror and M6 grew to L = 3.82 um and
+       Cc to 12.96 pF, with the tail held at four units of the bias block's PBIAS diode. Two
+       of the sizing case's own budget lines moved (slew rate 5 to 3.5 V/us, area 8000 to
+       9500 um2), no row of the specification. The OTA was redrawn, and ``noise`` prints the
+       mirror's and the pair's shares at 10 Hz (design note on the OTA mirror flicker)
+     - ``integrated_noise``: 12.6 to 16.1 uVrms, met at every corner. The mirror makes 95 to
+       97 % of the noise power at 10 Hz. ``output_noise`` 29.1 to 36.9 nV/rtHz,
+       ``phase_margin`` 75.3 deg at the least (ff_hot, 10 pF), ``ota_input_noise`` 12.8 to
+       16.0 nV/rtHz (``signoff run signoff/cicro_ota.toml``)
+
+9 Observations
 ==============
 
-The ``noise`` bench prints the divider's share of the output noise from two of its units. It is
-5.8 to 7.9 nV/rtHz over the corners, so the poly resistors do make noise in these runs.
+The ``noise`` bench prints the divider's share of the output noise from all eight of its units
+(body and head of each). It is 11.9 to 16.2 nV/rtHz over the corners, so the poly resistors do
+make noise in these runs.
