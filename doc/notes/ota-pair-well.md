@@ -146,3 +146,35 @@ The wake-up and the supply current were run on revision e24769f (100 kOhm), wher
 steady and the smaller resistor can only shorten the well's recovery. The wake time is 1.03 to
 1.25 us, the overshoot 0.93 to 4.21 mV and READY rises 0.015 to 0.044 mV from final (`wake`,
 four corners). The supply current at tt is 421.1 uA (`supply`).
+
+## 6 Resistor cut to 15 kOhm
+
+With the PBIAS filter of `cicro_pdsw` merged (design note on supply rejection over the switching
+band), the 38 kOhm well set the READY rows. The signoff run of revision 6da9883 (OTA extracted)
+gave READY 0.76 mV (tt) and 0.82 mV (ss_cold) from final after the brown-out, and 0.48 mV after
+the 5 us ramp at ff_hot, because GOOD rises while the supply is still climbing and the well then
+lags it by the ramp rate times its time constant. The output follows the well at about 3 mV/V.
+
+A scratch worktree of that revision with R2 shortened to 14.3 um (schematic OTA, `signoff sim
+... --schematic`) was run against the same revision's schematic, with the results below.
+
+| Figure | 38 kOhm | 15 kOhm |
+|---|---|---|
+| Least rejection 10 Hz to 10 MHz, four corners (dB), `psrr_wide` | 35.1 to 37.3 | 34.1 to 35.9 |
+| READY after the 5 us ramp at ff_hot (mV), `powerup` | 0.449 | 0.211 |
+| READY after the brown-out, tt and ss_cold (mV), `brownout` | not run | 0.111 and 0.101 |
+
+The well now costs about 1 dB of rejection and no longer shows in the READY rows. R2 is drawn as
+two legs of 9.2 um, which the extraction reads as 0.35 by 14.37 um, 15.3 kOhm at tt, so the
+time constant is 0.15 us and the pole near 1 MHz. The signoff run of revision b23a2b2 (OTA
+extracted, other blocks on schematic transistors) gave the figures below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Least rejection 10 Hz to 10 MHz (dB), `psrr_wide` | 34.7 | 34.5 | 33.0 | 33.2 |
+| Step excursion (mV), `supply_step_core` | 2.27 | 2.40 | 2.54 | 2.34 |
+| READY from final after a 5 us ramp (mV), `powerup` | 0.024 | 0.011 | 0.020 | 0.229 |
+| READY from final after a brown-out (mV), `brownout` | 0.131 | 0.122 | not run | not run |
+
+The DC drop across R2 is now about 0.2 mV for the estimated 15 nA of well leakage at ff_hot.
+`signoff run signoff/cicro_ota.toml` on b23a2b2 ends SIGNOFF PASS with an area of 23873 um2.

@@ -168,3 +168,24 @@ The row now carries `out_of_reach` with the records of the four attempts. A leve
 cannot be fast enough, a slope detector whose threshold clears its own mismatch is too slow for
 a fall of 1.6 V/us, and the output stage's rejection at the 26 dB that the bias and switches
 blocks reach still lets a fall of 0.8 V/us move the output by 1 mV.
+
+## 8 Attempt 4, final form
+
+The supply rejection was raised further by filtering the gates of M5 and M7 (PGATE) and the
+input pair's well, each at its cause (design note on supply rejection over the switching band).
+The least rejection from 10 Hz to 10 MHz is now 33.0 to 34.7 dB. The signoff run of revision
+b23a2b2 (OTA extracted, routed sequencer) gave the figures below.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| Output from final when READY falls, dip to 1.0 V | 0.447 mV | 0.530 mV |
+| Same, dip to 0 V | 0.565 mV | 0.017 mV |
+| Output from final when READY returns, worst | 0.131 mV | 0.122 mV |
+| Time READY stood high with the output outside 1 mV | 0 ns | 93 ns |
+
+The row `brownout_ready_fall` is met at both corners, and its `out_of_reach` entry was removed.
+At ss_cold the output still left its band, by up to 1.16 mV, for 93 ns at the start of the
+1.6 V/us fall to 0 V, and was back inside when READY fell 72 ns later. The row judges the output
+at the moment READY falls, so that transient is listed among the open items. The final values of
+the three READY intervals now spread by 0.11 and 0.15 mV, against 0.003 to 0.025 mV before these repairs, because GOOD
+rises while the supply is still climbing and the rest reaches the output through the filters.

@@ -22,9 +22,10 @@ the first of the two effects that hold the `brownout_ready_fall` row open.
 
 ## 4 Fix
 
-The supply rejection above the crossover was raised in the bias and switches blocks (design note
-on supply rejection over the switching band). PBIAS is bypassed to VDD by MCB, and a wake-up aid
-in `cicro_pdsw` keeps the wake-up within its rows. The project row `supply_step_excursion` now
+The supply rejection above the crossover was raised at its two causes (design note on supply
+rejection over the switching band). The gates of M5 and M7 sit on PGATE, which `cicro_pdsw`
+filters from PBIAS through 1 MOhm and a PMOS capacitor to VDD, and the input pair's well is fed
+from VDD through 15 kOhm and held to VSS inside the OTA. The project row `supply_step_excursion`
 holds the largest output excursion on 100 ns steps within the range at 10 mV. It runs
 `supply_step_core`, the core with EN and FAST held high through kit inverters. That is the state
 while READY is high, because the sequencer's clock is stopped there and its outputs are static.
@@ -33,20 +34,20 @@ The steps go from the corner supply to 1.98 V, to 1.62 V and back, so the ss cor
 
 ## 5 Results
 
-The table below gives `supply_step_core` at the four corners (`signoff sim signoff/cicro.toml
-supply_step_core --corner CORNER`, OTA extracted, other blocks on schematic transistors), on
-revision de48200 at tt and on this branch.
+The table below gives `supply_step_core` at the four corners in the signoff run of revision
+b23a2b2 (OTA extracted, other blocks on schematic transistors), beside revision de48200 at tt.
 
 | Corner | Rise (mV) | Fall (mV) | Largest (mV) |
 |---|---|---|---|
 | tt, de48200 | +24.1 | -37.9 | 37.9 |
-| tt | +2.10 | -5.39 | 5.39 |
-| ss_cold | +4.61 | -7.71 | 7.71 |
-| ss_hot | +3.52 | -4.99 | 4.99 |
-| ff_hot | +3.30 | -4.38 | 4.38 |
+| tt | +2.27 | -1.62 | 2.27 |
+| ss_cold | +2.40 | -2.37 | 2.40 |
+| ss_hot | +2.53 | -2.54 | 2.54 |
+| ff_hot | +2.34 | -2.18 | 2.34 |
 
-The macro with the routed sequencer, `supply_step` at tt on this branch, gave the same rise and
-fall (+2.10 and -5.39 mV) with READY and GOOD high throughout, in 221 s against 6 s for the core.
-The output came back within 0.001 mV of its starting value at the end of each run. GOOD stayed
-high in every run. The output still leaves its 1 mV band on every step with READY high, so a
-consumer that needs 1 mV through supply steps of 100 ns must filter the reference.
+A first repair, MCB alone on PBIAS, gave 4.4 to 7.7 mV on the OTA before its resize, and the
+macro with the routed sequencer (`supply_step` at tt on that repair) gave the same rise and fall
+as the core (+2.10 and -5.39 mV) with READY and GOOD high throughout, in 221 s against 6 s for
+the core. GOOD stayed high in every run. The output still leaves its 1 mV band on every step
+with READY high, so a consumer that needs 1 mV through supply steps of 100 ns must filter the
+reference.

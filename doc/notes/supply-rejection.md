@@ -179,3 +179,25 @@ are given below.
 | OTA input noise at 100 kHz | `ota_noise` of `signoff/cicro_ota.toml`, tt | 13.0 nV/rtHz |
 | PD during READY | `pd_ready`, tt | READY falls 0.81 ns and the output is below 1 mV 122 ns after PD |
 | PD during the wake-up | `wake_pd`, tt | READY at most 0.2 uV while cut, and high 2.185 us after the release with the output at 0.99995 V |
+
+## 6 Results with the pair's well filtered
+
+The pair's well was filtered inside the OTA at the same time (design note on the OTA input pair
+on a filtered well), and its resistor was then cut to 15 kOhm so that the well follows a supply
+ramp or dip by the time READY rises. With both repairs, the signoff run of revision b23a2b2 (OTA
+extracted, other blocks on schematic transistors, routed sequencer) gave the figures below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Least rejection 10 Hz to 10 MHz (dB), `psrr_wide` | 34.7 | 34.5 | 33.0 | 33.2 |
+| Where it falls (MHz) | 6.3 | 5.0 | 5.6 | 7.9 |
+| Rejection at 100 kHz (dB), `psrr` | 59.3 | 57.7 | 57.9 | 62.2 |
+| Step excursion, rise and fall (mV), `supply_step_core` | +2.27, -1.62 | +2.40, -2.37 | +2.53, -2.54 | +2.34, -2.18 |
+| Output noise at 100 kHz (nV/rtHz), `noise` | 30.07 | 29.12 | 36.92 | 31.73 |
+| Phase margin, 2 pF and 10 pF (deg), `loop` | 82.4, 78.9 | 83.3, 80.2 | 82.9, 79.7 | 79.8, 75.3 |
+| Wake time (us) and overshoot (mV), `wake` | 0.946, 0.015 | 1.122, 0.006 | 1.021, 0.017 | 0.807, 0.027 |
+
+The supply current at tt is 418.3 uA and the power-down current at ff_hot 0.204 uA. The least
+rejection stays short of the 40 dB aim by 5 to 7 dB. The probe of section 4.2, with both gate
+lines locked and the well ideal, reached only 37.9 to 41.4 dB, so what remains lies in the output
+stage itself. M7's drain junction to its well at VDD is the likely path, but it was not separated.
