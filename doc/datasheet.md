@@ -11,20 +11,24 @@ the output is in regulation.
 
 The features are listed below.
 
-- Output noise density below 40 nV/rtHz at 100 kHz at every corner.
-- Phase margin above 70 deg from 2 pF to 10 pF of load capacitance.
-- Output error within 6.7 mV as mean and 3 sigma over mismatch, before trim.
-- Wake-up to within 1 mV of the final output in under 1 us, without overshoot.
+- Output noise density below 37 nV/rtHz at 100 kHz and below 17 uVrms from 10 Hz to 100 kHz at
+  every corner.
+- Supply rejection above 33 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
+  switches.
+- Phase margin above 75 deg from 2 pF to 10 pF of load capacitance.
+- Output error within 4.8 mV as mean and 3 sigma over mismatch, before trim.
+- Wake-up to within 1 mV of the final output in under 1.2 us, without overshoot.
 - READY raised by a counted wake-up sequence, and held low by a supply and reference monitor.
-- Supply current of 419 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
+- Supply current of 418 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
 - A wake-up sequencer in sky130_fd_sc_hd cells whose clock stops once READY is high.
 
 ### 1.1 Block diagram
 
 The macro contains five analog blocks and the sequencer, as the figure below shows. The OTA
 and the resistor divider form a non-inverting amplifier with a gain of two. The OTA is a
-two-stage Miller amplifier with a PMOS input pair, and it is biased from a beta-multiplier
-reference with its own start-up.
+two-stage Miller amplifier with a PMOS input pair in a well of its own, and it is biased from
+a beta-multiplier reference with its own start-up. The gates of its tail and output source
+take PGATE, which `cicro_pdsw` filters from the reference's PBIAS towards VDD.
 
 ```
             +------------------------------------------------------------+
@@ -33,15 +37,15 @@ reference with its own start-up.
             |               |               +------v------+              |
             |               |               |  cicro_ota  +-----+--------+---- VOUT
             |               |               +---^------^--+     |        |
-            |               |         PBIAS     |      | INN  +-+------+ |
+            |               |   PBIAS, PGATE    |      | INN  +-+------+ |
             |               |      +------------+-+    +------+ divider| |
             |               |      |  cicro_bias  |       MID | 5k, 5k | |
             |               |      +------^-------+           +-+------+ |
             |               |             | EN                  |        |
             |       +-------v------+      |    +------------+  VSS       |
-            |       |  cicro_uvlo  |<-----+--->| cicro_pdsw |  clamps on |
-            |       +-------+------+      |    | and POR    |  PBIAS,    |
-            |               | GOOD        | EN +--+-----^---+  NBIAS, N1 |
+            |       |  cicro_uvlo  |<-----+--->| cicro_pdsw |  filter,   |
+            |       +-------+------+      |    | and POR    |  clamps on |
+            |               | GOOD        | EN +--+-----^---+  PBIAS, N1 |
             |               |             |       | RST | FAST  and VOUT |
             |       +-------v-------------+-------v-----+-----+          |
  PD  -------+------>|               cicro_seq                 +----------+---- READY
@@ -55,9 +59,9 @@ The blocks and their functions are listed in the table below.
 | Block | Function |
 |---|---|
 | `cicro_bias` | weak-inversion beta-multiplier reference on res_high_po, with start-up |
-| `cicro_ota` | two-stage Miller OTA, pfet_01v8_lvt input pair, res_high_po Rc and cap_mim_m3_1 Cc, drawn and extracted |
+| `cicro_ota` | two-stage Miller OTA, pfet_01v8_lvt input pair in an RC-filtered well, res_high_po Rc and cap_mim_m3_1 Cc, drawn and extracted |
 | `cicro_divider` | two 5 kOhm res_high_po arms that set the gain of two |
-| `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset |
+| `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset, PBIAS filter onto PGATE with its bypass |
 | `cicro_uvlo` | supply and reference monitor that gives GOOD |
 | `cicro_seq` | wake-up sequencer, SystemVerilog mapped onto sky130_fd_sc_hd and routed by the stock flow |
 
@@ -141,37 +145,39 @@ project's list of open items (section 8), and a stretch row gates nothing.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output noise density at 100 kHz | all corners | 30.5 | 31.7 | 39.2 | nV/rtHz | at most 45 | extracted OTA |
-| Integrated output noise, 10 Hz to 100 kHz (stretch, open) | all corners | 16.1 | 18.6 | 22.0 | uVrms | at most 18 | extracted OTA |
-| Phase margin, 2 pF with 50 kOhm | all corners | 76.3 | 80.0 | 81.6 | deg | at least 55 | extracted OTA |
-| Phase margin, 10 pF with 50 kOhm | all corners | 71.4 | 76.0 | 77.9 | deg | at least 55 | extracted OTA |
-| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -6.62 | 0.049 | 6.22 | mV | -15 to 15 | extracted OTA |
-| Output error at the end of wake-up | tt, no mismatch |  | -0.008 |  | mV | -5 to 5 | extracted OTA |
-| Wake-up time to within 1 mV | all corners | 0.721 | 0.840 | 0.950 | us | at most 3 | extracted OTA |
-| Overshoot on wake-up | all corners | 0.000 | 0.001 | 0.021 | mV | at most 10 | extracted OTA |
-| Output from final when READY rises | all corners | 0.000 | 0.000 | 0.000 | mV | at most 1 | extracted OTA |
-| Supply current, load included | tt, READY high |  | 419 |  | uA | at most 520 | extracted OTA |
-| Power-down current | ff_hot, clock running |  |  | 0.194 | uA | at most 1 | extracted OTA |
-| Supply rejection at 100 kHz (stretch) | all corners | 59.6 | 74.6 | 93.3 | dB | at least 26 | extracted OTA |
-| Supply monitor rising trip, mean and 3 sigma | tt and ss_cold, 30 seeds | 1.40 | 1.44 | 1.49 | V | 1.3 to 1.55 | extracted OTA |
-| READY after a 5 us supply ramp, output from final | all corners | 0.000 | 0.000 | 0.000 | mV | at most 1 | extracted OTA |
-| READY after a slow supply ramp, output from final | ss_cold, 0.6 V, then 25 us |  |  | 0.004 | mV | at most 1 | extracted OTA |
-| READY after a brown-out, output from final | tt and ss_cold | 0.004 | 0.004 | 0.006 | mV | at most 1 | extracted OTA |
-| Output from final when READY falls in a supply dip (open) | tt and ss_cold | 13.1 | 13.1 | 65.1 | mV | at most 1 | extracted OTA |
+| Output noise density at 100 kHz | all corners | 29.1 | 30.1 | 36.9 | nV/rtHz | at most 45 | extracted OTA |
+| Integrated output noise, 10 Hz to 100 kHz (stretch) | all corners | 12.6 | 13.9 | 16.1 | uVrms | at most 18 | extracted OTA |
+| Phase margin, 2 pF with 50 kOhm | all corners | 79.8 | 82.4 | 83.3 | deg | at least 55 | extracted OTA |
+| Phase margin, 10 pF with 50 kOhm | all corners | 75.3 | 78.9 | 80.2 | deg | at least 55 | extracted OTA |
+| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -4.80 | -0.113 | 4.37 | mV | -15 to 15 | extracted OTA |
+| Output error at the end of wake-up | tt, no mismatch |  | -0.046 |  | mV | -5 to 5 | extracted OTA |
+| Wake-up time to within 1 mV | all corners | 0.807 | 0.946 | 1.12 | us | at most 3 | extracted OTA |
+| Overshoot on wake-up | all corners | 0.006 | 0.015 | 0.027 | mV | at most 10 | extracted OTA |
+| Output from final when READY rises | all corners | 0.001 | 0.001 | 0.002 | mV | at most 1 | extracted OTA |
+| Supply current, load included | tt, READY high |  | 418 |  | uA | at most 520 | extracted OTA |
+| Power-down current | ff_hot, clock running |  |  | 0.204 | uA | at most 1 | extracted OTA |
+| Supply rejection at 100 kHz (stretch) | all corners | 57.7 | 59.3 | 62.2 | dB | at least 26 | extracted OTA |
+| Least supply rejection, 10 Hz to 10 MHz | all corners | 33.0 | 34.7 | 34.7 | dB | at least 26 | extracted OTA |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | all corners, READY high | 2.27 | 2.27 | 2.54 | mV | at most 10 | extracted OTA |
+| Supply monitor rising trip, mean and 3 sigma | tt and ss_cold, 30 seeds | 1.38 | 1.44 | 1.51 | V | 1.3 to 1.55 | extracted OTA |
+| READY after a 5 us supply ramp, output from final | all corners | 0.011 | 0.024 | 0.229 | mV | at most 1 | extracted OTA |
+| READY after a slow supply ramp, output from final | ss_cold, 0.9 V, then 17.6 us |  |  | 0.158 | mV | at most 1 | extracted OTA |
+| READY after a brown-out, output from final | tt and ss_cold | 0.122 | 0.131 | 0.131 | mV | at most 1 | extracted OTA |
+| Output from final when READY falls in a supply dip | tt and ss_cold | 0.530 | 0.565 | 0.565 | mV | at most 1 | extracted OTA |
 | Reference current after a 100 us ramp | all corners | 7.05 | 10.3 | 15.5 | uA | at least 1 | extracted OTA |
 | Reference current after a 100 us ramp, 30 seeds | ss_cold and ff_hot, least seed | 6.29 |  |  | uA | at least 1 | extracted OTA |
 | Reference current after a 5 us supply dip | tt, ss_cold and ff_hot, dips to 0 to 1.2 V | 7.05 |  |  | uA | at least 1 | extracted OTA |
-| OTA input noise at 100 kHz, OTA alone | all corners | 13.6 | 13.9 | 17.3 | nV/rtHz | at most 18 | extracted layout |
-| OTA area | drawn OTA with Cc and Rc |  | 20605 |  | um2 |  | layout |
-| Model output noise against the transistors | all corners | 0.364 | 0.445 | 0.533 | % | at most 15 | model |
-| Model phase margin against ngspice, 2 pF | all corners | 0.001 | 0.001 | 0.002 | deg | at most 1 | model |
+| OTA input noise at 100 kHz, OTA alone | all corners | 12.8 | 13.0 | 16.0 | nV/rtHz | at most 18 | extracted layout |
+| OTA area | drawn OTA with Cc and Rc |  | 23873 |  | um2 |  | layout |
+| Model output noise against the transistors | all corners | 0.046 | 0.128 | 0.283 | % | at most 15 | model |
+| Model phase margin against ngspice, 2 pF | all corners | 0.000 | 0.002 | 0.005 | deg | at most 1 | model |
 | Sequencer RTL bench failures | Icarus |  |  | 0 |  | at most 0 | RTL |
 | Sequencer reset test, unknown outputs | Icarus |  |  | 0 |  | at most 0 | mapped netlist |
 | Sequencer setup slack | slow corner, 5 % derate | 8.44 |  |  | ns | at least 0 | routed block |
 | Sequencer hold slack | fast corner, 5 % derate | 0.308 |  |  | ns | at least 0 | routed block |
 | Sequencer routing violations | stock flow |  |  | 0 |  | at most 0 | routed block |
 
-Values of `signoff run` on revision ad22f3b (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`), OTA area from the report of `signoff run signoff/cicro_ota.toml` on revision ad22f3b.
+Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`), OTA area from the report of `signoff run signoff/cicro_ota.toml` on revision b23a2b2.
 <!-- datasheet_tables electrical end -->
 
 ### 4.2 Figures by corner
@@ -184,19 +190,21 @@ same run as section 4.1.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 100 kHz | 31.7 | 30.5 | 39.2 | 34.3 | nV/rtHz |
-| Integrated output noise, 10 Hz to 100 kHz | 18.6 | 16.1 | 21.3 | 22.0 | uVrms |
-| Phase margin, 2 pF with 50 kOhm | 80.0 | 81.6 | 80.3 | 76.3 | deg |
-| Phase margin, 10 pF with 50 kOhm | 76.0 | 77.9 | 76.6 | 71.4 | deg |
-| Wake-up time to within 1 mV | 0.840 | 0.950 | 0.883 | 0.721 | us |
-| Overshoot on wake-up | 0.001 | 0.000 | 0.000 | 0.021 | mV |
-| Output from final when READY rises | 0.000 | 0.000 | 0.000 | 0.000 | mV |
-| Supply rejection at 100 kHz | 74.6 | 59.6 | 93.3 | 80.7 | dB |
-| READY after a 5 us supply ramp, output from final | 0.000 | 0.000 | 0.000 | 0.000 | mV |
+| Output noise density at 100 kHz | 30.1 | 29.1 | 36.9 | 31.7 | nV/rtHz |
+| Integrated output noise, 10 Hz to 100 kHz | 13.9 | 12.6 | 16.1 | 15.6 | uVrms |
+| Phase margin, 2 pF with 50 kOhm | 82.4 | 83.3 | 82.9 | 79.8 | deg |
+| Phase margin, 10 pF with 50 kOhm | 78.9 | 80.2 | 79.7 | 75.3 | deg |
+| Wake-up time to within 1 mV | 0.946 | 1.12 | 1.02 | 0.807 | us |
+| Overshoot on wake-up | 0.015 | 0.006 | 0.017 | 0.027 | mV |
+| Output from final when READY rises | 0.001 | 0.001 | 0.001 | 0.002 | mV |
+| Supply rejection at 100 kHz | 59.3 | 57.7 | 57.9 | 62.2 | dB |
+| Least supply rejection, 10 Hz to 10 MHz | 34.7 | 34.5 | 33.0 | 33.2 | dB |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | 2.27 | 2.40 | 2.54 | 2.33 | mV |
+| READY after a 5 us supply ramp, output from final | 0.024 | 0.011 | 0.020 | 0.229 | mV |
 | Reference current after a 100 us ramp | 10.3 | 7.05 | 10.7 | 15.5 | uA |
-| OTA input noise at 100 kHz, OTA alone | 13.9 | 13.6 | 17.3 | 15.0 | nV/rtHz |
+| OTA input noise at 100 kHz, OTA alone | 13.0 | 12.8 | 16.0 | 13.5 | nV/rtHz |
 
-Values of `signoff run` on revision ad22f3b (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
 <!-- datasheet_tables corners end -->
 
 ### 4.3 Curves
@@ -204,25 +212,27 @@ Values of `signoff run` on revision ad22f3b (`cicro/spec/values.csv`, `cicro_ota
 Each curve below was drawn by `tools/plot_datasheet.py` from the data file that its bench wrote
 in the named run, with the extracted OTA and every other analog block on schematic
 transistors. The runs were made by `make datasheet-plots` (`signoff sim signoff/cicro.toml
-BENCH` into the folders named below) on revision 7663691, and the figures quoted below come
-from the same runs unless another run is named.
+BENCH` into the folders named below) on revision 4fbd3db, whose circuits are those of b23a2b2,
+and the figures quoted below come from the same runs unless another run is named.
 
 The output noise spectrum at the four corners (run `noise --corner tt,ss_cold,ss_hot,ff_hot --out
-build/ds_small`) is shown below. Flicker noise sets the density up to about 10 kHz and
-dominates the integrated figure. At 100 kHz it reads 30.5 to 39.2 nV/rtHz.
+build/ds_small`) is shown below. Flicker noise sets the density up to about 10 kHz, and at
+100 kHz the density reads 29.1 to 36.9 nV/rtHz. Nearly all of the low-frequency noise comes
+from the OTA's NMOS mirror (M3, M4), not from the input pair. At 10 Hz the mirror makes 95 to
+97 % of the output noise power (1.26 to 1.80 uV/rtHz) and the pair 2.5 to 4.4 % (0.27 to
+0.30 uV/rtHz), as the `noise` bench prints from the devices' own noise. The mirror's length was
+set through the sizing tool's bound on its flicker at 10 Hz (design note on the OTA mirror
+flicker), and the integrated noise from 10 Hz to 100 kHz is 12.6 to 16.1 uVrms.
 
 ![Output noise density, 10 Hz to 100 kHz](plots/noise.png)
 
 The loop gain and phase at tt into 2 pF and 10 pF with 50 kOhm (run `loop --corner tt --at
-cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 80.0 and 76.0 deg
-at a crossover of 2.7 MHz, and the gain margin 23.9 and 20.6 dB. A run of all four corners and
-both loads (`signoff sim signoff/cicro.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
-cload=2p,10p --out build/sim_loop_all`, revision 178bf27, gain margin read from its loop.txt
-by the loop measure of ccbbabb) gave a phase margin of 71.4 deg and a gain margin of 17.8 dB
-at the least, both at ff_hot into 10 pF. Above 10 MHz the loop gain
-falls steadily, with no peak. These figures are taken with the current injection's sign that
-the design note on the loop bench's injection sign corrected, and the margins of earlier
-revisions (up to 89 deg) were read with the wrong sign.
+cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 82.4 and 78.9 deg
+at a crossover of 2.1 MHz, and the gain margin 24.1 and 21.4 dB. Over the four corners and both
+loads the signoff run of revision b23a2b2 gave a phase margin of 75.3 deg at the least, at
+ff_hot into 10 pF. These figures are taken with the current injection's sign that the design
+note on the loop bench's injection sign corrected, and the margins of revisions before it (up
+to 89 deg) were read with the wrong sign.
 
 ![Loop gain and phase, 2 pF and 10 pF](plots/loop.png)
 
@@ -233,25 +243,31 @@ rises 2.19 us after PD.
 
 ![Wake-up with READY](plots/wake.png)
 
-The supply rejection at the four corners is shown below. The sign-off bench sweeps to 100 kHz,
-so the curve comes from the `psrr_wide` bench, whose only change is a sweep to 100 MHz
-(`signoff sim signoff/cicro.toml psrr_wide` at the four corners, `--out build/ds_small`). Its
-figures at and below 100 kHz equal the sign-off bench's. The rejection at 100 kHz sits on a
-notch at tt, ss_hot and ff_hot, so it reads 74.6 to 93.3 dB there, against 59.6 dB at ss_cold.
-At 1 MHz it is 24.4 to 33.3 dB, and it reaches its least, 7.1 to 8.1 dB, between 6 and 8 MHz.
+The supply rejection at the four corners is shown below. It comes from the `psrr_wide` bench,
+which sweeps to 100 MHz at 40 points a decade and gives the project row `supply_rejection_band`
+its least figure from 10 Hz to 10 MHz (`signoff sim signoff/cicro.toml psrr_wide` at the four
+corners, `--out build/ds_small`). The stretch row's figure at 100 kHz (57.7 to 62.2 dB) says
+little on its own, so the band's least is given beside it in section 4.1. The rejection is
+39.3 to 43.5 dB at 1 MHz and reaches its least, 33.0 to 34.7 dB, between 5.0 and 7.9 MHz,
+above the loop's crossover, where the buck converter switches. Before the gate line of M5 and
+M7 was filtered and the input pair given a filtered well, the least was 7.1 to 8.1 dB near
+7 MHz (design note on supply rejection over the switching band).
 
 ![Supply rejection](plots/psrr.png)
 
 The output error over 30 mismatch seeds at tt (run `error --corner tt --samples 30 --out
 build/ds_error_tt`) is shown below, read from the figure that each sample printed. The mean is
-0.05 mV and the sigma 1.92 mV, so mean and 3 sigma span -5.70 to 5.80 mV.
+-0.11 mV and the sigma 1.30 mV, so mean and 3 sigma span -4.01 to 3.79 mV.
 
 ![Output error over mismatch](plots/error.png)
 
 The model of errors and noise draws its own curves with its sweep: the phase margin over the
 load (`plots/model_pm_load.png`), the output noise spectrum (`plots/model_noise_spectrum.png`)
 and the output error distribution (`plots/model_output_error.png`). They come from the model,
-not from a simulation of the transistors.
+not from a simulation of the transistors, and were drawn by `make model-sweeps` (100 block
+samples a corner) on revision db2fffd, whose OTA is that of de48200, before the mirror was
+lengthened and the supply paths filtered. They were not drawn again for this revision. The
+model's two rows are met on this revision (section 4.1).
 
 ![Model: phase margin over load](plots/model_pm_load.png)
 
@@ -300,16 +316,16 @@ after a 100 us supply ramp). It comes from the same run as section 4.1.
 
 | Parameter | Corner | Mean | Sigma | Low | High | Unit |
 |---|---|---|---|---|---|---|
-| Output error before trim, mean and 3 sigma | tt | 0.049 | 1.92 | -5.70 | 5.80 | mV |
-| Output error before trim, mean and 3 sigma | ss_cold | -0.410 | 2.07 | -6.62 | 5.80 | mV |
-| Output error before trim, mean and 3 sigma | ss_hot | 0.342 | 1.87 | -5.28 | 5.97 | mV |
-| Output error before trim, mean and 3 sigma | ff_hot | 0.862 | 1.79 | -4.49 | 6.22 | mV |
-| Supply monitor rising trip, mean and 3 sigma | tt | 1.44 | 0.014 | 1.40 | 1.49 | V |
-| Supply monitor rising trip, mean and 3 sigma | ss_cold | 1.45 | 0.013 | 1.42 | 1.49 | V |
+| Output error before trim, mean and 3 sigma | tt | -0.113 | 1.30 | -4.01 | 3.79 | mV |
+| Output error before trim, mean and 3 sigma | ss_cold | -0.596 | 1.40 | -4.80 | 3.60 | mV |
+| Output error before trim, mean and 3 sigma | ss_hot | 0.151 | 1.28 | -3.69 | 3.99 | mV |
+| Output error before trim, mean and 3 sigma | ff_hot | 0.650 | 1.24 | -3.07 | 4.37 | mV |
+| Supply monitor rising trip, mean and 3 sigma | tt | 1.44 | 0.021 | 1.38 | 1.51 | V |
+| Supply monitor rising trip, mean and 3 sigma | ss_cold | 1.46 | 0.019 | 1.40 | 1.51 | V |
 | Reference current after a 100 us ramp, 30 seeds | ss_cold | 7.07 | 0.483 | 6.29 | 8.13 | uA |
 | Reference current after a 100 us ramp, 30 seeds | ff_hot | 15.5 | 0.452 | 14.7 | 16.4 | uA |
 
-Values of `signoff run` on revision ad22f3b (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
 <!-- datasheet_tables mismatch end -->
 
 The output error at tt is drawn seed by seed in section 4.3.
@@ -319,13 +335,10 @@ The output error at tt is drawn seed by seed in section 4.3.
 ### 6.1 Wake-up sequence
 
 PD is asynchronous and active high. While PD or the power-on reset is high, the sequencer holds
-EN, FAST and READY low, and `cicro_pdsw` pulls PBIAS to VDD and NBIAS and N1 to VSS, disables
-the start-up, and holds VOUT at VSS through a small NMOS. In the `powerdown` runs with CLK
-running (`signoff sim signoff/cicro.toml powerdown --corner tt,ff_hot -j 1 --out
-build/ds_powerdown`, revision 5f12bda, extracted OTA), the macro drew 0.0016 uA at tt and
-0.234 uA at ff_hot, and VOUT stayed below 1 uV. With the clock tree of clkbuf_2 (CI run of
-revision ad22f3b) the figure at ff_hot is 0.194 uA, of which the sequencer draws 0.092 uA and
-the analog blocks 0.102 uA.
+EN, FAST and READY low, and `cicro_pdsw` pulls PBIAS and PGATE to VDD and NBIAS and N1 to VSS,
+disables the start-up, and holds VOUT at VSS through a small NMOS. In the `powerdown` run at
+ff_hot with CLK running (signoff run of revision b23a2b2, extracted OTA) the macro drew
+0.204 uA, of which the sequencer draws 0.092 uA and the analog blocks 0.112 uA.
 
 When PD falls, a two-flop synchroniser releases one counter, which steps through the phases in
 the table below. The figures are those of the `wake` run at tt in section 4.3 and of the
@@ -334,13 +347,14 @@ the table below. The figures are those of the `wake` run at tt in section 4.3 an
 | Phase | CLK falls | Duration at 20 MHz | Action |
 |---|---|---|---|
 | Synchroniser | 2 | 0.05 to 0.10 us | EN rises, the reference starts, the output is held at the M6 diode's level |
-| Bias | 10 | 0.50 us | the reference and PBIAS settle |
-| FAST | 12 | 0.60 us | the output hold is released and the loop carries VOUT to 1.000 V |
+| Bias | 10 | 0.50 us | the reference, PBIAS and PGATE settle, with the PGATE filter bypassed |
+| FAST | 12 | 0.60 us | the output hold and the filter's bypass are released, and the loop carries VOUT to 1.000 V |
 | Settling | 20 | 1.00 us | VOUT settles, GOOD must stay high |
 | READY | | | READY rises, the sequencer's clock stops |
 
 READY rose 2.19 us after PD fell at tt, and the output was within 1 mV of its final value
-0.72 to 0.95 us after PD at the four corners. The settling count is the margin between the two.
+0.81 to 1.12 us after PD at the four corners (section 4.1). The settling count is the margin
+between the two.
 
 ### 6.2 Supply and VREF order
 
@@ -348,9 +362,17 @@ The supply and VREF may come up in any order. READY is held low while VREF is be
 (0.32 V at 1.8 V), because a second comparator of the supply monitor holds GOOD low there. Once
 VREF passes that level, READY can rise after the settling count, 20 cycles or 1 us at 20 MHz.
 A late VREF must therefore be final within 1 us of passing 0.18 VDD, or READY can rise while
-VOUT, twice VREF, is still moving. In the `brownout` run at tt of section 6.4, READY stayed at
+VOUT, twice VREF, is still moving. In the `brownout` runs of section 6.4, READY stayed below
 21 nV while VREF was at 0 V, and rose after VREF (rising from 3 to 3.5 us) with the output
-0.0035 mV from its final value. The sign-off run at ss_cold gave at most 0.006 mV.
+0.008 mV (tt) and 0.0001 mV (ss_cold) from its final value.
+
+The `late_vref` bench, which no row uses, ramps VREF from 0 to 0.5 V in 5 us, starting 5 us
+after PD falls (`signoff sim signoff/cicro.toml late_vref --corner tt,ss_cold`, revision
+b23a2b2, extracted OTA). READY rose 0.56 us (tt) and 0.81 us (ss_cold) before VREF was final,
+with the output 126.8 and 182.4 mV from its final value. A reference that settles exponentially
+meets the rule only with a time constant below about 0.17 us. No condition inside the macro
+can tell a final reference from a slowly settling one within its comparators' mismatch (design
+note on READY on a late reference), so PD must be held high until VREF is final.
 
 ### 6.3 Power-on reset and supply monitor
 
@@ -359,41 +381,41 @@ threshold and then for about 1 us more, and it draws no static current. On a 100
 falls at 0.82 to 1.09 V of supply, too low to guarantee regulation, so READY is qualified by
 the supply monitor `cicro_uvlo`. The monitor compares a res_high_po tap of VDD with VREF and
 raises GOOD near 1.44 V of supply. Over 30 seeds, mean and 3 sigma of the rising trip span
-1.401 to 1.485 V at tt and 1.417 to 1.493 V at ss_cold, above the 1.27 V that the output needs
+1.383 to 1.507 V at tt and 1.401 to 1.513 V at ss_cold, above the 1.27 V that the output needs
 to be within 1 mV of its final value at ss_cold and below the 1.62 V minimum supply. The
 falling trip is about 40 mV lower. The monitor is off in power-down.
 
 On a supply ramp with PD low, READY rises only after GOOD and the settling count. READY was at
-most 0.0002 mV from the final output after a 5 us ramp at the four corners (section 4.1), and
-0.092 mV after a 100 us ramp from 0 V at ss_cold (`signoff sim signoff/cicro.toml powerup_slow
---corner ss_cold`, revision c299fdf, extracted OTA). CI runs a shorter slow ramp, to 0.6 V in
-2 us and on to the supply in 25 us, given in section 4.1. The design note on the sign-off run
-time gives both runs.
+most 0.229 mV from the final output after a 5 us ramp at the four corners, and 0.158 mV after
+the slow ramp of CI at ss_cold, to 0.9 V in 2 us and on to the supply in 17.6 us (section 4.1).
+Both are larger than before the supply-rejection filters (0.0002 and 0.004 mV), because GOOD
+rises while the supply still climbs and the filtered nodes follow it with their time constants.
+The 100 us ramp from 0 V of `make powerup-slow` gave 0.092 mV at ss_cold on revision c299fdf,
+before those filters, and was not run on this revision. The design note on the sign-off run time
+gives the slow-ramp runs.
 
 ### 6.4 Brown-out
 
 GOOD low clears a flop of the sequencer at once, which drops READY and restarts the clock.
 When GOOD returns, READY follows only after the settling count (1 us at 20 MHz). A dip deep
-enough to fire the power-on reset restarts the whole wake-up. In the `brownout` runs at tt and
-ss_cold (a late VREF, then a dip to 1.0 V and a 0.5 us dip to 0 V, each falling in 1 us) READY
-returned with the output at most 0.006 mV from its final value. The dip to 0 V did not fire the
-power-on reset, and READY still waited for GOOD and the settling count. In the run at tt GOOD fell
-at 1.33 V of supply on the first fall and rose at 1.49 V on its recovery. On that recovery the
-output rose to 1.075 V, 75 mV above its final value, while READY was low, so a load that
-ignores READY sees that overshoot.
+enough to fire the power-on reset restarts the whole wake-up. While GOOD is low, the PGATE
+filter is bypassed and the PBIAS aid acts, as during a wake-up, so the output stage recovers
+at the bias's own speed. In the `brownout` runs at tt and ss_cold (a late VREF, then a dip to
+1.0 V and a 0.5 us dip to 0 V, each falling in 1 us; signoff run of revision b23a2b2) READY
+returned with the output at most 0.131 mV from its final value. The dip to 0 V did not fire the
+power-on reset, and READY still waited for GOOD and the settling count.
 
-READY may fall after the output has already left its 1 mV band on a fast supply fall. Two
-effects move the output first: a supply-rejection transient at the start of the fall, which a
-level monitor cannot see, and the output's own drop above the monitor's falling trip. In the
-`brownout` runs, with supply falls of 0.6 to 1.8 V/us, READY fell with the output 13.1 mV
-(tt) and 65.1 mV (ss_cold) from its final value. This row, `brownout_ready_fall`, is not met
-and is open (section 8). READY is therefore not a 1 mV flag while the supply falls. A
-supply-slope detector brought the figure to 1.01 and 1.42 mV, but it is not in the product,
-as section 8 and the design note on READY after a brown-out explain.
+READY falls while the output is still within 1 mV of its final value on the supply falls of
+these runs (0.6 to 1.8 V/us): the output stood 0.565 mV (tt) and 0.530 mV (ss_cold) from final
+at the worst fall of READY. At ss_cold the output left its band for 93 ns, by up to 1.16 mV, at
+the start of the 1.6 V/us fall to 0 V, and was back inside when READY fell. A level monitor
+cannot see such a transient, which is listed in section 8. The final output after each dip
+differs by up to 0.15 mV, because GOOD rises while the supply still climbs and the filtered
+nodes follow it afterwards.
 
 The brown-out at tt with READY is drawn below (run `signoff sim signoff/cicro.toml brownout
---corner tt -j 1 --out build/ds_brownout_tt` on revision 7663691, extracted OTA and other
-blocks on schematic transistors).
+--corner tt -j 1 --out build/ds_brownout_tt` by `make datasheet-plots` on revision 4fbd3db,
+whose circuits are those of b23a2b2, extracted OTA and other blocks on schematic transistors).
 
 ![Brown-out with a late VREF](plots/brownout.png)
 
@@ -441,11 +463,14 @@ range is expected to move, and the excursion scales with the slope.
 ## 7 Layout
 
 The OTA is the one drawn block. Its layout, drawn by a Magic script from the kit's device
-generators, is shown below. It has a common-centroid input pair with dummies, the mirror in
-A B B A order, and a MIM array of nine units for Cc. It passes DRC and LVS in `signoff run
-signoff/cicro_ota.toml`, and the same run gives an area of 20605 um2 (revision 5f12bda, whose
-OTA is that of revision a74a465). The other analog blocks and the macro are not drawn yet, and
-the sequencer's routed block comes from the stock flow.
+generators, is shown below. It has a common-centroid input pair with dummies in a well of its
+own, the mirror in A B B A order, a MIM array of nine units for Cc, and the well's filter (a
+two-leg res_high_po and an NMOS capacitor) above the tail row. It passes DRC and LVS in `signoff
+run signoff/cicro_ota.toml`, and the same run gives an area of 23873 um2 (revision 3afd591,
+whose OTA is that of revision b23a2b2). The other analog blocks and the macro are not drawn yet,
+and the sequencer's routed block comes from the stock flow. The PGATE filter in `cicro_pdsw`
+must be drawn with its resistors in an n-well on VDD and PGATE routed over VDD, so that the
+gate line keeps its capacitance to VDD and little to VSS.
 
 ![OTA layout](cicro_ota_layout.png)
 
@@ -456,8 +481,9 @@ items, which CI prints.
 
 | Item | State |
 |---|---|
-| Integrated noise, 10 Hz to 100 kHz (stretch) | 16.1 to 22.0 uVrms over the corners against 18 uVrms, missed at tt, ss_hot and ff_hot. Flicker noise of the input pair dominates, and a chopped input stage is later work |
-| READY against the output on supply falls (`brownout_ready_fall`) | READY falls with the output 13.1 mV (tt) and 65.1 mV (ss_cold) from its final value on supply falls of 0.6 to 1.8 V/us, against 1 mV (section 6.4). Three attempts are recorded. The best, a supply-slope detector with a PBIAS bypass, reached 1.01 and 1.42 mV but dropped GOOD on a slow droop in one of 30 mismatch seeds at ss_cold, so it is not in the product |
-| READY on fast supply steps | READY stays high while the output leaves its 1 mV band on 100 ns supply steps within the supply range (section 6.6). No row of the specification holds this |
+| READY on a late reference | READY rises 0.56 us (tt) and 0.81 us (ss_cold) before a VREF that ramps from 0 to 0.5 V in 5 us is final, with the output 126.8 and 182.4 mV from final (section 6.2). VREF must be final within the settling count of passing 0.18 VDD, or PD held high until it is |
+| Output excursion with READY high at the start of a fast supply fall | at ss_cold the output leaves its 1 mV band, by up to 1.16 mV, for 93 ns at the start of a 1.6 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met |
+| Supply rejection over the band, aim | 33.0 to 34.7 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
+| READY on fast supply steps | READY stays high while the output moves by up to 2.5 mV on 100 ns supply steps within the supply range (section 6.6). The project row holds this at 10 mV, and no row of the specification holds it |
 
 The output trim and the chopped input stage are later work.

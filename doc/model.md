@@ -68,9 +68,12 @@ runs `blocks.sp` alone, for mismatch samples.
 ## 3 Results
 
 The two rows of the specification on the model were met at every corner in `signoff sim
-signoff/cicro.toml model --corner CORNER -j 1`, run by `make model-sweeps` on the revision that
-took the offset from the servo (extracted OTA, every other block on schematic transistors). The
-figures are given in the table below.
+signoff/cicro.toml model --corner CORNER -j 1`, run by `make model-sweeps` on revision db2fffd,
+which took the offset from the servo (extracted OTA of revision de48200, every other block on
+schematic transistors). The figures of this section come from that run. After the mirror was
+lengthened and the supply paths were filtered, the signoff run of revision b23a2b2 gave a noise
+difference of 0.046 to 0.28 % and a phase-margin difference of 0.0047 deg at the most, and the
+sweeps were not run again. The figures of db2fffd are given in the table below.
 
 | Corner | Noise at 100 kHz, model | Noise at 100 kHz, ngspice | Difference | Phase margin, model | Phase margin, ngspice | Difference |
 |---|---|---|---|---|---|---|
