@@ -147,9 +147,7 @@ datasheet-plots: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at cload=2p,10p -j 2 --out $(BUILD)/ds_loop_tt
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 30 -j 6 --out $(BUILD)/ds_error_tt
 	$(SIGNOFF) sim $(CONFIG) wake wake_pd supply_step --corner tt -j 3 --out $(BUILD)/ds_tran_tt
-	@# brownout misses its listed row brownout_ready_fall, so its status is not taken here; the
-	@# plot refuses a run that wrote no record
-	-$(SIGNOFF) sim $(CONFIG) brownout --corner tt -j 1 --out $(BUILD)/ds_brownout_tt
+	$(SIGNOFF) sim $(CONFIG) brownout --corner tt -j 1 --out $(BUILD)/ds_brownout_tt
 	$(DS_PLOT) noise $(BUILD)/ds_small $(DS_REVISION) doc/plots/noise.png
 	$(DS_PLOT) psrr $(BUILD)/ds_small $(DS_REVISION) doc/plots/psrr.png
 	$(DS_PLOT) loop $(BUILD)/ds_loop_tt $(DS_REVISION) doc/plots/loop.png

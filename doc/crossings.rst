@@ -48,16 +48,12 @@ of CI.
 2 Results
 =========
 
-The table below gives ``make crossings`` on this revision (``signoff sim
-benches/crossings.toml noise loop error psrr startup wake supply powerdown``), with the
-extracted OTA and every other block on schematic transistors, the routed sequencer in the
-``wake``, ``supply`` and ``powerdown`` runs. The ``.op`` benches (``error``, ``noise``,
-``loop`` and ``psrr``) were run a second time after the bench fix of section 3. The output
-error comes from that second run, and the other three gave the same figures in both. The phase
-margin comes from a third run of ``loop`` alone (``signoff sim benches/crossings.toml loop``),
-after the sign of its current injection was corrected (design note on the sign of the current
-injection). Supply and power-down current are held by
-the specification at tt and ff_hot alone, so their figures here are for information.
+The table below gives ``make crossings`` on revision 476d2d8, whose circuits are those of
+b23a2b2 (``signoff sim benches/crossings.toml noise loop error psrr psrr_wide supply_step_core
+startup wake supply powerdown``, run with ``-j 5``, 12 minutes on 8 cores), with the extracted
+OTA and every other block on schematic transistors, the routed sequencer in the ``wake``,
+``supply`` and ``powerdown`` runs. Supply and power-down current are held by the specification
+at tt and ff_hot alone, so their figures here are for information.
 
 .. list-table::
    :header-rows: 1
@@ -69,47 +65,47 @@ the specification at tt and ff_hot alone, so their figures here are for informat
      - ff_hot_rchigh
      - ff_hot_lowvdd
    * - Output noise at 100 kHz, nV/rtHz (at most 45)
-     - 27.09
-     - 35.34
-     - 27.96
-     - 37.63
-     - 35.82
+     - 25.90
+     - 33.03
+     - 26.75
+     - 35.28
+     - 33.21
    * - Phase margin 2 pF / 10 pF, deg (at least 55)
-     - 78.9 / 74.1
-     - 76.6 / 71.7
-     - 82.1 / 78.5
-     - 80.3 / 76.6
-     - 76.8 / 72.2
+     - 81.0 / 76.8
+     - 79.7 / 75.4
+     - 84.1 / 81.0
+     - 83.1 / 79.9
+     - 80.1 / 75.9
    * - Output error, mean minus and plus 3 sigma of 30 seeds, mV (within 15)
-     - -6.33 / 5.63
-     - -4.97 / 5.91
-     - -6.02 / 5.81
-     - -4.88 / 6.16
-     - -4.78 / 6.24
+     - -4.58 / 3.54
+     - -3.48 / 4.03
+     - -4.26 / 3.74
+     - -3.34 / 4.23
+     - -3.29 / 4.29
    * - Wake-up to within 1 mV, us (at most 3)
-     - 0.753
-     - 0.720
-     - 0.915
-     - 0.870
-     - 0.745
+     - 0.859
+     - 0.810
+     - 1.037
+     - 0.988
+     - 0.837
    * - Overshoot on wake-up, mV (at most 10)
-     - 0.0009
-     - 0.0030
-     - 0.0000
-     - 0.0009
-     - 0.0015
+     - 0.018
+     - 0.028
+     - 0.012
+     - 0.019
+     - 0.022
    * - Output error at the end of wake-up, mV (within 5)
-     - -0.41
-     - 0.41
-     - -0.16
-     - 0.57
-     - 0.66
+     - -0.45
+     - 0.32
+     - -0.19
+     - 0.50
+     - 0.53
    * - Output distance from final at READY, mV (at most 1)
+     - 0.0018
+     - 0.0026
      - 0.0000
-     - 0.0000
-     - 0.0000
-     - 0.0000
-     - 0.0000
+     - 0.0004
+     - 0.0032
    * - Reference current after a 100 us ramp, uA (at least 1)
      - 9.43
      - 14.24
@@ -122,36 +118,59 @@ the specification at tt and ff_hot alone, so their figures here are for informat
      - 7.37
      - 11.10
      - 13.89
+   * - Least supply rejection, 10 Hz to 10 MHz, dB (project row, at least 26)
+     - 33.4
+     - 31.2
+     - 36.5
+     - 35.0
+     - 31.2
+   * - Where it falls, MHz
+     - 6.7
+     - 7.1
+     - 6.3
+     - 6.0
+     - 7.1
+   * - Largest excursion on 100 ns supply steps, mV (project row, at most 10)
+     - 2.11
+     - 2.30
+     - 2.56
+     - 2.51
+     - 2.35
    * - Supply current, uA (520 at tt only)
-     - 359
-     - 567
+     - 358
+     - 561
      - 337
-     - 501
-     - 587
+     - 499
+     - 584
    * - Power-down current, uA (1 at ff_hot only)
-     - 0.0009
-     - 0.031
-     - 0.0021
-     - 0.234
-     - 0.180
+     - 0.0008
+     - 0.036
+     - 0.0018
+     - 0.204
+     - 0.164
    * - Integrated noise 10 Hz to 100 kHz, uVrms (stretch, at most 18)
+     - 12.0
+     - 15.6
+     - 12.1
      - 15.9
-     - 21.6
-     - 15.7
-     - 21.5
-     - 22.3
+     - 15.9
    * - Supply rejection at 100 kHz, dB (stretch, at least 26)
-     - 60.0
-     - 66.3
-     - 69.3
-     - 66.8
-     - 65.6
+     - 62.1
+     - 63.5
+     - 57.1
+     - 57.3
+     - 64.5
 
-Every binding row is met at every crossing. The supply current exceeds 520 uA at ss_hot_rclow
-and ff_hot_lowvdd, where the reference current is highest and the low resistor corner raises
-the divider's current. The specification holds the supply current at typical process, 1.8 V
-and 27 C alone, where it is met. The integrated-noise stretch row is missed at the hot
-crossings, as at the hot sign-off corners.
+Every binding row and both project rows are met at every crossing, and the integrated-noise
+stretch row is now met there too (15.9 uVrms at the most), since the OTA's mirror was lengthened.
+The supply current exceeds 520 uA at ss_hot_rclow and ff_hot_lowvdd, where the reference
+current is highest and the low resistor corner raises the divider's current. The specification
+holds the supply current at typical process, 1.8 V and 27 C alone, where it is met. The least
+supply rejection over the band falls to 31.2 dB at the slow and the fast hot crossings at
+1.62 V, 2 dB below the sign-off corners.
+
+The previous run of this table, on revision 3e2f9b9, before the supply-rejection filters and the
+longer mirror, gave an integrated noise of up to 22.3 uVrms and phase margins down to 71.7 deg.
 
 3 Failure met
 =============
@@ -160,5 +179,5 @@ The first ``error`` run gave mean minus and plus 3 sigma of -152.8 and +136.6 mV
 ff_hot_lowvdd. The ``.op`` benches then drove FAST low, and the output hold latch of
 ``cicro_pdsw`` has two stable states with EN high and FAST low, so some seeds found the held
 state, with the output at the M6 diode's level. Every ``.op`` bench now drives FAST high, which
-clears the latch as every wake-up does, and the second run gave the figures above. The design
+clears the latch as every wake-up does, and the second run was met. The design
 note on the output overshoot has the details.

@@ -96,7 +96,7 @@ section 6.5. Section 6.1 gives the phases of the wake-up.
 | CLK edge that the flops load on | falling | |
 | Setup and hold slack of the sequencer | 8.44 and 0.308 ns | stock flow, slow and fast corners, 5 % derate |
 | PD rise to EN, FAST and READY low | under 2 ns | asynchronous reset, tt |
-| PD rise to VOUT below 1 mV | 0.1 us | tt, 10 pF and 50 kOhm |
+| PD rise to VOUT below 1 mV | 0.12 us | tt, 10 pF and 50 kOhm |
 | PD fall to EN high | 2 CLK falls, 0.05 to 0.10 us | two-flop synchroniser |
 | PD fall to READY high | 44 CLK falls, 2.19 us at tt | |
 | GOOD low to READY low | gate delays | asynchronous clear, no clock needed |
@@ -212,7 +212,7 @@ Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota
 Each curve below was drawn by `tools/plot_datasheet.py` from the data file that its bench wrote
 in the named run, with the extracted OTA and every other analog block on schematic
 transistors. The runs were made by `make datasheet-plots` (`signoff sim signoff/cicro.toml
-BENCH` into the folders named below) on revision 4fbd3db, whose circuits are those of b23a2b2,
+BENCH` into the folders named below) on revision 476d2d8, whose circuits are those of b23a2b2,
 and the figures quoted below come from the same runs unless another run is named.
 
 The output noise spectrum at the four corners (run `noise --corner tt,ss_cold,ss_hot,ff_hot --out
@@ -238,8 +238,8 @@ to 89 deg) were read with the wrong sign.
 
 The wake-up at tt with the sequencer acting (run `wake --corner tt --out build/ds_tran_tt`) is
 shown below. PD falls at 0.5 us. The output waits at the level of the output stage's diode
-until FAST releases the hold, reaches its final value within 1 mV 0.84 us after PD, and READY
-rises 2.19 us after PD.
+until FAST releases the hold, reaches its final value within 1 mV 0.95 us after PD, and READY
+rises 2.19 us after PD with the output 0.0006 mV from its final value.
 
 ![Wake-up with READY](plots/wake.png)
 
@@ -282,25 +282,26 @@ model's two rows are met on this revision (section 4.1).
 Beyond the four sign-off corners, the buffer's rows were run at five crossings of process,
 passives, supply and temperature: slow transistors with low resistors and capacitors at both
 temperature ends, fast transistors with high ones at both ends, and fast transistors at
-125 C and 1.62 V. The run (`make crossings` on revision 3e2f9b9) and its full table are given
-in the document "CICRO Results at the Crossings", section 2, whose phase margins come from a
-later run of `loop` alone after the loop bench's sign correction. The worst figure of each row
-is listed below.
+125 C and 1.62 V. The run (`make crossings` on revision 476d2d8, whose circuits are those of
+b23a2b2) and its full table are given in the document "CICRO Results at the Crossings",
+section 2. The worst figure of each row is listed below.
 
 | Row | Worst at the crossings | Crossing | Limit |
 |---|---|---|---|
-| Output noise at 100 kHz | 37.6 nV/rtHz | ff_hot_rchigh | at most 45 |
-| Phase margin, 2 pF and 10 pF | 71.7 deg | ss_hot_rclow, 10 pF | at least 55 |
-| Output error, mean and 3 sigma of 30 seeds | -6.33 and 6.24 mV | ss_cold_rclow, ff_hot_lowvdd | -15 to 15 |
-| Wake-up to within 1 mV | 0.915 us | ff_cold_rchigh | at most 3 |
-| Overshoot on wake-up | 0.003 mV | ss_hot_rclow | at most 10 |
-| Output from final at READY | 0.0000 mV | every crossing | at most 1 |
+| Output noise at 100 kHz | 35.3 nV/rtHz | ff_hot_rchigh | at most 45 |
+| Phase margin, 2 pF and 10 pF | 75.4 deg | ss_hot_rclow, 10 pF | at least 55 |
+| Output error, mean and 3 sigma of 30 seeds | -4.58 and 4.29 mV | ss_cold_rclow, ff_hot_lowvdd | -15 to 15 |
+| Wake-up to within 1 mV | 1.04 us | ff_cold_rchigh | at most 3 |
+| Overshoot on wake-up | 0.028 mV | ss_hot_rclow | at most 10 |
+| Output from final at READY | 0.0032 mV | ff_hot_lowvdd | at most 1 |
 | Reference current after a 100 us ramp, least of 30 seeds | 7.37 uA | ff_cold_rchigh | at least 1 |
-| Integrated noise, 10 Hz to 100 kHz (stretch) | 22.3 uVrms | ff_hot_lowvdd | at most 18 |
-| Supply rejection at 100 kHz (stretch) | 60.0 dB | ss_cold_rclow | at least 26 |
+| Least supply rejection, 10 Hz to 10 MHz (project row) | 31.2 dB | ss_hot_rclow, ff_hot_lowvdd | at least 26 |
+| Output excursion on 100 ns supply steps (project row) | 2.56 mV | ff_cold_rchigh | at most 10 |
+| Integrated noise, 10 Hz to 100 kHz (stretch) | 15.9 uVrms | ff_hot_lowvdd | at most 18 |
+| Supply rejection at 100 kHz (stretch) | 57.1 dB | ff_cold_rchigh | at least 26 |
 
-Every binding row is met at every crossing. The supply current reaches 587 uA at ff_hot_lowvdd
-and 567 uA at ss_hot_rclow, where the reference current is highest and the low resistor corner
+Every row is met at every crossing. The supply current reaches 584 uA at ff_hot_lowvdd
+and 561 uA at ss_hot_rclow, where the reference current is highest and the low resistor corner
 raises the divider's current. The specification holds the supply current at typical process,
 1.8 V and 27 C alone.
 
@@ -414,7 +415,7 @@ differs by up to 0.15 mV, because GOOD rises while the supply still climbs and t
 nodes follow it afterwards.
 
 The brown-out at tt with READY is drawn below (run `signoff sim signoff/cicro.toml brownout
---corner tt -j 1 --out build/ds_brownout_tt` by `make datasheet-plots` on revision 4fbd3db,
+--corner tt -j 1 --out build/ds_brownout_tt` by `make datasheet-plots` on revision 476d2d8,
 whose circuits are those of b23a2b2, extracted OTA and other blocks on schematic transistors).
 
 ![Brown-out with a late VREF](plots/brownout.png)
@@ -423,40 +424,48 @@ whose circuits are those of b23a2b2, extracted OTA and other blocks on schematic
 
 PD resets the sequencer asynchronously in any state. No row asserts PD during a wake-up,
 so the `wake_pd` bench, which no row uses, was run at tt (`signoff sim signoff/cicro.toml
-wake_pd --corner tt --out build/ds_tran_tt`, revision 7663691,
+wake_pd --corner tt --out build/ds_tran_tt` by `make datasheet-plots`, revision 476d2d8,
 extracted OTA). PD fell at 0.5 us, rose again at 1.4 us, during the FAST phase, and fell for
-good at 2.4 us. EN and FAST fell within 2 ns of PD's rise, READY stayed below 1 uV, and VOUT was
-pulled below 1 mV within 0.1 us. After the second release the wake-up ran as from power-down,
-and READY rose 2.19 us after PD fell with VOUT at 1.000 V.
+good at 2.4 us. EN and FAST fell 1.9 ns after PD's rise, READY stayed below 0.3 uV, and VOUT was
+-0.008 mV when PD fell again. After the second release the wake-up ran as from power-down,
+and READY rose 2.19 us after PD fell with VOUT at 0.99995 V.
 
 The `pd_ready` bench raised PD at 3.5 us, with READY high (`signoff sim signoff/cicro.toml
-pd_ready --corner tt --out build/ds_pd_ready_tt`, revision 5f12bda,
-extracted OTA). READY and EN fell 0.8 ns after PD crossed half the supply, and VOUT was below
-1 mV 97 ns later.
+pd_ready --corner tt --out build/ds_pd_ready_tt`, revision 476d2d8,
+extracted OTA). READY and EN fell 0.81 and 0.86 ns after PD crossed half the supply, and VOUT
+was below 1 mV 123 ns after it, against 97 ns before the PGATE filter (revision 5f12bda).
 
 ![PD asserted during wake-up](plots/wake_pd.png)
 
 ### 6.6 Supply steps while READY is high
 
-The small-signal response to the supply is the `psrr` bench of section 4.3, taken with EN and
-FAST held high as after a wake-up, which is the state of the macro while READY is high. Its
-rejection is 59.6 dB at the least at 100 kHz, 24.4 dB at 1 MHz, and 7.1 dB near 7 MHz.
+The small-signal response to the supply is the `psrr_wide` bench of section 4.3, taken with EN
+and FAST held high as after a wake-up, which is the state of the macro while READY is high. Its
+rejection is 57.7 to 62.2 dB at 100 kHz, 39.3 to 43.5 dB at 1 MHz, and 33.0 dB at the least
+over 10 Hz to 10 MHz, at ss_hot near 5.6 MHz (signoff run of revision b23a2b2).
 
-No row steps the supply while READY is high, so the `supply_step` bench, which no row uses, was
-run at tt (`signoff sim signoff/cicro.toml supply_step --corner tt --out
-build/ds_tran_tt`, revision 7663691, extracted OTA). After READY the supply stepped from
-1.8 to 1.98 V at 3.5 us, to 1.62 V at 5 us and back to 1.8 V at 6.5 us, each step in 100 ns.
-The results are given in the table below. READY and GOOD stayed high throughout.
+The project row `supply_step_excursion` judges the core in its released state (EN and FAST
+held high, as while READY is high) on 100 ns steps between 1.62 and
+1.98 V at the four corners (bench `supply_step_core`): the largest excursion was 2.27 to
+2.54 mV against its limit of 10 mV (section 4.1). The `supply_step` bench, which no row uses,
+runs the same steps on the whole macro with the sequencer after READY, at tt
+(`signoff sim signoff/cicro.toml supply_step --corner tt --out build/ds_tran_tt` by `make
+datasheet-plots`, revision 476d2d8, extracted OTA). The supply stepped from 1.8 to 1.98 V at
+3.5 us, to 1.62 V at 5 us and back to 1.8 V at 6.5 us, each step in 100 ns. The results,
+read from the data file of that run, are given in the table below. READY and GOOD stayed high
+throughout.
 
-| Step | Output peak | Back within 1 mV after | Steady change |
+| Step | Output peaks | Outside 1 mV of the new level until | Steady change |
 |---|---|---|---|
-| 1.80 to 1.98 V | +13.2 mV | 0.29 us | +0.09 mV |
-| 1.98 to 1.62 V | -37.8 and +24.0 mV | 0.38 us | -0.19 mV |
-| 1.62 to 1.80 V | +14.5 mV | 0.31 us | +0.10 mV |
+| 1.80 to 1.98 V | +0.84 and -1.14 mV | 0.30 us after the step | +0.06 mV |
+| 1.98 to 1.62 V | +2.26 and -1.64 mV | 0.46 us after the step | -0.06 mV |
+| 1.62 to 1.80 V | +0.92 and -1.21 mV | 0.31 us after the step | +0.00 mV |
 
-The output leaves its 1 mV band on such steps while READY stays high, because the monitor only
-compares levels. The steps of this run are faster (1.8 to 3.6 V/us) than a supply within its
-range is expected to move, and the excursion scales with the slope.
+Before the gate line of M5 and M7 was filtered and the input pair given a filtered well, the
+same run gave +13.2, -37.8 and +14.5 mV (revision 7663691). The output still leaves its 1 mV
+band briefly on such steps while READY stays high, because the monitor only compares levels.
+The steps of this run (1.8 to 3.6 V/us) are faster than a supply within its range is expected
+to move, and the excursion scales with the slope.
 
 ![Supply steps with READY high](plots/supply_step.png)
 
