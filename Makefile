@@ -8,7 +8,7 @@ CONFIG    := signoff/cicro.toml
 BUILD     := build
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-LEAVES    := cicro_bias cicro_ota cicro_divider cicro_pdsw cicro_uvlo
+LEAVES    := cicro_bias cicro_ota cicro_divider cicro_trim cicro_pdsw cicro_uvlo
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all build netlists layout layout-png seq seq-bench flow fits sizing powerup-slow crossings model-sweeps datasheet-tables datasheet-plots test pending clean

@@ -24,7 +24,8 @@ rclk     CLK_SRC CLK 200
 vpd      PD_SRC 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 rpd      PD_SRC PD 200
 
-xdut     VDD VSS VREF VOUT PD CLK READY cicro
+* fuses unblown, trim at code 0
+xdut     VDD VSS VREF VOUT PD CLK READY VSS VSS VSS VSS VSS VSS VSS cicro
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 

@@ -16,7 +16,8 @@ vref     REF 0 0.5
 rsource  REF VREF 1k
 xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
 xinv_fast VDD VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
-xdut     VDD VSS VREF VOUT EN FAST RST GOOD cicro_core
+* fuses unblown, trim at code 0
+xdut     VDD VSS VREF VOUT EN FAST RST GOOD VSS VSS VSS VSS VSS VSS VSS cicro_core
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 

@@ -36,6 +36,7 @@ xbias   VDD VSS EN PBIAS NBIAS                       cicro_bias
 xota    VDD OTA_GND VREF INN VOUT PGATE N1 CS        cicro_ota
 vota_gnd OTA_GND VSS 0
 xdiv    VOUT MID VSS                                 cicro_divider
+xtrim   VDD VSS VOUT MID VSS VSS VSS VSS VSS VSS VSS cicro_trim
 xpdsw   VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 VOUT RST cicro_pdsw
 xuvlo   VDD VSS EN PBIAS VREF GOOD                   cicro_uvlo
 vinject INN MID dc 0 ac {inject_v}

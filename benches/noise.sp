@@ -16,9 +16,21 @@ xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
 * the released state that follows every wake-up, not whichever state the
 * hold latch happens to take in .op.
 xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
-xdut     VDD VSS VREF VOUT EN FAST RST GOOD cicro_core
+xdut     VDD VSS VREF VOUT EN FAST RST GOOD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 cicro_core
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
+
+* fuse outputs
+* code is the signed trim code, -64 to +63, in two's complement on TRIM6..0.
+.param code = 0
+.param word = {code < 0 ? code + 128 : code}
+vfuse0   TRIM0 0 {vdd*(floor(word/1)  - 2*floor(word/2))}
+vfuse1   TRIM1 0 {vdd*(floor(word/2)  - 2*floor(word/4))}
+vfuse2   TRIM2 0 {vdd*(floor(word/4)  - 2*floor(word/8))}
+vfuse3   TRIM3 0 {vdd*(floor(word/8)  - 2*floor(word/16))}
+vfuse4   TRIM4 0 {vdd*(floor(word/16) - 2*floor(word/32))}
+vfuse5   TRIM5 0 {vdd*(floor(word/32) - 2*floor(word/64))}
+vfuse6   TRIM6 0 {vdd*(floor(word/64) - 2*floor(word/128))}
 
 .include ../spice/cicro_core.spice
 

@@ -16,7 +16,8 @@ rclk     CLK_SRC CLK 200
 vpd      PD_SRC 0 {vdd}
 rpd      PD_SRC PD 200
 
-xcore    VDD_CORE VSS VREF VOUT EN FAST RST GOOD cicro_core
+* fuses unblown, trim at code 0
+xcore    VDD_CORE VSS VREF VOUT EN FAST RST GOOD VSS VSS VSS VSS VSS VSS VSS cicro_core
 xseq     CLK PD RST GOOD EN FAST READY VDD_SEQ VSS cicro_seq
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p

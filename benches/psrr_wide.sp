@@ -12,7 +12,8 @@ xinv_en   VSS VSS VSS VDD VDD EN   sky130_fd_sc_hd__inv_1
 * the released state that follows every wake-up, not whichever state the
 * hold latch happens to take in .op.
 xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
-xdut     VDD VSS VREF VOUT EN FAST RST GOOD cicro_core
+* fuses unblown, trim at code 0
+xdut     VDD VSS VREF VOUT EN FAST RST GOOD VSS VSS VSS VSS VSS VSS VSS cicro_core
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 

@@ -22,6 +22,7 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 xbias     VDD VSS EN PBIAS NBIAS                     cicro_bias
 xota      VDD VSS VREF INN VOUT PGATE N1 CS          cicro_ota
 xdiv      VOUT MID VSS                               cicro_divider
+xtrim     VDD VSS VOUT MID VSS VSS VSS VSS VSS VSS VSS cicro_trim
 xpdsw     VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 VOUT RST cicro_pdsw
 xuvlo     VDD VSS EN PBIAS VREF GOOD                 cicro_uvlo
 vinject   INN MID dc 0 ac {inject_v}
