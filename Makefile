@@ -148,6 +148,7 @@ datasheet-plots: build
 	$(SIGNOFF) sim $(CONFIG) error --corner tt --samples 30 -j 6 --out $(BUILD)/ds_error_tt
 	$(SIGNOFF) sim $(CONFIG) wake wake_pd supply_step --corner tt -j 3 --out $(BUILD)/ds_tran_tt
 	$(SIGNOFF) sim $(CONFIG) brownout --corner tt -j 1 --out $(BUILD)/ds_brownout_tt
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 --at drift=1 -j 6 --out $(BUILD)/ds_trim_tt
 	$(DS_PLOT) noise $(BUILD)/ds_small $(DS_REVISION) doc/plots/noise.png
 	$(DS_PLOT) psrr $(BUILD)/ds_small $(DS_REVISION) doc/plots/psrr.png
 	$(DS_PLOT) loop $(BUILD)/ds_loop_tt $(DS_REVISION) doc/plots/loop.png
@@ -156,6 +157,7 @@ datasheet-plots: build
 	$(DS_PLOT) wake_pd $(BUILD)/ds_tran_tt $(DS_REVISION) doc/plots/wake_pd.png
 	$(DS_PLOT) brownout $(BUILD)/ds_brownout_tt $(DS_REVISION) doc/plots/brownout.png
 	$(DS_PLOT) supply_step $(BUILD)/ds_tran_tt $(DS_REVISION) doc/plots/supply_step.png
+	$(DS_PLOT) trim $(BUILD)/ds_trim_tt $(DS_REVISION) doc/plots/trim.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

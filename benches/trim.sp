@@ -38,7 +38,8 @@ rfuse4   FUSE4 TRIM4 1k
 rfuse5   FUSE5 TRIM5 1k
 rfuse6   FUSE6 TRIM6 1k
 
-* drift=1 takes the trimmed part to the other corners' temperature and supply
+* drift=1 trims at 27 C and 1.8 V and takes the part to the corners'
+* temperatures and supplies with its process and seed
 vdrift   DRIFT 0 {drift}
 rdrift   DRIFT 0 1meg
 
@@ -46,6 +47,15 @@ rdrift   DRIFT 0 1meg
 
 .control
 set num_threads=1
+
+* drift=1 trims at 27 C and 1.8 V, as a part is trimmed in test
+set at_test = 0
+op
+if v(drift) > 0.5
+  set at_test = 1
+  option temp = 27
+  alter vdd dc = 1.8
+end
 dc vcode 0 127 1
 
 * search
@@ -77,9 +87,8 @@ print trim_range_low_mv trim_range_high_mv trim_range_mv
 wrdata trim_sweep.txt vout_mv
 set best_code = "$&best"
 
-* drift of the trimmed part
-op
-if v(drift) > 0.5
+* the trimmed part at the corners' temperatures and supplies
+if $at_test > 0
   alter vcode dc = $best_code
   option temp = -40
   alter vdd dc = 1.62

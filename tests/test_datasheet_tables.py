@@ -94,6 +94,22 @@ def test_mismatch_and_corner_tables(tmp_path):
     assert "Values of `signoff run` on revision a74a465" in datasheet.read_text()
 
 
+def test_trim_rows(tmp_path):
+    status, datasheet = generate(tmp_path)
+    assert status == 0
+    table = rows(datasheet, "electrical")
+    trimmed = table["Output error after trim, mean and 3 sigma"][0]
+    assert trimmed[1:8] == ["all corners, 30 seeds, code searched", "-0.300", "-0.010", "0.290",
+                            "mV", "-1 to 1", "extracted OTA"]
+    largest = table["Largest step between adjacent trim codes"][0]
+    assert largest[1:7] == ["tt, 30 seeds", "", "", "0.385", "mV", "at most 0.5"]
+    least = table["Least step between adjacent trim codes"][0]
+    assert least[1:7] == ["tt, 30 seeds", "0.225", "", "", "mV", "at least 0"]
+    mismatch = rows(datasheet, "mismatch")
+    steps = mismatch["Largest step between adjacent trim codes"][0]
+    assert steps[1:7] == ["tt", "0.381", "0.004", "0.377", "0.385", "mV"]
+
+
 def test_worst_does_not_depend_on_order(tmp_path):
     lines = VALUES.read_text().splitlines()
     reversed_values = tmp_path / "reversed.csv"

@@ -50,11 +50,40 @@ def test_mixed_corners_and_few_samples_fail(tmp_path):
     assert plot_datasheet.main(["error", str(tmp_path / "other"), "5f12bda", str(tmp_path / "b.png")]) == 1
 
 
+def trim_run(folder, count=3, codes=128):
+    for number in range(1, count + 1):
+        sample = folder / "spec" / "trim" / f"tt_sample_{number}"
+        sample.mkdir(parents=True)
+        code = np.arange(codes)
+        error = 0.34 * (code - 64) + 0.1 * number
+        (sample / "trim_sweep.txt").write_text("".join(f" {c:.8e}  {e:.8e}\n" for c, e in zip(code, error)))
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Trim sweep
+# ----------------------------------------------------------------------------
+
+def test_trim_sweep_is_drawn(tmp_path):
+    run = trim_run(tmp_path / "run")
+    picture = tmp_path / "trim.png"
+    assert plot_datasheet.main(["trim", str(run), "5f12bda", str(picture)]) == 0
+    assert picture.stat().st_size > 1000
+
+
+def test_short_or_missing_trim_sweep_fails(tmp_path):
+    short = trim_run(tmp_path / "short", codes=100)
+    assert plot_datasheet.main(["trim", str(short), "5f12bda", str(tmp_path / "a.png")]) == 1
+    missing = trim_run(tmp_path / "missing")
+    (missing / "spec" / "trim" / "tt_sample_2" / "trim_sweep.txt").unlink()
+    assert plot_datasheet.main(["trim", str(missing), "5f12bda", str(tmp_path / "b.png")]) == 1
+
+
 # ----------------------------------------------------------------------------
 # Missing runs
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind", ["noise", "loop", "psrr", "wake", "wake_pd", "brownout", "supply_step"])
+@pytest.mark.parametrize("kind", ["noise", "loop", "psrr", "wake", "wake_pd", "brownout", "supply_step", "trim"])
 def test_missing_run_fails(tmp_path, kind):
     assert plot_datasheet.main([kind, str(tmp_path / "none"), "5f12bda", str(tmp_path / "x.png")]) == 1
 

@@ -33,8 +33,8 @@ class TableError(Exception):
 # Datasheet rows
 # ----------------------------------------------------------------------------
 # kind: range (least, typical, greatest), sigma (mean and 3 sigma of samples),
-# least (least value alone), figure (from a report), model (filled by the
-# model bench)
+# least or greatest (that value alone), figure (from a report), model (filled
+# by the model bench)
 
 @dataclass
 class Line:
@@ -52,6 +52,11 @@ LINES = [
     Line("Phase margin, 2 pF with 50 kOhm", "phase_margin", "", where="cload=2p"),
     Line("Phase margin, 10 pF with 50 kOhm", "phase_margin", "", where="cload=10p"),
     Line("Output error before trim, mean and 3 sigma", "output_error", "30 seeds", kind="sigma"),
+    Line("Output error after trim, mean and 3 sigma", "trimmed_error", "30 seeds, code searched",
+         kind="sigma"),
+    Line("Largest step between adjacent trim codes", "trim_step", "30 seeds", kind="greatest"),
+    Line("Least step between adjacent trim codes", "trim_monotonic", "30 seeds", kind="least"),
+    Line("Trim range from code 0, lesser side", "trim_range", "no mismatch"),
     Line("Output error at the end of wake-up", "function_typical", "no mismatch"),
     Line("Wake-up time to within 1 mV", "wake_time", ""),
     Line("Overshoot on wake-up", "wake_overshoot", ""),
@@ -330,6 +335,9 @@ def electrical_row(inputs, line):
     elif line.kind == "least":
         least = number(min(v.value for v in found))
         middle = ""
+    elif line.kind == "greatest":
+        greatest = number(max(v.value for v in found))
+        middle = ""
     elif line.row in LOGIC_SOURCES:
         if len(found) != 1:
             raise TableError(f"row {line.row}: {len(found)} values, expected one")
@@ -365,7 +373,7 @@ def corner_table(inputs):
 def mismatch_table(inputs):
     rows = []
     for line in LINES:
-        if line.kind not in ("sigma", "least") or line.row == "dip_restart":
+        if line.kind not in ("sigma", "least", "greatest") or line.row == "dip_restart":
             continue
         found = selected(inputs, line)
         unit = inputs.specs[line.row].get("unit", "")

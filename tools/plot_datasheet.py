@@ -4,7 +4,7 @@
 # ============================================================================
 """Usage: plot_datasheet.py KIND RUN REVISION PICTURE.png
 
-KIND is noise, loop, wake, psrr, error, wake_pd, brownout or supply_step. RUN is the
+KIND is noise, loop, wake, psrr, error, wake_pd, brownout, supply_step or trim. RUN is the
 --out folder of the `signoff sim` run of that bench, and REVISION the commit
 it was made on, which the picture names."""
 
@@ -295,6 +295,40 @@ def plot_supply_step(run, revision, picture):
     finish(fig, picture, source)
 
 
+def plot_trim(run, revision, picture):
+    folders = bench_folders(run, "trim")
+    samples = [folder for folder in folders if "_sample_" in folder.name]
+    folders = samples or folders
+    corners = sorted({folder.name.split("_sample_")[0] for folder in folders})
+    if len(corners) != 1:
+        raise PlotError(f"{run}: plot one corner of trim at a time, found {', '.join(corners)}")
+    sweeps = []
+    for folder in folders:
+        code, error = columns(folder / "trim_sweep.txt", 2)
+        if len(code) != 128 or not np.allclose(code, np.arange(128), atol=1e-6):
+            raise PlotError(f"{folder}/trim_sweep.txt: expected the 128 codes in order")
+        sweeps.append(error)
+    signed = np.arange(128) - 64
+    fig, (top, bottom) = figure(rows=2, height=4.6)
+    for error in sweeps:
+        top.plot(signed, error, color="tab:blue", linewidth=0.5, alpha=0.6)
+        bottom.plot(signed[:-1] + 0.5, np.diff(error), ".", color="tab:blue", markersize=1.5)
+    steps = np.concatenate([np.diff(error) for error in sweeps])
+    top.axhline(0, color="black", linewidth=0.6)
+    top.set_ylabel("VOUT less 1.000 V (mV)")
+    top.set_title(f"{len(sweeps)} seeds at {corners[0]}: steps {steps.min():.3f} to {steps.max():.3f} mV",
+                  fontsize=8)
+    bottom.axhline(0.5, color="tab:red", linewidth=0.8)
+    bottom.axhline(0, color="tab:red", linewidth=0.8)
+    bottom.set_ylim(-0.05, 0.55)
+    bottom.set_ylabel("Step (mV)")
+    bottom.set_xlabel("Trim code, signed")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    extra = f" --corner {corners[0]}" + (f" --samples {len(sweeps)}" if len(sweeps) > 1 else "")
+    finish(fig, picture, run_name(run, "trim", revision, extra))
+
+
 PLOTS = {
     "noise": plot_noise,
     "loop": plot_loop,
@@ -304,6 +338,7 @@ PLOTS = {
     "wake_pd": plot_wake_pd,
     "brownout": plot_brownout,
     "supply_step": plot_supply_step,
+    "trim": plot_trim,
 }
 
 

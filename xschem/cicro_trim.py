@@ -14,9 +14,12 @@ UNIT_W = 0.69
 UNIT_L = 234
 
 # leg switches
-PMOS_W, PMOS_NF = 8, 4
+PMOS_W, PMOS_NF = 40, 20
 NMOS_W = 1
 SWITCH_L = 0.15
+
+# sign inverter, long against leakage in power-down at 125 C
+SIGN_L = 1
 
 MOS_GEOMETRY = """nf={nf}
 mult=1
@@ -50,9 +53,9 @@ class Sheet:
         self.label(x, y + 30, bottom)
         self.label(x - 20, y, body)
 
-    def mos(self, kind, name, x, y, gate, drain, source, body, width, fingers=1):
+    def mos(self, kind, name, x, y, gate, drain, source, body, width, fingers=1, length=SWITCH_L):
         self.lines.append(f"C {{sky130_fd_pr/{kind}_01v8.sym}} {x} {y} 0 0 {{name={name}\n"
-                          f"W={width}\nL={SWITCH_L}\n{MOS_GEOMETRY.format(nf=fingers)}\n"
+                          f"W={width}\nL={length}\n{MOS_GEOMETRY.format(nf=fingers)}\n"
                           f"model={kind}_01v8\nspiceprefix=X\n}}")
         # pfet drain is at the bottom of its symbol, nfet drain at the top
         drain_y, source_y = (y + 30, y - 30) if kind == "pfet" else (y - 30, y + 30)
@@ -83,8 +86,8 @@ def main():
     # MSB polarity
     sheet.text("TRIM6 is the sign bit, so its leg is driven inverted and code 0 leaves the output untrimmed",
                0, -600)
-    sheet.mos("pfet", "MI1", 0, -520, "TRIM6", "SIGN", "VDD", "VDD", 1)
-    sheet.mos("nfet", "MI2", 0, -420, "TRIM6", "SIGN", "VSS", "VSS", 0.5)
+    sheet.mos("pfet", "MI1", 0, -520, "TRIM6", "SIGN", "VDD", "VDD", 1, length=SIGN_L)
+    sheet.mos("nfet", "MI2", 0, -420, "TRIM6", "SIGN", "VSS", "VSS", 0.5, length=SIGN_L)
 
     # leg drivers
     sheet.text("Leg drivers. Each leg goes to TOP or VSS, so the ladder is ratiometric to the output.", 0, -320)

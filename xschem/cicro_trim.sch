@@ -20,7 +20,7 @@ C {ipin.sym} -400 -260 0 0 {name=p11 lab=TRIM6}
 T {TRIM6 is the sign bit, so its leg is driven inverted and code 0 leaves the output untrimmed} 0 -600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -520 0 0 {name=MI1
 W=1
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 -550 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -520 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -420 0 0 {name=MI2
 W=0.5
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,9 +57,9 @@ C {lab_pin.sym} 20 -420 0 1 {name=l8 lab=VSS}
 T {Leg drivers. Each leg goes to TOP or VSS, so the ladder is ratiometric to the output.} 0 -320 0 0 0.25 0.25 {}
 T {The PMOS wells sit on TOP to keep body effect out of the 1 V switch.} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,9 +93,9 @@ C {lab_pin.sym} 20 -110 0 1 {name=l14 lab=S0}
 C {lab_pin.sym} 20 -50 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,9 +129,9 @@ C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=S1}
 C {lab_pin.sym} 220 -50 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 220 -80 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP2
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,9 +165,9 @@ C {lab_pin.sym} 420 -110 0 1 {name=l30 lab=S2}
 C {lab_pin.sym} 420 -50 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 -80 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,9 +201,9 @@ C {lab_pin.sym} 620 -110 0 1 {name=l38 lab=S3}
 C {lab_pin.sym} 620 -50 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 -80 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP4
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,9 +237,9 @@ C {lab_pin.sym} 820 -110 0 1 {name=l46 lab=S4}
 C {lab_pin.sym} 820 -50 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 -80 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP5
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,9 +273,9 @@ C {lab_pin.sym} 1020 -110 0 1 {name=l54 lab=S5}
 C {lab_pin.sym} 1020 -50 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1020 -80 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MP6
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -309,9 +309,9 @@ C {lab_pin.sym} 1220 -110 0 1 {name=l62 lab=S6}
 C {lab_pin.sym} 1220 -50 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 -80 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPT
-W=8
+W=40
 L=0.15
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,7 +9,7 @@ SKY130 PDK, with a SystemVerilog wake-up sequencer mapped onto sky130_fd_sc_hd.
 
 ## 1 Block diagram
 
-The macro contains five analog leaf blocks, drawn as xschem schematics, and the sequencer.
+The macro contains six analog leaf blocks, drawn as xschem schematics, and the sequencer.
 `cicro_core` and `cicro` are hand-written SPICE netlists above them.
 
 ```
@@ -17,12 +17,12 @@ The macro contains five analog leaf blocks, drawn as xschem schematics, and the 
                             | INP                         |
  PD  --->+---------+  EN    v         +---------------+   |
  CLK --->| seq     |------>+------+   | ota           |   |   OUT
-READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
-         |         |------>| POR  +-->| Miller Cc, Rc |   |  |
-         +--^---^--+       +--+---+   +--^------^-----+   | +--+------+
-            |   |         RST | clamps   |PBIAS |INN      | | divider |
-            +---|-------------+          |      +---------|-+ MID     |
-                |          +----------+  |                | +--+------+
+READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+-----------+----> VOUT
+         |         |------>| POR  +-->| Miller Cc, Rc |   |  |           |
+         +--^---^--+       +--+---+   +--^------^-----+   | +--+------+ +--+-------+
+            |   |         RST | clamps   |PBIAS |INN      | | divider | | trim     |
+            +---|-------------+          |      +---------|-+ MID     +-+ R-2R     |<--- TRIM[6:0]
+                |          +----------+  |                | +--+------+ +----------+
                 |          | bias     +--+-------+        |   VSS
                 |          | beta mult|    PBIAS |        | VREF
                 |          +----------+          v        v
@@ -36,11 +36,12 @@ READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+----> VOUT
 | `cicro_bias` | weak-inversion beta multiplier on res_high_po with start-up, PBIAS from a regular-Vt branch | VDD VSS EN PBIAS NBIAS |
 | `cicro_ota` | PMOS lvt input pair in an RC-filtered well, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
 | `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
+| `cicro_trim` | output trim, an R-2R ladder of 108 kOhm res_high_po units from the output into the tap, typed out by `xschem/cicro_trim.py` | VDD VSS TOP MID TRIM0 to TRIM6 |
 | `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset, PBIAS filter onto PGATE with its bypass | VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 OUT RST |
 | `cicro_uvlo` | supply and reference monitor, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
 | `cicro_seq` | wake-up sequencer, ten flops, clock stopped in power-down and while READY is high | CLK PD RST GOOD EN FAST READY VDD VSS |
-| `cicro_core` | bias, OTA, divider, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD |
-| `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY |
+| `cicro_core` | bias, OTA, divider, trim, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD TRIM0 to TRIM6 |
+| `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY TRIM0 to TRIM6 |
 
 From the rise of EN until FAST, `cicro_pdsw` ties N1 to OUT, so that M6 runs as a diode on M7
 and the output waits below its final value with the driver already conducting. FAST releases it
@@ -56,6 +57,12 @@ bypassed while SHORT (HOLD or not GOOD) is high, so that the wake-up and the rec
 brown-out do not wait on its time constant. The input pair sits in an n-well of its own, fed
 from VDD through a res_high_po and held to VSS by an NMOS capacitor inside the OTA, because a
 well at VDD carries supply ripple into N1.
+
+The output trim takes a signed code of seven bits, -64 to +63 in two's complement on TRIM6 to
+TRIM0, from the chip's fuses. `cicro_trim` is an R-2R ladder whose legs switch between the
+output and VSS and whose output node is the divider's tap, so it injects a current
+proportional to the output and the code, and the unblown fuses (code 0) inject none. Each code
+moves the output by about 0.34 mV.
 
 READY is driven by the sequencer and qualified there by GOOD from `cicro_uvlo`. One comparator
 holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, falling back

@@ -16,7 +16,7 @@ The features are listed below.
 - Supply rejection above 33 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
   switches.
 - Phase margin above 75 deg from 2 pF to 10 pF of load capacitance.
-- Output error within 4.8 mV as mean and 3 sigma over mismatch, before trim.
+- Output error within 4.8 mV as mean and 3 sigma over mismatch, before trim, and TRIM_FEATURE
 - Wake-up to within 1 mV of the final output in under 1.2 us, without overshoot.
 - READY raised by a counted wake-up sequence, and held low by a supply and reference monitor.
 - Supply current of 418 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
@@ -24,34 +24,35 @@ The features are listed below.
 
 ### 1.1 Block diagram
 
-The macro contains five analog blocks and the sequencer, as the figure below shows. The OTA
-and the resistor divider form a non-inverting amplifier with a gain of two. The OTA is a
+The macro contains six analog blocks and the sequencer, as the figure below shows. The OTA
+and the resistor divider form a non-inverting amplifier with a gain of two, and the trim
+ladder injects into the divider's tap a current set by the output and the trim code. The OTA is a
 two-stage Miller amplifier with a PMOS input pair in a well of its own, and it is biased from
 a beta-multiplier reference with its own start-up. The gates of its tail and output source
 take PGATE, which `cicro_pdsw` filters from the reference's PBIAS towards VDD.
 
 ```
-            +------------------------------------------------------------+
- VREF ------+---------------+----------------------+                     |
-            |               |                      | INP                 |
-            |               |               +------v------+              |
-            |               |               |  cicro_ota  +-----+--------+---- VOUT
-            |               |               +---^------^--+     |        |
-            |               |   PBIAS, PGATE    |      | INN  +-+------+ |
-            |               |      +------------+-+    +------+ divider| |
-            |               |      |  cicro_bias  |       MID | 5k, 5k | |
-            |               |      +------^-------+           +-+------+ |
-            |               |             | EN                  |        |
-            |       +-------v------+      |    +------------+  VSS       |
-            |       |  cicro_uvlo  |<-----+--->| cicro_pdsw |  filter,   |
-            |       +-------+------+      |    | and POR    |  clamps on |
-            |               | GOOD        | EN +--+-----^---+  PBIAS, N1 |
-            |               |             |       | RST | FAST  and VOUT |
-            |       +-------v-------------+-------v-----+-----+          |
- PD  -------+------>|               cicro_seq                 +----------+---- READY
- CLK -------+------>|                                         |          |
-            |       +-----------------------------------------+          |
-            +------------------------------------------------------------+
+            +--------------------------------------------------------------------------+
+ VREF ------+---------------+----------------------+                                   |
+            |               |                      | INP                               |
+            |               |               +------v------+                            |
+            |               |               |  cicro_ota  +-----+-----------+----------+---- VOUT
+            |               |               +---^------^--+     |           |          |
+            |               |   PBIAS, PGATE    |      | INN  +-+------+ +--+-------+  |
+            |               |      +------------+-+    +------+ divider| | cicro_   |  |
+            |               |      |  cicro_bias  |       MID | 5k, 5k +-+ trim     |<-+---- TRIM[6:0]
+            |               |      +------^-------+           +-+------+ +----------+  |
+            |               |             | EN                  |                      |
+            |       +-------v------+      |    +------------+  VSS                     |
+            |       |  cicro_uvlo  |<-----+--->| cicro_pdsw |  filter,                 |
+            |       +-------+------+      |    | and POR    |  clamps on               |
+            |               | GOOD        | EN +--+-----^---+  PBIAS, N1               |
+            |               |             |       | RST | FAST  and VOUT               |
+            |       +-------v-------------+-------v-----+-----+                        |
+ PD  -------+------>|               cicro_seq                 +------------------------+---- READY
+ CLK -------+------>|                                         |                        |
+            |       +-----------------------------------------+                        |
+            +--------------------------------------------------------------------------+
 ```
 
 The blocks and their functions are listed in the table below.
@@ -61,6 +62,7 @@ The blocks and their functions are listed in the table below.
 | `cicro_bias` | weak-inversion beta-multiplier reference on res_high_po, with start-up |
 | `cicro_ota` | two-stage Miller OTA, pfet_01v8_lvt input pair in an RC-filtered well, res_high_po Rc and cap_mim_m3_1 Cc, drawn and extracted |
 | `cicro_divider` | two 5 kOhm res_high_po arms that set the gain of two |
+| `cicro_trim` | output trim, an R-2R ladder of res_high_po from the output into the divider's tap, seven bits |
 | `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset, PBIAS filter onto PGATE with its bypass |
 | `cicro_uvlo` | supply and reference monitor that gives GOOD |
 | `cicro_seq` | wake-up sequencer, SystemVerilog mapped onto sky130_fd_sc_hd and routed by the stock flow |
@@ -79,6 +81,7 @@ below. Every logic level is referred to VDD and VSS.
 | PD | logic input | CMOS | power-down, active high, asynchronous |
 | CLK | logic input | CMOS, 20 MHz | sequencer clock, flops load on its falling edge |
 | READY | logic output | CMOS | high while the output is in regulation |
+| TRIM0 to TRIM6 | logic inputs | CMOS, static | output trim code from the chip's fuses, two's complement with TRIM6 the sign, all low for the untrimmed output |
 
 The testbenches drive PD and CLK through 200 Ohm with 2 ns edges, feed VREF from an ideal
 0.5 V source through a 1 kOhm resistor, and load READY with the input of a
