@@ -106,9 +106,10 @@ crossings: build
 	    --corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
 
 # The model at every corner: its noise spectrum against the buffer's, its
-# output error from 100 mismatch samples of the blocks against 30 seeds of
-# the error bench, and its phase margin over RC loads. The plots in
-# doc/plots/ are committed, so they are remade on request only.
+# output error before and after trim from 100 mismatch samples of the
+# blocks against 30 seeds of the error and trim benches, and its phase
+# margin over RC loads. The plots in doc/plots/ are committed, so they are
+# remade on request only.
 SWEEPS    := $(BUILD)/model_sweeps
 SAMPLES   := 100
 
@@ -120,6 +121,8 @@ model-sweeps: build
 	        --out $(SWEEPS)/blocks_$$corner > $(SWEEPS)/blocks_$$corner.log || exit 1; \
 	    $(SIGNOFF) sim $(CONFIG) error --corner $$corner --samples 30 -j 2 \
 	        --out $(SWEEPS)/error_$$corner > $(SWEEPS)/error_$$corner.log || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 30 -j 2 \
+	        --out $(SWEEPS)/trim_$$corner > $(SWEEPS)/trim_$$corner.log || exit 1; \
 	done
 	$(PYTHON) model/sweeps.py $(SWEEPS) --plots doc/plots --run-name "make model-sweeps, $(SAMPLES) block samples a corner"
 

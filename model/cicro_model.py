@@ -8,7 +8,9 @@ at the reference through the 1 kOhm source as in the buffer. A second
 forward term carries the gain from the reference source REF. The divider is
 a passive two-port (TOP, MID) in impedance parameters. The loop is broken
 where the loop gain bench breaks it, between the tap MID and INN, so the
-pair's gate impedance loads the tap in the feedback factor.
+pair's gate impedance loads the tap in the feedback factor. The divider
+carries the output trim at code 0, and the trim's law, the tap ratio at each
+code, comes from a block run of its own.
 """
 
 import math
@@ -356,14 +358,90 @@ def output_error(offset, ratio, dc_gain, reference=REFERENCE_V, target=TARGET_V)
     return vout - target
 
 
-def error_draws(offsets, ratios, dc_gain, draws=2000, seed=1):
-    """Output errors from normal draws of the offset and the ratio, each with
-    the mean and sigma of its mismatch samples. The two blocks mismatch
-    independently."""
+def block_draws(offsets, ratios, draws, seed):
+    """Normal draws of the offset and the ratio, each with the mean and sigma
+    of its mismatch samples. The two blocks mismatch independently."""
     offsets, ratios = np.asarray(offsets, float), np.asarray(ratios, float)
     if len(offsets) < 3 or len(ratios) < 3:
         raise ModelError("too few mismatch samples")
     generator = np.random.default_rng(seed)
     offset = generator.normal(offsets.mean(), offsets.std(ddof=1), draws)
     ratio = generator.normal(ratios.mean(), ratios.std(ddof=1), draws)
+    return offset, ratio
+
+
+def error_draws(offsets, ratios, dc_gain, draws=2000, seed=1):
+    """Output errors before trim from draws of the offset and the ratio."""
+    offset, ratio = block_draws(offsets, ratios, draws, seed)
     return output_error(offset, ratio, dc_gain)
+
+
+# ----------------------------------------------------------------------------
+# Output trim
+# ----------------------------------------------------------------------------
+
+TRIM_CODES = np.arange(-64, 64)
+CODE_ZERO  = 64
+
+
+def read_trim_law(path):
+    """Tap ratio of the divider with trim at each code, from the DC sweep of
+    trim_law.sp over CODE 0 to 127, in signed order from -64 to +63."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["v-sweep", "trim_ratio"]:
+        raise ModelError(f"{path}: no header line 'v-sweep trim_ratio'")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != 2:
+            raise ModelError(f"{path}:{number}: {len(values)} columns, header has 2")
+        rows.append(values)
+    if len(rows) != len(TRIM_CODES):
+        raise ModelError(f"{path}: {len(rows)} codes, expected {len(TRIM_CODES)}")
+    sweep, law = np.array(rows).T
+    if not np.allclose(sweep, np.arange(len(TRIM_CODES)), rtol=0, atol=1e-6):
+        raise ModelError(f"{path}: the sweep does not run over CODE 0 to 127 in steps of 1")
+    return checked_law(law, path)
+
+
+def checked_law(law, where="trim law"):
+    law = np.asarray(law, float)
+    if law.shape != TRIM_CODES.shape:
+        raise ModelError(f"{where}: {law.size} codes, expected {len(TRIM_CODES)}")
+    if not np.all(np.isfinite(law)) or np.any(law <= 0) or np.any(law >= 1):
+        raise ModelError(f"{where}: a tap ratio is not between 0 and 1")
+    return law
+
+
+def trim_ratios(ratio, law):
+    """Tap ratio at every code, codes on the last axis, for a divider whose
+    ratio at code 0 is ratio: ratio(s) = ratio + law(s) - law(0). The law is
+    moved by the divider's own deviation, and its steps are kept."""
+    law = checked_law(law)
+    return np.asarray(ratio, float)[..., None] + (law - law[CODE_ZERO])
+
+
+def code_errors(offset, ratio, law, dc_gain):
+    """Output error at every code, codes on the last axis."""
+    return output_error(np.asarray(offset, float)[..., None], trim_ratios(ratio, law), dc_gain)
+
+
+def trimmed_error(offset, ratio, law, dc_gain):
+    """Output error at the code that brings the output nearest the target,
+    and that code. The first of equal codes in signed order wins, as in the
+    trim bench's search."""
+    errors = code_errors(offset, ratio, law, dc_gain)
+    best = np.argmin(np.abs(errors), axis=-1)
+    return np.take_along_axis(errors, best[..., None], axis=-1)[..., 0], TRIM_CODES[best]
+
+
+def trimmed_error_draws(offsets, ratios, law, dc_gain, draws=2000, seed=1):
+    """Output errors after trim from the same draws as error_draws."""
+    offset, ratio = block_draws(offsets, ratios, draws, seed)
+    return trimmed_error(offset, ratio, law, dc_gain)[0]

@@ -115,6 +115,7 @@ def read_blocks(folder):
     divider = model.divider_port(run_inn, run_ref)
     ota_noise = model.read_table(folder / "noise_ota.txt", ["inoise_spectrum"])
     divider_noise = model.read_table(folder / "noise_divider.txt", ["onoise_spectrum"])
+    trim_law = model.read_trim_law(folder / "trim_law.txt")
 
     # Loaded DC gain of the OTA with the buffer's load, from the INN run
     dc_gain = float(-(run_inn["v(out)"][0] / run_inn["v(inn)"][0]).real)
@@ -128,6 +129,7 @@ def read_blocks(folder):
         "dc_gain": dc_gain,
         "offset_v": offset,
         "ratio": op["divider_ratio"],
+        "trim_law": trim_law,
     }
 
 
@@ -174,8 +176,11 @@ def compare(folder, blocks, temperature_c):
     loop_buffer = model.middlebrook(injections["tv"], injections["iy"], injections["ix"])
     pm_ngspice, fc_ngspice, _ = model.phase_margin(injections["frequency"], loop_buffer)
 
-    # Output error at the nominal point
+    # Output error at the nominal point, and the trim's steps and range
     error_model = float(model.output_error(blocks["offset_v"], blocks["ratio"], blocks["dc_gain"])) * 1e3
+    code_errors = model.code_errors(blocks["offset_v"], blocks["ratio"], blocks["trim_law"], blocks["dc_gain"]) * 1e3
+    steps = np.diff(code_errors)
+    zero = model.CODE_ZERO
 
     figures = {
         "noise_err_pct": 100 * abs(noise_model - noise_ngspice) / noise_ngspice,
@@ -189,6 +194,10 @@ def compare(folder, blocks, temperature_c):
         "ota_noise_100k_nv": math.sqrt(float(fit.density(NOISE_AT_HZ))) * 1e9,
         "vout_err_model_mv": error_model,
         "vout_err_ngspice_mv": buffer_op["vout_err_mv"],
+        "trim_step_max_model_mv": float(steps.max()),
+        "trim_step_min_model_mv": float(steps.min()),
+        "trim_range_low_model_mv": float(code_errors[0] - code_errors[zero]),
+        "trim_range_high_model_mv": float(code_errors[-1] - code_errors[zero]),
         "i_ref_buffer_ua": buffer_op["i_ref_ua"],
     }
     record = {
@@ -224,6 +233,7 @@ def save(folder, blocks, temperature_c, record=None):
         "dc_gain": blocks["dc_gain"],
         "offset_v": blocks["offset_v"],
         "ratio": blocks["ratio"],
+        "trim_ratio": [float(value) for value in blocks["trim_law"]],
         "i_ref_ua": blocks["op"]["i_ref_ua"],
     }
     if record is not None:
@@ -252,6 +262,7 @@ def main():
         folder = environment()
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
         simulate(folder, "blocks")
+        simulate(folder, "trim_law")
         blocks = read_blocks(folder)
         figures = {
             "i_ref_ua": blocks["op"]["i_ref_ua"],

@@ -16,14 +16,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cicro_model as model  # noqa: E402
 
-CORNERS     = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-DRAWS       = 2000
-SEED        = 1
-CLOADS      = np.logspace(math.log10(0.5e-12), math.log10(50e-12), 21)
-RLOADS      = [5e3, 10e3, 50e3, 500e3, None]
-NOISE_CLOAD = 10e-12
-NOISE_RLOAD = 50e3
-ERROR_LINE  = re.compile(r"^vout_err_mv\s*=\s*(\S+)\s*$", re.M)
+CORNERS      = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+DRAWS        = 2000
+SEED         = 1
+CLOADS       = np.logspace(math.log10(0.5e-12), math.log10(50e-12), 21)
+RLOADS       = [5e3, 10e3, 50e3, 500e3, None]
+NOISE_CLOAD  = 10e-12
+NOISE_RLOAD  = 50e3
+ERROR_LINE   = re.compile(r"^vout_err_mv\s*=\s*(\S+)\s*$", re.M)
+TRIMMED_LINE = re.compile(r"^trimmed_err_mv\s*=\s*(\S+)\s*$", re.M)
 
 
 class SweepError(Exception):
@@ -59,20 +60,34 @@ def block_samples(folder, corner):
         for name in ["offset_v", "ratio", "dc_gain"]:
             if not math.isfinite(sample.get(name, float("nan"))):
                 raise SweepError(f"{path}: {name} missing or not finite")
+        if "trim_ratio" not in sample:
+            raise SweepError(f"{path}: no trim_ratio, a block run without the trim's law")
+        model.checked_law(sample["trim_ratio"], path)
     return samples
 
 
-def error_samples(folder, corner):
-    logs = sorted((folder / f"error_{corner}").glob(f"spec/error/{corner}_sample_*/run.log"))
+def bench_samples(folder, corner, bench, pattern, name):
+    logs = sorted((folder / f"{bench}_{corner}").glob(f"spec/{bench}/{corner}_sample_*/run.log"))
     if len(logs) < 10:
-        raise SweepError(f"only {len(logs)} samples of the error bench at {corner} under {folder}")
+        raise SweepError(f"only {len(logs)} samples of the {bench} bench at {corner} under {folder}")
     values = []
     for log in logs:
-        found = ERROR_LINE.findall(log.read_text())
+        found = pattern.findall(log.read_text())
         if len(found) != 1:
-            raise SweepError(f"{log}: expected one vout_err_mv line, found {len(found)}")
+            raise SweepError(f"{log}: expected one {name} line, found {len(found)}")
         values.append(float(found[0]))
-    return np.array(values)
+    values = np.array(values)
+    if not np.all(np.isfinite(values)):
+        raise SweepError(f"{bench} bench at {corner}: {name} is not finite in every sample")
+    return values
+
+
+def error_samples(folder, corner):
+    return bench_samples(folder, corner, "error", ERROR_LINE, "vout_err_mv")
+
+
+def trimmed_samples(folder, corner):
+    return bench_samples(folder, corner, "trim", TRIMMED_LINE, "trimmed_err_mv")
 
 
 # ----------------------------------------------------------------------------
@@ -104,11 +119,15 @@ def margin_over_load(record):
 
 
 def error_distribution(samples):
+    """Output errors before and after trim, in mV, from the same draws. The
+    trim's law is the mean of the samples' own."""
     offsets = np.array([sample["offset_v"] for sample in samples])
     ratios = np.array([sample["ratio"] for sample in samples])
     dc_gain = float(np.mean([sample["dc_gain"] for sample in samples]))
+    law = np.mean([sample["trim_ratio"] for sample in samples], axis=0)
     draws = model.error_draws(offsets, ratios, dc_gain, draws=DRAWS, seed=SEED) * 1e3
-    return draws, offsets, ratios, dc_gain
+    trimmed = model.trimmed_error_draws(offsets, ratios, law, dc_gain, draws=DRAWS, seed=SEED) * 1e3
+    return draws, trimmed, offsets, ratios, dc_gain
 
 
 # ----------------------------------------------------------------------------
@@ -135,23 +154,23 @@ def plot_noise(spectra, run_name, path):
     plt.close(figure)
 
 
-def plot_error(distributions, run_name, path):
+def plot_error(distributions, bench_name, limit, bins, title, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.8), dpi=90, sharex=True)
     for axis, (corner, (draws, bench)) in zip(axes.flat, distributions.items()):
-        bins = np.linspace(-16, 16, 65)
         axis.hist(draws, bins=bins, density=True, color="C0", alpha=0.6, label=f"model, {len(draws)} draws")
-        axis.hist(bench, bins=bins, density=True, histtype="step", color="C3", label=f"error bench, {len(bench)} seeds")
-        for limit in (-15, 15):
-            axis.axvline(limit, color="grey", linewidth=0.6)
+        axis.hist(bench, bins=bins, density=True, histtype="step", color="C3",
+                  label=f"{bench_name} bench, {len(bench)} seeds")
+        for edge in (-limit, limit):
+            axis.axvline(edge, color="grey", linewidth=0.6)
         axis.set_title(corner, fontsize=8)
         axis.tick_params(labelsize=7)
     axes[1, 0].set_xlabel("output error (mV)", fontsize=8)
     axes[1, 1].set_xlabel("output error (mV)", fontsize=8)
     axes[0, 0].legend(fontsize=6)
-    figure.suptitle(f"Output error before trim, model from block mismatch runs\n{run_name}", fontsize=9)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -191,13 +210,18 @@ def main():
     parser.add_argument("folder", type=Path, help="folder of the signoff sim runs")
     parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
     parser.add_argument("--run-name", default="make model-sweeps")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated, at most four")
     arguments = parser.parse_args()
     folder = arguments.folder
+    corners = arguments.corners.split(",")
+    if not 1 <= len(corners) <= 4 or not set(corners) <= set(CORNERS):
+        print(f"model sweeps: corners must be some of {', '.join(CORNERS)}", file=sys.stderr)
+        return 1
 
-    spectra, distributions, margins = {}, {}, {}
+    spectra, distributions, trimmed_distributions, margins = {}, {}, {}, {}
     summary_rows, margin_rows, noise_rows = [], [], []
     try:
-        for corner in CORNERS:
+        for corner in corners:
             record = nominal_record(folder, corner)
             grid, terms, buffer_frequency, buffer_noise = noise_spectrum(record)
             spectra[corner] = (grid, terms, buffer_frequency, buffer_noise)
@@ -210,9 +234,11 @@ def main():
                 margin_rows.append([corner, "open" if rload is None else f"{rload:g}", f"{cload * 1e12:.4g}",
                                     f"{margin:.3f}", f"{crossover / 1e6:.4f}"])
 
-            draws, offsets, ratios, dc_gain = error_distribution(block_samples(folder, corner))
+            draws, trimmed, offsets, ratios, dc_gain = error_distribution(block_samples(folder, corner))
             bench = error_samples(folder, corner)
+            bench_trimmed = trimmed_samples(folder, corner)
             distributions[corner] = (draws, bench)
+            trimmed_distributions[corner] = (trimmed, bench_trimmed)
             summary_rows.append({
                 "corner": corner,
                 "noise_100k_model_nv": model.value_at(grid, terms["total"], 1e5) * 1e9,
@@ -227,6 +253,11 @@ def main():
                 "bench_seeds": len(bench),
                 "bench_error_mean_mv": float(bench.mean()),
                 "bench_error_sigma_mv": float(bench.std(ddof=1)),
+                "model_trimmed_mean_mv": float(trimmed.mean()),
+                "model_trimmed_sigma_mv": float(trimmed.std(ddof=1)),
+                "trim_seeds": len(bench_trimmed),
+                "bench_trimmed_mean_mv": float(bench_trimmed.mean()),
+                "bench_trimmed_sigma_mv": float(bench_trimmed.std(ddof=1)),
             })
     except (SweepError, model.ModelError, OSError, KeyError, ValueError) as error:
         print(f"model sweeps: {error}", file=sys.stderr)
@@ -253,7 +284,12 @@ def main():
     # Plots
     arguments.plots.mkdir(parents=True, exist_ok=True)
     plot_noise(spectra, arguments.run_name, arguments.plots / "model_noise_spectrum.png")
-    plot_error(distributions, arguments.run_name, arguments.plots / "model_output_error.png")
+    plot_error(distributions, "error", 15, np.linspace(-16, 16, 65),
+               f"Output error before trim, model from block mismatch runs\n{arguments.run_name}",
+               arguments.plots / "model_output_error.png")
+    plot_error(trimmed_distributions, "trim", 1, np.linspace(-1.1, 1.1, 89),
+               f"Output error after trim, model from block mismatch runs\n{arguments.run_name}",
+               arguments.plots / "model_trimmed_error.png")
     plot_margin(margins, arguments.run_name, arguments.plots / "model_pm_load.png")
     return 0
 

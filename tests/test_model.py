@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import cicro_model as model  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 401)
+DECKS     = Path(__file__).resolve().parents[1] / "model" / "decks"
+CASES     = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
@@ -276,20 +278,136 @@ def deck_elements(text):
 
 
 def test_block_deck_takes_the_offset_without_the_buffer_loop():
-    # the load divider's tap must reach nothing else, and the servo must sense OUT
-    deck = (Path(__file__).resolve().parents[1] / "model" / "decks" / "blocks.sp").read_text()
+    # the load divider's tap must reach only the trim ladder, and the servo must sense OUT
+    deck = (DECKS / "blocks.sp").read_text()
     elements = deck_elements(deck)
     load = [words for words in elements if words[0].lower() == "xdiv"]
     assert len(load) == 1 and load[0][1] == "OUT"
     tap = load[0][2]
-    assert [words[0] for words in elements if tap in words[1:]] == ["xdiv"]
+    assert [words[0] for words in elements if tap in words[1:]] == ["xdiv", "xtrim"]
     servo = [words for words in elements if words[0].lower() == "bservo"]
     assert len(servo) == 1 and "v(out)" in " ".join(servo[0]).lower()
+
+
+def test_every_divider_in_the_block_decks_carries_the_trim_at_code_0():
+    # blocks.sp has the trim ladder on each divider, pins on VSS; trim_law.sp drives the pins
+    for name, pins in [("blocks.sp", ["VSS"] * 7), ("trim_law.sp", [f"TRIM{bit}" for bit in range(7)])]:
+        elements = deck_elements((DECKS / name).read_text())
+        dividers = [words for words in elements if words[-1] == "cicro_divider"]
+        trims = [words for words in elements if words[-1] == "cicro_trim"]
+        assert dividers and len(trims) == len(dividers)
+        for divider, trim in zip(dividers, trims):
+            assert trim[1:3] == ["VDD", "VSS"]
+            assert trim[3:5] == divider[1:3]
+            assert trim[5:12] == pins
 
 
 def test_deck_elements_see_a_feedback_resistor():
     elements = deck_elements("* title\nxdiv OUT MID VSS cicro_divider\nrservo MID INN 1g\n")
     assert [words[0] for words in elements if "MID" in words[1:]] == ["xdiv", "rservo"]
+
+
+# ----------------------------------------------------------------------------
+# Output trim
+# ----------------------------------------------------------------------------
+# An ideal ladder puts VOUT (64 - s) / 128 behind 108 kOhm on a tap of 0.5
+# behind 2.5 kOhm, so ratio(s) = 0.5 - s / 128 * 2.5 / 110.5.
+
+LADDER_SHARE = 2.5e3 / (2.5e3 + 108e3)
+
+
+def ideal_law():
+    return 0.5 - model.TRIM_CODES / 128 * LADDER_SHARE
+
+
+def test_trim_ratios_keep_the_law_steps_and_the_draw_ratio():
+    ratios = model.trim_ratios(np.array([0.5, 0.501]), ideal_law())
+    assert ratios.shape == (2, 128)
+    assert ratios[:, model.CODE_ZERO] == pytest.approx([0.5, 0.501], abs=1e-15)
+    assert np.diff(ratios[1]) == pytest.approx(np.diff(ideal_law()), abs=1e-15)
+
+
+def test_trimmed_error_of_ideal_ladder():
+    # 1.000 mV high before trim; a code step is 0.35 mV, so -3 leaves -0.060 mV
+    offset = 0.5 - 0.5 * 1.001
+    error, code = model.trimmed_error(offset, 0.5, ideal_law(), 1e12)
+    exact = (0.5 - offset) / (0.5 + 3 / 128 * LADDER_SHARE) - 1
+    assert code == -3
+    assert error == pytest.approx(exact, rel=1e-6)
+    assert error == pytest.approx(-0.0605e-3, abs=1e-6)
+
+
+def test_trimmed_error_follows_the_sign_of_the_ratio_error():
+    # a ratio 0.2 % high puts the output 2 mV low, and positive codes raise it
+    error, code = model.trimmed_error(0.0, 0.501, ideal_law(), 1e12)
+    assert model.output_error(0.0, 0.501, 1e12) == pytest.approx(-1.996e-3, rel=1e-3)
+    assert code == 6
+    assert error == pytest.approx(0.5 / (0.501 - 6 / 128 * LADDER_SHARE) - 1, rel=1e-6)
+
+
+def test_trimmed_draws_are_a_step_wide():
+    # errors far inside the range land within half a step of 1.000 V, spread evenly
+    generator = np.random.default_rng(7)
+    offsets = generator.normal(0.0, 1e-3, 200)
+    ratios = generator.normal(0.5, 2e-4, 200)
+    trimmed = model.trimmed_error_draws(offsets, ratios, ideal_law(), 1e4, draws=20000, seed=3)
+    step = 2 * LADDER_SHARE / 128
+    assert np.max(np.abs(trimmed)) < 0.51 * step
+    assert trimmed.std() == pytest.approx(step / math.sqrt(12), rel=0.03)
+    assert abs(trimmed.mean()) < 0.02 * step
+
+
+def test_trimmed_draws_share_the_untrimmed_draws():
+    generator = np.random.default_rng(7)
+    offsets, ratios = generator.normal(0.0, 1e-3, 50), generator.normal(0.5, 2e-4, 50)
+    before = model.error_draws(offsets, ratios, 1e4, draws=100, seed=4)
+    after = model.trimmed_error_draws(offsets, ratios, ideal_law(), 1e4, draws=100, seed=4)
+    codes = np.rint((before - after) / (2 * LADDER_SHARE / 128))
+    assert np.all(np.abs(before - after - codes * 2 * LADDER_SHARE / 128) < 0.1 * 2 * LADDER_SHARE / 128)
+
+
+def test_trim_law_reads_the_sweep():
+    law = model.read_trim_law(CASES / "trim_law.txt")
+    assert len(law) == 128
+    assert law[model.CODE_ZERO] == pytest.approx(0.5000102602161, rel=1e-12)
+    assert np.all(np.diff(law) < 0)
+
+
+def law_text(rows=128, header=" v-sweep             trim_ratio         "):
+    lines = [header] + [f" {code:.12e}  {0.5 - (code - 64) * 1.7e-4:.12e} " for code in range(rows)]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_law_absent(tmp_path):
+    with pytest.raises(model.ModelError, match="no such file"):
+        model.read_trim_law(tmp_path / "trim_law.txt")
+
+
+def test_trim_law_cut_short(tmp_path):
+    with pytest.raises(model.ModelError, match="127 codes"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", law_text(rows=127)))
+
+
+def test_trim_law_garbled(tmp_path):
+    text = law_text().replace(" 6.400000000000e+01  5.000000000000e-01", " 6.400000000000e+01  nan")
+    with pytest.raises(model.ModelError, match="between 0 and 1"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", text))
+    text = law_text() + "Error: no such vector trim_ratio\n"
+    with pytest.raises(model.ModelError, match="not a row of numbers"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", text))
+    with pytest.raises(model.ModelError, match="header"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", law_text(header=" v-sweep  v(mid)")))
+
+
+def test_trim_law_over_other_codes(tmp_path):
+    text = law_text().replace(" 0.000000000000e+00 ", " 1.280000000000e+02 ", 1)
+    with pytest.raises(model.ModelError, match="CODE 0 to 127"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", text))
+
+
+def test_trim_ratios_refuse_a_short_law():
+    with pytest.raises(model.ModelError, match="127 codes"):
+        model.trim_ratios(0.5, ideal_law()[1:])
 
 
 def test_error_draws_need_samples():

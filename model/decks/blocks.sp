@@ -1,4 +1,4 @@
-* CICRO model blocks: OTA two-port, OTA input noise, divider
+* CICRO model blocks: OTA two-port, OTA input noise, divider with trim
 * ============================================================================
 * blocks.sp   Block runs that feed the Python model
 * ============================================================================
@@ -27,7 +27,7 @@ xinv_fast VSS VSS VSS VDD VDD FAST sky130_fd_sc_hd__inv_1
 * INN, so every AC drive sees an open loop. The OTA's output port is
 * OUT_AMP, and vsense_out carries the current that it gives to the load, so
 * g21 and g22 are solved from two drives with the buffer's own load in
-* place.
+* place. The trim ladder at code 0 is part of that load.
 vref       REF 0 dc 0.5 ac 0
 rsource    REF INP 1k noisy=0
 xuvlo      VDD VSS EN PBIAS INP GOOD                  cicro_uvlo
@@ -38,6 +38,7 @@ vsense_inn INN INN_PIN 0
 vsense_out OUT_AMP OUT 0
 iinject    0 OUT_AMP dc 0 ac 0
 xdiv       OUT MID VSS                                cicro_divider
+xtrim      VDD VSS OUT MID VSS VSS VSS VSS VSS VSS VSS cicro_trim
 rload      OUT VSS 50k noisy=0
 cload      OUT VSS 10p
 * The servo has a gain of 100 and swings only from 0.3 to 0.7 V. A linear
@@ -50,15 +51,19 @@ chold      INN HOLD 1
 vhold      HOLD 0 dc 0 ac 0
 
 * ----------------------------------------------------------------------------
-* Divider alone
+* Divider with trim
 * ----------------------------------------------------------------------------
-* xdiv_tap has its tap open, for the ratio and the tap noise. xdiv_port has
-* both ends held at the buffer's levels, for its admittance matrix.
+* The feedback network is the divider and the trim ladder at code 0, trim
+* pins on VSS as in the buffer. xdiv_tap has its tap open, for the ratio and
+* the tap noise. xdiv_port has both ends held at the buffer's levels, for
+* its admittance matrix.
 vtop_tap   TOP_TAP 0 dc 1.0 ac 0
 xdiv_tap   TOP_TAP MID_TAP VSS                        cicro_divider
+xtrim_tap  VDD VSS TOP_TAP MID_TAP VSS VSS VSS VSS VSS VSS VSS cicro_trim
 vtop_port  TOP_PORT 0 dc 1.0 ac 0
 vmid_port  MID_PORT 0 dc 0.5 ac 0
 xdiv_port  TOP_PORT MID_PORT VSS                      cicro_divider
+xtrim_port VDD VSS TOP_PORT MID_PORT VSS VSS VSS VSS VSS VSS VSS cicro_trim
 
 .control
 set num_threads=1
