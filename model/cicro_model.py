@@ -358,6 +358,13 @@ def output_error(offset, ratio, dc_gain, reference=REFERENCE_V, target=TARGET_V)
     return vout - target
 
 
+def offset_for_error(error, ratio, dc_gain, reference=REFERENCE_V, target=TARGET_V):
+    """The offset that gives an output error at a ratio, output_error solved
+    for the offset."""
+    vout = target + np.asarray(error, float)
+    return reference - (vout * (1 + dc_gain * np.asarray(ratio, float)) - target) / dc_gain
+
+
 def block_draws(offsets, ratios, draws, seed):
     """Normal draws of the offset and the ratio, each with the mean and sigma
     of its mismatch samples. The two blocks mismatch independently."""

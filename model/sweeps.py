@@ -16,15 +16,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cicro_model as model  # noqa: E402
 
-CORNERS      = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-DRAWS        = 2000
-SEED         = 1
-CLOADS       = np.logspace(math.log10(0.5e-12), math.log10(50e-12), 21)
-RLOADS       = [5e3, 10e3, 50e3, 500e3, None]
-NOISE_CLOAD  = 10e-12
-NOISE_RLOAD  = 50e3
-ERROR_LINE   = re.compile(r"^vout_err_mv\s*=\s*(\S+)\s*$", re.M)
-TRIMMED_LINE = re.compile(r"^trimmed_err_mv\s*=\s*(\S+)\s*$", re.M)
+CORNERS     = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+DRAWS       = 2000
+SEED        = 1
+CLOADS      = np.logspace(math.log10(0.5e-12), math.log10(50e-12), 21)
+RLOADS      = [5e3, 10e3, 50e3, 500e3, None]
+NOISE_CLOAD = 10e-12
+NOISE_RLOAD = 50e3
 
 
 class SweepError(Exception):
@@ -66,28 +64,32 @@ def block_samples(folder, corner):
     return samples
 
 
-def bench_samples(folder, corner, bench, pattern, name):
+def bench_samples(folder, corner, bench, names):
+    """Printed figures of each mismatch sample of a bench, from its run.log."""
     logs = sorted((folder / f"{bench}_{corner}").glob(f"spec/{bench}/{corner}_sample_*/run.log"))
     if len(logs) < 10:
         raise SweepError(f"only {len(logs)} samples of the {bench} bench at {corner} under {folder}")
-    values = []
+    values = {name: [] for name in names}
     for log in logs:
-        found = pattern.findall(log.read_text())
-        if len(found) != 1:
-            raise SweepError(f"{log}: expected one {name} line, found {len(found)}")
-        values.append(float(found[0]))
-    values = np.array(values)
-    if not np.all(np.isfinite(values)):
-        raise SweepError(f"{bench} bench at {corner}: {name} is not finite in every sample")
+        text = log.read_text()
+        for name in names:
+            found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+            if len(found) != 1:
+                raise SweepError(f"{log}: expected one {name} line, found {len(found)}")
+            values[name].append(float(found[0]))
+    values = {name: np.array(column) for name, column in values.items()}
+    for name, column in values.items():
+        if not np.all(np.isfinite(column)):
+            raise SweepError(f"{bench} bench at {corner}: {name} is not finite in every sample")
     return values
 
 
 def error_samples(folder, corner):
-    return bench_samples(folder, corner, "error", ERROR_LINE, "vout_err_mv")
+    return bench_samples(folder, corner, "error", ["vout_err_mv"])["vout_err_mv"]
 
 
-def trimmed_samples(folder, corner):
-    return bench_samples(folder, corner, "trim", TRIMMED_LINE, "trimmed_err_mv")
+def trim_samples(folder, corner):
+    return bench_samples(folder, corner, "trim", ["untrimmed_err_mv", "trimmed_err_mv", "trim_code"])
 
 
 # ----------------------------------------------------------------------------
@@ -127,7 +129,17 @@ def error_distribution(samples):
     law = np.mean([sample["trim_ratio"] for sample in samples], axis=0)
     draws = model.error_draws(offsets, ratios, dc_gain, draws=DRAWS, seed=SEED) * 1e3
     trimmed = model.trimmed_error_draws(offsets, ratios, law, dc_gain, draws=DRAWS, seed=SEED) * 1e3
-    return draws, trimmed, offsets, ratios, dc_gain
+    return draws, trimmed, offsets, ratios, dc_gain, law
+
+
+def seed_check(trim, law, dc_gain):
+    """The model's search on each seed of the trim bench, from that seed's
+    own error before trim, at the law's ratio at code 0. Returns the errors
+    after trim in mV and the codes."""
+    ratio = law[model.CODE_ZERO]
+    offset = model.offset_for_error(trim["untrimmed_err_mv"] * 1e-3, ratio, dc_gain)
+    error, code = model.trimmed_error(offset, ratio, law, dc_gain)
+    return error * 1e3, code
 
 
 # ----------------------------------------------------------------------------
@@ -234,9 +246,11 @@ def main():
                 margin_rows.append([corner, "open" if rload is None else f"{rload:g}", f"{cload * 1e12:.4g}",
                                     f"{margin:.3f}", f"{crossover / 1e6:.4f}"])
 
-            draws, trimmed, offsets, ratios, dc_gain = error_distribution(block_samples(folder, corner))
+            draws, trimmed, offsets, ratios, dc_gain, law = error_distribution(block_samples(folder, corner))
             bench = error_samples(folder, corner)
-            bench_trimmed = trimmed_samples(folder, corner)
+            trim = trim_samples(folder, corner)
+            bench_trimmed = trim["trimmed_err_mv"]
+            seed_errors, seed_codes = seed_check(trim, law, dc_gain)
             distributions[corner] = (draws, bench)
             trimmed_distributions[corner] = (trimmed, bench_trimmed)
             summary_rows.append({
@@ -258,6 +272,8 @@ def main():
                 "trim_seeds": len(bench_trimmed),
                 "bench_trimmed_mean_mv": float(bench_trimmed.mean()),
                 "bench_trimmed_sigma_mv": float(bench_trimmed.std(ddof=1)),
+                "seed_codes_matched": int(np.sum(seed_codes == trim["trim_code"])),
+                "seed_trimmed_diff_mv": float(np.mean(bench_trimmed - seed_errors)),
             })
     except (SweepError, model.ModelError, OSError, KeyError, ValueError) as error:
         print(f"model sweeps: {error}", file=sys.stderr)

@@ -257,6 +257,14 @@ def test_output_error_follows_offset_and_ratio():
     assert model.output_error(0.0, 0.505, dc_gain) == pytest.approx(1 / 1.01 - 1, rel=1e-3)
 
 
+def test_offset_for_error_inverts_output_error():
+    offsets = np.array([-2e-3, 0.0, 1.5e-3])
+    errors = model.output_error(offsets, 0.5004, 1.3e3)
+    assert model.offset_for_error(errors, 0.5004, 1.3e3) == pytest.approx(offsets, abs=1e-12)
+    # 2 mV high at the ideal ratio and a large gain is an offset of -1 mV
+    assert model.offset_for_error(2e-3, 0.5, 1e12) == pytest.approx(-1e-3, rel=1e-6)
+
+
 def test_input_offset_refers_to_target():
     # 0.2 mV of input at 1.004 V output with a gain of 1000 is -3.8 mV at 1.000 V
     assert model.input_offset(1.004, 0.2e-3, 1e3) == pytest.approx(0.2e-3 - 4e-6, rel=1e-9)
