@@ -135,7 +135,8 @@ def error_distribution(samples):
 def seed_check(trim, law, dc_gain):
     """The model's search on each seed of the trim bench, from that seed's
     own error before trim, at the law's ratio at code 0. Returns the errors
-    after trim in mV and the codes."""
+    after trim in mV and the codes. Where both find the same code other than
+    0, the difference is the part of the step that the law misses."""
     ratio = law[model.CODE_ZERO]
     offset = model.offset_for_error(trim["untrimmed_err_mv"] * 1e-3, ratio, dc_gain)
     error, code = model.trimmed_error(offset, ratio, law, dc_gain)
@@ -251,6 +252,10 @@ def main():
             trim = trim_samples(folder, corner)
             bench_trimmed = trim["trimmed_err_mv"]
             seed_errors, seed_codes = seed_check(trim, law, dc_gain)
+            matched = seed_codes == trim["trim_code"]
+            moved = matched & (seed_codes != 0)
+            if not np.any(moved):
+                raise SweepError(f"no seed of the trim bench at {corner} where the model finds the same code, other than 0")
             distributions[corner] = (draws, bench)
             trimmed_distributions[corner] = (trimmed, bench_trimmed)
             summary_rows.append({
@@ -272,8 +277,8 @@ def main():
                 "trim_seeds": len(bench_trimmed),
                 "bench_trimmed_mean_mv": float(bench_trimmed.mean()),
                 "bench_trimmed_sigma_mv": float(bench_trimmed.std(ddof=1)),
-                "seed_codes_matched": int(np.sum(seed_codes == trim["trim_code"])),
-                "seed_trimmed_diff_mv": float(np.mean(bench_trimmed - seed_errors)),
+                "seed_codes_matched": int(np.sum(matched)),
+                "seed_trimmed_diff_mv": float(np.mean(bench_trimmed[moved] - seed_errors[moved])),
             })
     except (SweepError, model.ModelError, OSError, KeyError, ValueError) as error:
         print(f"model sweeps: {error}", file=sys.stderr)
