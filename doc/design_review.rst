@@ -10,7 +10,9 @@ second reading of the plan added two cases on the power-on reset. Further faults
 while the blocks were simulated, and the supply monitor that fixed one of them was worked
 through in the same way. The first whole circuit was then reviewed against its runs, and its
 cases are in section 7. The circuit with the OTA drawn was reviewed once more, and its cases
-are in section 8. Every case is listed below with its fix and the run that covers it.
+are in section 8. The output trim, later work that changes the architecture, was reviewed as a
+plan in the same way, and its cases are in section 9. Every case is listed below with its fix
+and the run that covers it.
 
 The figures of sections 2 to 6 come from the run that closed each case, on the first circuit
 with every block on schematic transistors (``signoff run signoff/cicro.toml`` of that
@@ -460,8 +462,88 @@ routed sequencer, unless the row names another run.
        ``phase_margin`` 75.3 deg at the least (ff_hot, 10 pF), ``ota_input_noise`` 12.8 to
        16.0 nV/rtHz (``signoff run signoff/cicro_ota.toml``)
 
-9 Observations
-==============
+9 Review of the output trim
+===========================
+
+The plan of the output trim (an R-2R ladder from the output into the divider's tap, seven
+code bits) was given with the requirements alone to a reviewer who had no part in it, who
+worked its cases by hand and with ngspice runs of a netlist written from the plan. Cases T1 to
+T4 are that review's. T5 to T7 were met while the trim was built. The figures come from
+``signoff sim signoff/cicro.toml`` runs of revision 515c632 (schematic, extracted OTA) unless
+the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T1
+     - the step from code -1 to 0, where every leg switches, fell to 0.09 mV at ss_cold_rclow
+       and was negative at the kit's sf corner at -40 C, 1.98 V and low resistors (-0.13 mV,
+       every one of 30 seeds), because the leg PMOS, with only the output's 1 V of gate drive,
+       had 5.7 kOhm against the NMOS's 1 kOhm
+     - serious
+     - the leg PMOS widened from 8 to 40 um (20 fingers). A width of 24 um was tried first
+       and left the largest step at 0.43 mV at tt
+     - ``trim`` over 30 seeds: steps 0.268 to 0.438 mV at the four corners, and 0.215 to
+       0.444 mV at sf_cold_rclow, fs_cold_rclow, ss_cold_rclow and ff_hot_lowvdd (crossings
+       configuration). Rows ``trim_step`` and ``trim_monotonic`` at tt
+   * - T2
+     - six code bits, as the architecture names them, cannot give steps of at most 0.5 mV over
+       -20 to +20 mV, since 63 steps of 0.5 mV span 31.5 mV
+     - moderate
+     - the port has seven bits, TRIM6 to TRIM0, and the change from the architecture's
+       TRIM[5:0] stays listed as open for its owners
+     - ``trim_range``: 21.2 mV at the least, at ff_hot
+   * - T3
+     - a search at each corner hides the drift of a part that is trimmed once: trimmed at 27 C
+       and 1.8 V on the fast process with low resistors, the error at 125 C and 1.98 V reached
+       +1.07 mV at 3 sigma in the review's runs
+     - moderate
+     - none in the circuit. The drift is the untrimmed buffer's, since the trim's law is a
+       ratio. The ``trim`` bench with ``drift=1`` trims at 27 C and 1.8 V and takes the part
+       to the corners' temperatures and supplies, and the datasheet gives the result
+     - ``trim --at drift=1`` at tt, ss_cold and ff_hot: within -0.98 to +0.90 mV on the
+       typical and slow processes, and up to +1.14 mV at 3 sigma on the fast process at 125 C
+       and 1.98 V
+   * - T4
+     - TRIM lines between the rails: all bits at 0.7 V moved the output by up to 20.5 mV with
+       READY high, TRIM6 at 0.82 V drew 4.48 uA in power-down at ff_hot through the sign
+       inverter, and a code change after READY moves the output by 0.34 mV a code with READY
+       high
+     - moderate
+     - none in the circuit. Weak pull-downs would draw static current whenever a bit is high.
+       The datasheet's port table and its trim section require rail levels from the fuse
+       block, final before PD falls and held in power-down
+     - the review's runs alone. No bench of the project drives TRIM between the rails
+   * - T5
+     - the first ladder (54 kOhm units and one more unit in series with the tap) gave steps of
+       0.25 to 0.41 mV at tt, in a pattern that followed the number of legs switched, because
+       each switched leg changed the ladder's current from the output by about 6 uA and the
+       buffer's closed-loop output resistance is about 11 Ohm
+     - minor
+     - 108 kOhm units and no series unit, which keep the step and halve the current a leg
+       switches (design note on the output trim)
+     - ``trim`` at tt over 30 seeds on revision 04f5bd9: 0.225 to 0.385 mV
+   * - T6
+     - with TRIM6 high the sign inverter, at L = 0.15 um, leaked 0.21 uA in power-down at
+       ff_hot, and the macro drew 0.41 uA
+     - moderate
+     - the inverter's length raised to 1 um
+     - ``powerdown --at code=-64,0,63`` at ff_hot: 0.204 uA at every code
+   * - T7
+     - the trim's rows took samples at tt alone, since a row with samples and no corners is
+       judged at the typical corner, so ``trimmed_error`` did not reach the other corners
+     - minor
+     - the row names all four corners
+     - ``trimmed_error``: -0.36 to +0.33 mV over the four corners
+
+10 Observations
+===============
 
 The ``noise`` bench prints the divider's share of the output noise from all eight of its units
 (body and head of each). It is 11.9 to 16.2 nV/rtHz over the corners, so the poly resistors do

@@ -16,7 +16,8 @@ The features are listed below.
 - Supply rejection above 33 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
   switches.
 - Phase margin above 75 deg from 2 pF to 10 pF of load capacitance.
-- Output error within 4.8 mV as mean and 3 sigma over mismatch, before trim, and TRIM_FEATURE
+- Output error within 4.8 mV as mean and 3 sigma over mismatch before trim, and within 0.36 mV
+  after a search of the seven-bit trim at every corner.
 - Wake-up to within 1 mV of the final output in under 1.2 us, without overshoot.
 - READY raised by a counted wake-up sequence, and held low by a supply and reference monitor.
 - Supply current of 418 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
@@ -265,18 +266,96 @@ build/ds_error_tt`) is shown below, read from the figure that each sample printe
 ![Output error over mismatch](plots/error.png)
 
 The model of errors and noise draws its own curves with its sweep: the phase margin over the
-load (`plots/model_pm_load.png`), the output noise spectrum (`plots/model_noise_spectrum.png`)
-and the output error distribution (`plots/model_output_error.png`). They come from the model,
-not from a simulation of the transistors, and were drawn by `make model-sweeps` (100 block
-samples a corner) on revision db2fffd, whose OTA is that of de48200, before the mirror was
-lengthened and the supply paths filtered. They were not drawn again for this revision. The
-model's two rows are met on this revision (section 4.1).
+load (`plots/model_pm_load.png`), the output noise spectrum (`plots/model_noise_spectrum.png`),
+the output error distribution before trim (`plots/model_output_error.png`) and after the trim's
+search (`plots/model_trimmed_error.png`). They come from the model, not from a simulation of the
+transistors, and were drawn by `make model-sweeps` (100 block samples a corner) on revision
+ea43dd9, whose trim had leg PMOS of 8 um, before they were widened to 40 um. They were not drawn
+again for this revision. The model's two rows are met on this revision (section 4.1).
 
 ![Model: phase margin over load](plots/model_pm_load.png)
 
 ![Model: output noise spectrum](plots/model_noise_spectrum.png)
 
 ![Model: output error distribution](plots/model_output_error.png)
+
+![Model: output error after trim](plots/model_trimmed_error.png)
+
+### 4.4 Output trim
+
+The output is trimmed by a signed code of seven bits, -64 to +63 in two's complement on TRIM6
+to TRIM0, from the chip's fuses. `cicro_trim` is an R-2R ladder of 108 kOhm res_high_po units
+whose legs switch between VOUT and VSS, and whose output node is the divider's tap. Its
+Thevenin source is VOUT (64 - s)/128 behind 108 kOhm, where s is the code, so code 0 (all fuses
+unblown) injects nothing, and each code moves the output by VOUT/128 times the upper arm's
+5 kOhm over 108 kOhm, about 0.34 mV. The law is a ratio of resistors of one kind and of the
+output itself, so it holds at every corner. The ports are static: they must sit at the rails
+and be final before PD falls, and a change of code while READY is high moves the output by
+about 0.34 mV a code with READY still high. A TRIM6 halfway between the rails draws up to
+4.5 uA through the sign inverter, so the fuse block must drive the rails in power-down too.
+
+The output's change from code 0 at tt with no mismatch is given for some codes in the table
+below (run `signoff sim signoff/cicro.toml trim --corner tt,ss_cold,ss_hot,ff_hot --samples 30
+--out build/trim_40`, revision 515c632, schematic with the extracted OTA).
+
+| TRIM6..TRIM0 | Code | Output change at tt |
+|---|---|---|
+| 1000000 | -64 | -21.51 mV |
+| 1111111 | -1 | -0.336 mV |
+| 0000000 | 0 | 0, untrimmed |
+| 0000001 | +1 | +0.313 mV |
+| 0111111 | +63 | +22.13 mV |
+
+The trim search of the `trim` bench sweeps all 128 codes on each mismatch seed and keeps the
+code whose output is nearest 1.000 V, as a production test would. The results of the same run
+over 30 seeds a corner are given in the table below, as mean and 3 sigma for the errors and as
+the least and largest step between adjacent codes over every seed. The steps are largest and
+least where the code passes from -1 to 0 and every leg switches, because the ladder's current
+from the output changes there and the buffer's output resistance is about 11 Ohm in closed
+loop (design note on the output trim).
+
+| Corner | Error before trim | Error after trim | Steps | Codes found |
+|---|---|---|---|---|
+| tt | -4.08 to 3.72 mV | -0.31 to 0.26 mV | 0.273 to 0.433 mV | -7 to 9 |
+| ss_cold | -4.85 to 3.54 mV | -0.31 to 0.30 mV | 0.269 to 0.420 mV | -5 to 11 |
+| ss_hot | -3.77 to 3.90 mV | -0.36 to 0.33 mV | 0.268 to 0.434 mV | -8 to 8 |
+| ff_hot | -3.15 to 4.28 mV | -0.25 to 0.31 mV | 0.273 to 0.438 mV | -9 to 7 |
+
+The range from code 0 is -21.2 to -21.8 mV and +21.8 to +22.4 mV over the corners. At the
+crossings of benches/crossings.toml, with the skewed processes sf and fs at -40 C and low
+resistors added because they unbalance the legs' switches most, the steps stayed within 0.215
+to 0.444 mV over 30 seeds each (`signoff sim benches/crossings.toml trim --corner
+sf_cold_rclow,fs_cold_rclow,ss_cold_rclow,ff_hot_lowvdd --samples 30`, revision 515c632).
+
+![Output against trim code at tt, 30 seeds](plots/trim.png)
+
+A part is trimmed once, at one temperature and supply. The table below gives the error of
+parts trimmed at 27 C and 1.8 V and then taken to the corners' temperatures and supplies with
+the same process, resistor corner and seed, as mean and 3 sigma of 30 seeds (`signoff sim
+signoff/cicro.toml trim --corner tt,ss_cold,ff_hot --samples 30 --at drift=1`, revision
+515c632). The drift is that of the buffer before trim, since the trim's law holds at every
+temperature, and at the fast corner at 125 C and 1.98 V it reaches 1.14 mV at 3 sigma.
+
+| Process and resistors | At 27 C, 1.8 V | At -40 C, 1.62 V | At 125 C, 1.62 V | At 125 C, 1.98 V |
+|---|---|---|---|---|
+| tt, typical | -0.31 to 0.26 mV | -0.90 to 0.05 mV | 0.01 to 0.64 mV | 0.12 to 0.90 mV |
+| ss, high | -0.33 to 0.32 mV | -0.98 to 0.13 mV | -0.06 to 0.64 mV | 0.06 to 0.88 mV |
+| ff, low | -0.26 to 0.25 mV | -0.72 to -0.07 mV | 0.11 to 0.89 mV | 0.21 to 1.14 mV |
+
+The ladder's source resistance of 108 kOhm adds little noise at the tap, and the output noise
+follows the output level, since the code changes the noise gain with it. The output noise at
+100 kHz in nV/rtHz at codes -64, 0 and +63 is given in the table below (`signoff sim signoff/cicro.toml
+noise --at code=-64,0,63`, revision 02a2cab, whose circuits are those of 515c632). Before the
+trim was added the same bench gave 30.07, 29.12, 36.92 and 31.73 nV/rtHz (signoff run of
+revision b23a2b2).
+
+| Code | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| -64 | 29.36 | 28.40 | 36.04 | 30.99 |
+| 0 | 30.01 | 29.06 | 36.84 | 31.66 |
+| +63 | 30.67 | 29.72 | 37.66 | 32.35 |
+
+WAKE_PD_TEXT
 
 ## 5 Crossings and mismatch
 
@@ -497,5 +576,7 @@ items, which CI prints.
 | Output excursion with READY high at the start of a fast supply fall | at ss_cold the output leaves its 1 mV band, by up to 1.16 mV, for 93 ns at the start of a 1.6 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met |
 | Supply rejection over the band, aim | 33.0 to 34.7 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
 | READY on fast supply steps | READY stays high while the output moves by up to 2.5 mV on 100 ns supply steps within the supply range (section 6.6). The project row holds this at 10 mV, and no row of the specification holds it |
+| Trim port width | the architecture names six trim bits, TRIM[5:0], which cannot give steps of 0.5 mV over -20 to +20 mV. The macro has seven, TRIM6 to TRIM0 (section 4.4) |
+| Trimmed output over temperature | a part trimmed at 27 C and 1.8 V on the fast process reaches +1.14 mV at 3 sigma at 125 C and 1.98 V (section 4.4). The trimmed-error row judges a search at each corner, and no row holds the drift |
 
-The output trim and the chopped input stage are later work.
+The chopped input stage is later work.

@@ -96,7 +96,8 @@ samples.
 The two rows of the specification on the model were met at every corner in `signoff sim
 signoff/cicro.toml model --corner CORNER -j 1`, run by `make model-sweeps` on revision ea43dd9
 (extracted OTA, every other block on schematic transistors). Every figure of this section comes
-from that run. Its summary and plots were made again over the same runs by `model/sweeps.py` of
+from that run. Its trim had leg PMOS of 8 um, which revision 515c632 widened to 40 um, and the
+sweeps were not run again after that change. Its summary and plots were made again over the same runs by `model/sweeps.py` of
 revision e7edf44, which gave the same plots and averages the seed-by-seed difference after trim
 over the seeds with the same code other than 0. The figures of the model rows are given in the
 table below.
