@@ -355,7 +355,13 @@ revision b23a2b2).
 | 0 | 30.01 | 29.06 | 36.84 | 31.66 |
 | +63 | 30.67 | 29.72 | 37.66 | 32.35 |
 
-WAKE_PD_TEXT
+Power-down and the wake-up do not depend on the code. At the two ends of the code range at tt
+the output was within 1 mV of its final value 0.927 us (code -64) and 0.961 us (+63) after PD,
+against 0.946 us at code 0, with an overshoot of 0.018 mV at the most, and READY rose 2.19 us
+after PD with the output 0.0007 mV from its final value (`signoff sim signoff/cicro.toml wake
+--corner tt --at code=-64,63`, revision d128a93). In power-down at ff_hot the macro drew
+0.204 uA at codes -64, 0 and +63 alike (`powerdown --corner ff_hot --at code=-64,0,63`, same
+revision).
 
 ## 5 Crossings and mismatch
 
