@@ -172,7 +172,39 @@ supply rejection over the band falls to 31.2 dB at the slow and the fast hot cro
 The previous run of this table, on revision 3e2f9b9, before the supply-rejection filters and the
 longer mirror, gave an integrated noise of up to 22.3 uVrms and phase margins down to 71.7 deg.
 
-3 Failure met
+3 Output trim
+=============
+
+The output trim was added after the run of section 2, and that run was not repeated. The trim's
+bench was run at four crossings over 30 seeds each, with two skewed-process corners added for
+it in ``benches/crossings.toml``, because the legs of its ladder switch through a PMOS from the
+output and an NMOS to VSS, which a skewed process at -40 C unbalances most (``signoff sim
+benches/crossings.toml trim --corner sf_cold_rclow,fs_cold_rclow,ss_cold_rclow,ff_hot_lowvdd
+--samples 30``, revision 515c632). The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, VDD, temperature, resistors
+     - Steps between adjacent codes, mV (0 to 0.5 at tt)
+   * - sf_cold_rclow
+     - sf, 1.98 V, -40 C, low
+     - 0.215 to 0.387
+   * - fs_cold_rclow
+     - fs, 1.62 V, -40 C, low
+     - 0.272 to 0.430
+   * - ss_cold_rclow
+     - ss, 1.62 V, -40 C, low
+     - 0.248 to 0.406
+   * - ff_hot_lowvdd
+     - ff, 1.62 V, 125 C, low
+     - 0.271 to 0.444
+
+The error after the trim's search was within -0.34 and +0.33 mV as mean and 3 sigma, and the
+range from code 0 at least 21.0 mV both ways on every seed, at all four.
+
+4 Failure met
 =============
 
 The first ``error`` run gave mean minus and plus 3 sigma of -152.8 and +136.6 mV at

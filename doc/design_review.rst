@@ -468,7 +468,7 @@ routed sequencer, unless the row names another run.
 The plan of the output trim (an R-2R ladder from the output into the divider's tap, seven
 code bits) was given with the requirements alone to a reviewer who had no part in it, who
 worked its cases by hand and with ngspice runs of a netlist written from the plan. Cases T1 to
-T4 are that review's. T5 to T7 were met while the trim was built. The figures come from
+T4 are that review's. T5 to T8 were met while the trim was built. The figures come from
 ``signoff sim signoff/cicro.toml`` runs of revision 515c632 (schematic, extracted OTA) unless
 the row names another run.
 
@@ -541,6 +541,15 @@ the row names another run.
      - minor
      - the row names all four corners
      - ``trimmed_error``: -0.36 to +0.33 mV over the four corners
+   * - T8
+     - with the ladder on the output and the tap, the output's excursion with READY high at the
+       start of the 1.6 V/us supply fall of the ``brownout`` bench grew from 93 to 111 ns at
+       ss_cold, by up to 1.23 mV, and appeared at tt for 12.5 ns, by 1.005 mV
+     - minor
+     - none. The row ``brownout_ready_fall``, which judges the output when READY falls, stays
+       met, and the excursion stays listed
+     - ``brownout`` in the signoff run of revision 024df21: ``brownout_ready_fall`` 0.72 mV at
+       tt and 0.43 mV at ss_cold, ``ready_outside_ns`` 12.5 and 111 ns
 
 10 Observations
 ===============

@@ -14,6 +14,8 @@ UNIT_W = 0.69
 UNIT_L = 234
 
 # leg switches
+# The PMOS has only the output's 1 V of gate drive. At 8 um it unbalanced
+# the carry from code -1 to 0 at -40 C on the slow and sf corners.
 PMOS_W, PMOS_NF = 40, 20
 NMOS_W = 1
 SWITCH_L = 0.15
@@ -92,6 +94,8 @@ def main():
     # leg drivers
     sheet.text("Leg drivers. Each leg goes to TOP or VSS, so the ladder is ratiometric to the output.", 0, -320)
     sheet.text("The PMOS wells sit on TOP to keep body effect out of the 1 V switch.", 0, -300)
+    sheet.text("PMOS 40 um against the NMOS's 1 um, as their drives differ, so that the carry from -1 to 0 stays monotonic cold",
+               0, -280)
     gates = [f"TRIM{bit}" for bit in range(BITS - 1)] + ["SIGN", "VSS"]
     legs = [f"S{bit}" for bit in range(BITS)] + ["ST"]
     for column, (gate, leg) in enumerate(zip(gates, legs)):

@@ -56,6 +56,7 @@ C {lab_pin.sym} 20 -390 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -420 0 1 {name=l8 lab=VSS}
 T {Leg drivers. Each leg goes to TOP or VSS, so the ladder is ratiometric to the output.} 0 -320 0 0 0.25 0.25 {}
 T {The PMOS wells sit on TOP to keep body effect out of the 1 V switch.} 0 -300 0 0 0.25 0.25 {}
+T {PMOS 40 um against the NMOS's 1 um, as their drives differ, so that the carry from -1 to 0 stays monotonic cold} 0 -280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0
 W=40
 L=0.15

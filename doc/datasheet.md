@@ -13,10 +13,10 @@ The features are listed below.
 
 - Output noise density below 37 nV/rtHz at 100 kHz and below 17 uVrms from 10 Hz to 100 kHz at
   every corner.
-- Supply rejection above 33 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
+- Supply rejection above 32.9 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
   switches.
-- Phase margin above 75 deg from 2 pF to 10 pF of load capacitance.
-- Output error within 4.8 mV as mean and 3 sigma over mismatch before trim, and within 0.36 mV
+- Phase margin above 74.8 deg from 2 pF to 10 pF of load capacitance.
+- Output error within 4.9 mV as mean and 3 sigma over mismatch before trim, and within 0.37 mV
   after a search of the seven-bit trim at every corner.
 - Wake-up to within 1 mV of the final output in under 1.2 us, without overshoot.
 - READY raised by a counted wake-up sequence, and held low by a supply and reference monitor.
@@ -149,31 +149,35 @@ project's list of open items (section 8), and a stretch row gates nothing.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output noise density at 100 kHz | all corners | 29.1 | 30.1 | 36.9 | nV/rtHz | at most 45 | extracted OTA |
+| Output noise density at 100 kHz | all corners | 29.1 | 30.0 | 36.8 | nV/rtHz | at most 45 | extracted OTA |
 | Integrated output noise, 10 Hz to 100 kHz (stretch) | all corners | 12.6 | 13.9 | 16.1 | uVrms | at most 18 | extracted OTA |
-| Phase margin, 2 pF with 50 kOhm | all corners | 79.8 | 82.4 | 83.3 | deg | at least 55 | extracted OTA |
-| Phase margin, 10 pF with 50 kOhm | all corners | 75.3 | 78.9 | 80.2 | deg | at least 55 | extracted OTA |
-| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -4.80 | -0.113 | 4.37 | mV | -15 to 15 | extracted OTA |
-| Output error at the end of wake-up | tt, no mismatch |  | -0.046 |  | mV | -5 to 5 | extracted OTA |
-| Wake-up time to within 1 mV | all corners | 0.807 | 0.946 | 1.12 | us | at most 3 | extracted OTA |
+| Phase margin, 2 pF with 50 kOhm | all corners | 79.3 | 81.9 | 82.8 | deg | at least 55 | extracted OTA |
+| Phase margin, 10 pF with 50 kOhm | all corners | 74.9 | 78.4 | 79.6 | deg | at least 55 | extracted OTA |
+| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -4.85 | -0.179 | 4.28 | mV | -15 to 15 | extracted OTA |
+| Output error after trim, mean and 3 sigma | all corners, 30 seeds, code searched | -0.362 | -0.025 | 0.332 | mV | -1 to 1 | extracted OTA |
+| Largest step between adjacent trim codes | tt, 30 seeds |  |  | 0.433 | mV | at most 0.5 | extracted OTA |
+| Least step between adjacent trim codes | tt, 30 seeds | 0.273 |  |  | mV | at least 0 | extracted OTA |
+| Trim range from code 0, lesser side | all corners, no mismatch | 21.2 | 21.5 | 21.8 | mV | at least 20 | extracted OTA |
+| Output error at the end of wake-up | tt, no mismatch |  | -0.114 |  | mV | -5 to 5 | extracted OTA |
+| Wake-up time to within 1 mV | all corners | 0.804 | 0.942 | 1.12 | us | at most 3 | extracted OTA |
 | Overshoot on wake-up | all corners | 0.006 | 0.015 | 0.027 | mV | at most 10 | extracted OTA |
 | Output from final when READY rises | all corners | 0.001 | 0.001 | 0.002 | mV | at most 1 | extracted OTA |
 | Supply current, load included | tt, READY high |  | 418 |  | uA | at most 520 | extracted OTA |
 | Power-down current | ff_hot, clock running |  |  | 0.204 | uA | at most 1 | extracted OTA |
-| Supply rejection at 100 kHz (stretch) | all corners | 57.7 | 59.3 | 62.2 | dB | at least 26 | extracted OTA |
-| Least supply rejection, 10 Hz to 10 MHz | all corners | 33.0 | 34.7 | 34.7 | dB | at least 26 | extracted OTA |
-| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | all corners, READY high | 2.27 | 2.27 | 2.54 | mV | at most 10 | extracted OTA |
+| Supply rejection at 100 kHz (stretch) | all corners | 58.3 | 59.8 | 62.9 | dB | at least 26 | extracted OTA |
+| Least supply rejection, 10 Hz to 10 MHz | all corners | 32.9 | 34.5 | 34.5 | dB | at least 26 | extracted OTA |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | all corners, READY high | 2.18 | 2.18 | 2.45 | mV | at most 10 | extracted OTA |
 | Supply monitor rising trip, mean and 3 sigma | tt and ss_cold, 30 seeds | 1.38 | 1.44 | 1.51 | V | 1.3 to 1.55 | extracted OTA |
-| READY after a 5 us supply ramp, output from final | all corners | 0.011 | 0.024 | 0.229 | mV | at most 1 | extracted OTA |
+| READY after a 5 us supply ramp, output from final | all corners | 0.011 | 0.024 | 0.222 | mV | at most 1 | extracted OTA |
 | READY after a slow supply ramp, output from final | ss_cold, 0.9 V, then 17.6 us |  |  | 0.158 | mV | at most 1 | extracted OTA |
-| READY after a brown-out, output from final | tt and ss_cold | 0.122 | 0.131 | 0.131 | mV | at most 1 | extracted OTA |
-| Output from final when READY falls in a supply dip | tt and ss_cold | 0.530 | 0.565 | 0.565 | mV | at most 1 | extracted OTA |
+| READY after a brown-out, output from final | tt and ss_cold | 0.118 | 0.126 | 0.126 | mV | at most 1 | extracted OTA |
+| Output from final when READY falls in a supply dip | tt and ss_cold | 0.427 | 0.721 | 0.721 | mV | at most 1 | extracted OTA |
 | Reference current after a 100 us ramp | all corners | 7.05 | 10.3 | 15.5 | uA | at least 1 | extracted OTA |
 | Reference current after a 100 us ramp, 30 seeds | ss_cold and ff_hot, least seed | 6.29 |  |  | uA | at least 1 | extracted OTA |
 | Reference current after a 5 us supply dip | tt, ss_cold and ff_hot, dips to 0 to 1.2 V | 7.05 |  |  | uA | at least 1 | extracted OTA |
 | OTA input noise at 100 kHz, OTA alone | all corners | 12.8 | 13.0 | 16.0 | nV/rtHz | at most 18 | extracted layout |
 | OTA area | drawn OTA with Cc and Rc |  | 23873 |  | um2 |  | layout |
-| Model output noise against the transistors | all corners | 0.046 | 0.128 | 0.283 | % | at most 15 | model |
+| Model output noise against the transistors | all corners | 0.046 | 0.129 | 0.283 | % | at most 15 | model |
 | Model phase margin against ngspice, 2 pF | all corners | 0.000 | 0.002 | 0.005 | deg | at most 1 | model |
 | Sequencer RTL bench failures | Icarus |  |  | 0 |  | at most 0 | RTL |
 | Sequencer reset test, unknown outputs | Icarus |  |  | 0 |  | at most 0 | mapped netlist |
@@ -181,7 +185,7 @@ project's list of open items (section 8), and a stretch row gates nothing.
 | Sequencer hold slack | fast corner, 5 % derate | 0.308 |  |  | ns | at least 0 | routed block |
 | Sequencer routing violations | stock flow |  |  | 0 |  | at most 0 | routed block |
 
-Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`), OTA area from the report of `signoff run signoff/cicro_ota.toml` on revision b23a2b2.
+Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`), OTA area from the report of `signoff run signoff/cicro_ota.toml` on revision 024df21.
 <!-- datasheet_tables electrical end -->
 
 ### 4.2 Figures by corner
@@ -194,21 +198,22 @@ same run as section 4.1.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 100 kHz | 30.1 | 29.1 | 36.9 | 31.7 | nV/rtHz |
+| Output noise density at 100 kHz | 30.0 | 29.1 | 36.8 | 31.7 | nV/rtHz |
 | Integrated output noise, 10 Hz to 100 kHz | 13.9 | 12.6 | 16.1 | 15.6 | uVrms |
-| Phase margin, 2 pF with 50 kOhm | 82.4 | 83.3 | 82.9 | 79.8 | deg |
-| Phase margin, 10 pF with 50 kOhm | 78.9 | 80.2 | 79.7 | 75.3 | deg |
-| Wake-up time to within 1 mV | 0.946 | 1.12 | 1.02 | 0.807 | us |
+| Phase margin, 2 pF with 50 kOhm | 81.9 | 82.8 | 82.4 | 79.3 | deg |
+| Phase margin, 10 pF with 50 kOhm | 78.4 | 79.6 | 79.3 | 74.9 | deg |
+| Trim range from code 0, lesser side | 21.5 | 21.8 | 21.7 | 21.2 | mV |
+| Wake-up time to within 1 mV | 0.942 | 1.12 | 1.02 | 0.804 | us |
 | Overshoot on wake-up | 0.015 | 0.006 | 0.017 | 0.027 | mV |
 | Output from final when READY rises | 0.001 | 0.001 | 0.001 | 0.002 | mV |
-| Supply rejection at 100 kHz | 59.3 | 57.7 | 57.9 | 62.2 | dB |
-| Least supply rejection, 10 Hz to 10 MHz | 34.7 | 34.5 | 33.0 | 33.2 | dB |
-| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | 2.27 | 2.40 | 2.54 | 2.33 | mV |
-| READY after a 5 us supply ramp, output from final | 0.024 | 0.011 | 0.020 | 0.229 | mV |
+| Supply rejection at 100 kHz | 59.8 | 58.3 | 58.5 | 62.9 | dB |
+| Least supply rejection, 10 Hz to 10 MHz | 34.5 | 34.3 | 32.9 | 33.1 | dB |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | 2.18 | 2.32 | 2.45 | 2.39 | mV |
+| READY after a 5 us supply ramp, output from final | 0.024 | 0.011 | 0.019 | 0.222 | mV |
 | Reference current after a 100 us ramp | 10.3 | 7.05 | 10.7 | 15.5 | uA |
 | OTA input noise at 100 kHz, OTA alone | 13.0 | 12.8 | 16.0 | 13.5 | nV/rtHz |
 
-Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
 <!-- datasheet_tables corners end -->
 
 ### 4.3 Curves
@@ -216,12 +221,12 @@ Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota
 Each curve below was drawn by `tools/plot_datasheet.py` from the data file that its bench wrote
 in the named run, with the extracted OTA and every other analog block on schematic
 transistors. The runs were made by `make datasheet-plots` (`signoff sim signoff/cicro.toml
-BENCH` into the folders named below) on revision 476d2d8, whose circuits are those of b23a2b2,
+BENCH` into the folders named below) on revision 024df21,
 and the figures quoted below come from the same runs unless another run is named.
 
 The output noise spectrum at the four corners (run `noise --corner tt,ss_cold,ss_hot,ff_hot --out
 build/ds_small`) is shown below. Flicker noise sets the density up to about 10 kHz, and at
-100 kHz the density reads 29.1 to 36.9 nV/rtHz. Nearly all of the low-frequency noise comes
+100 kHz the density reads 29.1 to 36.8 nV/rtHz. Nearly all of the low-frequency noise comes
 from the OTA's NMOS mirror (M3, M4), not from the input pair. At 10 Hz the mirror makes 95 to
 97 % of the output noise power (1.26 to 1.80 uV/rtHz) and the pair 2.5 to 4.4 % (0.27 to
 0.30 uV/rtHz), as the `noise` bench prints from the devices' own noise. The mirror's length was
@@ -231,9 +236,9 @@ flicker), and the integrated noise from 10 Hz to 100 kHz is 12.6 to 16.1 uVrms.
 ![Output noise density, 10 Hz to 100 kHz](plots/noise.png)
 
 The loop gain and phase at tt into 2 pF and 10 pF with 50 kOhm (run `loop --corner tt --at
-cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 82.4 and 78.9 deg
-at a crossover of 2.1 MHz, and the gain margin 24.1 and 21.4 dB. Over the four corners and both
-loads the signoff run of revision b23a2b2 gave a phase margin of 75.3 deg at the least, at
+cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 81.9 and 78.4 deg
+at a crossover of 2.1 MHz, and the gain margin 23.8 and 21.3 dB. Over the four corners and both
+loads the signoff run of revision 024df21 gave a phase margin of 74.9 deg at the least, at
 ff_hot into 10 pF. These figures are taken with the current injection's sign that the design
 note on the loop bench's injection sign corrected, and the margins of revisions before it (up
 to 89 deg) were read with the wrong sign.
@@ -242,7 +247,7 @@ to 89 deg) were read with the wrong sign.
 
 The wake-up at tt with the sequencer acting (run `wake --corner tt --out build/ds_tran_tt`) is
 shown below. PD falls at 0.5 us. The output waits at the level of the output stage's diode
-until FAST releases the hold, reaches its final value within 1 mV 0.95 us after PD, and READY
+until FAST releases the hold, reaches its final value within 1 mV 0.94 us after PD, and READY
 rises 2.19 us after PD with the output 0.0006 mV from its final value.
 
 ![Wake-up with READY](plots/wake.png)
@@ -250,9 +255,9 @@ rises 2.19 us after PD with the output 0.0006 mV from its final value.
 The supply rejection at the four corners is shown below. It comes from the `psrr_wide` bench,
 which sweeps to 100 MHz at 40 points a decade and gives the project row `supply_rejection_band`
 its least figure from 10 Hz to 10 MHz (`signoff sim signoff/cicro.toml psrr_wide` at the four
-corners, `--out build/ds_small`). The stretch row's figure at 100 kHz (57.7 to 62.2 dB) says
-little on its own, so the band's least is given beside it in section 4.1. The rejection is
-39.3 to 43.5 dB at 1 MHz and reaches its least, 33.0 to 34.7 dB, between 5.0 and 7.9 MHz,
+corners, `--out build/ds_small`). The stretch row's figure at 100 kHz (58.3 to 62.9 dB) says
+little on its own, so the band's least is given beside it in section 4.1. The rejection
+reaches its least, 32.9 to 34.5 dB, between 5.0 and 7.5 MHz,
 above the loop's crossover, where the buck converter switches. Before the gate line of M5 and
 M7 was filtered and the input pair given a filtered well, the least was 7.1 to 8.1 dB near
 7 MHz (design note on supply rejection over the switching band).
@@ -261,7 +266,7 @@ M7 was filtered and the input pair given a filtered well, the least was 7.1 to 8
 
 The output error over 30 mismatch seeds at tt (run `error --corner tt --samples 30 --out
 build/ds_error_tt`) is shown below, read from the figure that each sample printed. The mean is
--0.11 mV and the sigma 1.30 mV, so mean and 3 sigma span -4.01 to 3.79 mV.
+-0.18 mV and the sigma 1.30 mV, so mean and 3 sigma span -4.08 to 3.72 mV.
 
 ![Output error over mismatch](plots/error.png)
 
@@ -371,8 +376,9 @@ Beyond the four sign-off corners, the buffer's rows were run at five crossings o
 passives, supply and temperature: slow transistors with low resistors and capacitors at both
 temperature ends, fast transistors with high ones at both ends, and fast transistors at
 125 C and 1.62 V. The run (`make crossings` on revision 476d2d8, whose circuits are those of
-b23a2b2) and its full table are given in the document "CICRO Results at the Crossings",
-section 2. The worst figure of each row is listed below.
+b23a2b2, before the output trim was added) and its full table are given in the document "CICRO
+Results at the Crossings", section 2, and the trim's own bench at the crossings in its section 3.
+The worst figure of each row is listed below.
 
 | Row | Worst at the crossings | Crossing | Limit |
 |---|---|---|---|
@@ -405,16 +411,22 @@ after a 100 us supply ramp). It comes from the same run as section 4.1.
 
 | Parameter | Corner | Mean | Sigma | Low | High | Unit |
 |---|---|---|---|---|---|---|
-| Output error before trim, mean and 3 sigma | tt | -0.113 | 1.30 | -4.01 | 3.79 | mV |
-| Output error before trim, mean and 3 sigma | ss_cold | -0.596 | 1.40 | -4.80 | 3.60 | mV |
-| Output error before trim, mean and 3 sigma | ss_hot | 0.151 | 1.28 | -3.69 | 3.99 | mV |
-| Output error before trim, mean and 3 sigma | ff_hot | 0.650 | 1.24 | -3.07 | 4.37 | mV |
+| Output error before trim, mean and 3 sigma | tt | -0.179 | 1.30 | -4.08 | 3.72 | mV |
+| Output error before trim, mean and 3 sigma | ss_cold | -0.655 | 1.40 | -4.85 | 3.54 | mV |
+| Output error before trim, mean and 3 sigma | ss_hot | 0.066 | 1.28 | -3.77 | 3.90 | mV |
+| Output error before trim, mean and 3 sigma | ff_hot | 0.569 | 1.24 | -3.14 | 4.28 | mV |
+| Output error after trim, mean and 3 sigma | tt | -0.025 | 0.094 | -0.307 | 0.257 | mV |
+| Output error after trim, mean and 3 sigma | ss_cold | -0.003 | 0.102 | -0.309 | 0.304 | mV |
+| Output error after trim, mean and 3 sigma | ss_hot | -0.015 | 0.116 | -0.362 | 0.332 | mV |
+| Output error after trim, mean and 3 sigma | ff_hot | 0.028 | 0.093 | -0.251 | 0.306 | mV |
+| Largest step between adjacent trim codes | tt | 0.390 | 0.009 | 0.384 | 0.433 | mV |
+| Least step between adjacent trim codes | tt | 0.298 | 0.006 | 0.273 | 0.303 | mV |
 | Supply monitor rising trip, mean and 3 sigma | tt | 1.44 | 0.021 | 1.38 | 1.51 | V |
 | Supply monitor rising trip, mean and 3 sigma | ss_cold | 1.46 | 0.019 | 1.40 | 1.51 | V |
 | Reference current after a 100 us ramp, 30 seeds | ss_cold | 7.07 | 0.483 | 6.29 | 8.13 | uA |
 | Reference current after a 100 us ramp, 30 seeds | ff_hot | 15.5 | 0.452 | 14.7 | 16.4 | uA |
 
-Values of `signoff run` on revision b23a2b2 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
 <!-- datasheet_tables mismatch end -->
 
 The output error at tt is drawn seed by seed in section 4.3.
@@ -426,7 +438,7 @@ The output error at tt is drawn seed by seed in section 4.3.
 PD is asynchronous and active high. While PD or the power-on reset is high, the sequencer holds
 EN, FAST and READY low, and `cicro_pdsw` pulls PBIAS and PGATE to VDD and NBIAS and N1 to VSS,
 disables the start-up, and holds VOUT at VSS through a small NMOS. In the `powerdown` run at
-ff_hot with CLK running (signoff run of revision b23a2b2, extracted OTA) the macro drew
+ff_hot with CLK running (signoff run of revision 024df21, extracted OTA) the macro drew
 0.204 uA, of which the sequencer draws 0.092 uA and the analog blocks 0.112 uA.
 
 When PD falls, a two-flop synchroniser releases one counter, which steps through the phases in
@@ -490,21 +502,22 @@ When GOOD returns, READY follows only after the settling count (1 us at 20 MHz).
 enough to fire the power-on reset restarts the whole wake-up. While GOOD is low, the PGATE
 filter is bypassed and the PBIAS aid acts, as during a wake-up, so the output stage recovers
 at the bias's own speed. In the `brownout` runs at tt and ss_cold (a late VREF, then a dip to
-1.0 V and a 0.5 us dip to 0 V, each falling in 1 us; signoff run of revision b23a2b2) READY
-returned with the output at most 0.131 mV from its final value. The dip to 0 V did not fire the
+1.0 V and a 0.5 us dip to 0 V, each falling in 1 us; signoff run of revision 024df21) READY
+returned with the output at most 0.126 mV from its final value. The dip to 0 V did not fire the
 power-on reset, and READY still waited for GOOD and the settling count.
 
 READY falls while the output is still within 1 mV of its final value on the supply falls of
-these runs (0.6 to 1.8 V/us): the output stood 0.565 mV (tt) and 0.530 mV (ss_cold) from final
-at the worst fall of READY. At ss_cold the output left its band for 93 ns, by up to 1.16 mV, at
-the start of the 1.6 V/us fall to 0 V, and was back inside when READY fell. A level monitor
+these runs (0.6 to 1.8 V/us): the output stood 0.721 mV (tt) and 0.427 mV (ss_cold) from final
+at the worst fall of READY. At the start of the 1.6 V/us fall to 0 V the output left its band
+with READY high for 111 ns, by up to 1.23 mV, at ss_cold and for 12.5 ns, by 1.005 mV, at tt,
+and was back inside when READY fell. Before the trim was added the same runs gave 93 ns at
+ss_cold and none at tt (revision b23a2b2). A level monitor
 cannot see such a transient, which is listed in section 8. The final output after each dip
 differs by up to 0.15 mV, because GOOD rises while the supply still climbs and the filtered
 nodes follow it afterwards.
 
 The brown-out at tt with READY is drawn below (run `signoff sim signoff/cicro.toml brownout
---corner tt -j 1 --out build/ds_brownout_tt` by `make datasheet-plots` on revision 476d2d8,
-whose circuits are those of b23a2b2, extracted OTA and other blocks on schematic transistors).
+--corner tt -j 1 --out build/ds_brownout_tt` by `make datasheet-plots` on revision 024df21, extracted OTA and other blocks on schematic transistors).
 
 ![Brown-out with a late VREF](plots/brownout.png)
 
@@ -512,11 +525,11 @@ whose circuits are those of b23a2b2, extracted OTA and other blocks on schematic
 
 PD resets the sequencer asynchronously in any state. No row asserts PD during a wake-up,
 so the `wake_pd` bench, which no row uses, was run at tt (`signoff sim signoff/cicro.toml
-wake_pd --corner tt --out build/ds_tran_tt` by `make datasheet-plots`, revision 476d2d8,
+wake_pd --corner tt --out build/ds_tran_tt` by `make datasheet-plots`, revision 024df21,
 extracted OTA). PD fell at 0.5 us, rose again at 1.4 us, during the FAST phase, and fell for
 good at 2.4 us. EN and FAST fell 1.9 ns after PD's rise, READY stayed below 0.3 uV, and VOUT was
--0.008 mV when PD fell again. After the second release the wake-up ran as from power-down,
-and READY rose 2.19 us after PD fell with VOUT at 0.99995 V.
+-0.007 mV when PD fell again. After the second release the wake-up ran as from power-down,
+and READY rose 2.19 us after PD fell with VOUT at 0.99989 V.
 
 The `pd_ready` bench raised PD at 3.5 us, with READY high (`signoff sim signoff/cicro.toml
 pd_ready --corner tt --out build/ds_pd_ready_tt`, revision 476d2d8,
@@ -529,8 +542,8 @@ was below 1 mV 123 ns after it, against 97 ns before the PGATE filter (revision 
 
 The small-signal response to the supply is the `psrr_wide` bench of section 4.3, taken with EN
 and FAST held high as after a wake-up, which is the state of the macro while READY is high. Its
-rejection is 57.7 to 62.2 dB at 100 kHz, 39.3 to 43.5 dB at 1 MHz, and 33.0 dB at the least
-over 10 Hz to 10 MHz, at ss_hot near 5.6 MHz (signoff run of revision b23a2b2).
+rejection is 58.3 to 62.9 dB at 100 kHz and 32.9 dB at the least over 10 Hz to 10 MHz, at ss_hot
+near 5.6 MHz (signoff run of revision 024df21).
 
 The project row `supply_step_excursion` judges the core in its released state (EN and FAST
 held high, as while READY is high) on 100 ns steps between 1.62 and
@@ -538,16 +551,16 @@ held high, as while READY is high) on 100 ns steps between 1.62 and
 2.54 mV against its limit of 10 mV (section 4.1). The `supply_step` bench, which no row uses,
 runs the same steps on the whole macro with the sequencer after READY, at tt
 (`signoff sim signoff/cicro.toml supply_step --corner tt --out build/ds_tran_tt` by `make
-datasheet-plots`, revision 476d2d8, extracted OTA). The supply stepped from 1.8 to 1.98 V at
+datasheet-plots`, revision 024df21, extracted OTA). The supply stepped from 1.8 to 1.98 V at
 3.5 us, to 1.62 V at 5 us and back to 1.8 V at 6.5 us, each step in 100 ns. The results,
 read from the data file of that run, are given in the table below. READY and GOOD stayed high
 throughout.
 
 | Step | Output peaks | Outside 1 mV of the new level until | Steady change |
 |---|---|---|---|
-| 1.80 to 1.98 V | +0.84 and -1.14 mV | 0.30 us after the step | +0.06 mV |
-| 1.98 to 1.62 V | +2.26 and -1.64 mV | 0.46 us after the step | -0.06 mV |
-| 1.62 to 1.80 V | +0.92 and -1.21 mV | 0.31 us after the step | +0.00 mV |
+| 1.80 to 1.98 V | +0.88 and -1.10 mV | 0.29 us after the step | +0.06 mV |
+| 1.98 to 1.62 V | +2.18 and -1.72 mV | 0.45 us after the step | -0.06 mV |
+| 1.62 to 1.80 V | +0.96 and -1.17 mV | 0.30 us after the step | +0.00 mV |
 
 Before the gate line of M5 and M7 was filtered and the input pair given a filtered well, the
 same run gave +13.2, -37.8 and +14.5 mV (revision 7663691). The output still leaves its 1 mV
@@ -579,8 +592,8 @@ items, which CI prints.
 | Item | State |
 |---|---|
 | READY on a late reference | READY rises 0.56 us (tt) and 0.81 us (ss_cold) before a VREF that ramps from 0 to 0.5 V in 5 us is final, with the output 126.8 and 182.4 mV from final (section 6.2). VREF must be final within the settling count of passing 0.18 VDD, or PD held high until it is |
-| Output excursion with READY high at the start of a fast supply fall | at ss_cold the output leaves its 1 mV band, by up to 1.16 mV, for 93 ns at the start of a 1.6 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met |
-| Supply rejection over the band, aim | 33.0 to 34.7 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
+| Output excursion with READY high at the start of a fast supply fall | the output leaves its 1 mV band, by up to 1.23 mV, for 111 ns at ss_cold and 12.5 ns at tt at the start of a 1.6 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met |
+| Supply rejection over the band, aim | 32.9 to 34.5 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
 | READY on fast supply steps | READY stays high while the output moves by up to 2.5 mV on 100 ns supply steps within the supply range (section 6.6). The project row holds this at 10 mV, and no row of the specification holds it |
 | Trim port width | the architecture names six trim bits, TRIM[5:0], which cannot give steps of 0.5 mV over -20 to +20 mV. The macro has seven, TRIM6 to TRIM0 (section 4.4) |
 | Trimmed output over temperature | a part trimmed at 27 C and 1.8 V on the fast process reaches +1.14 mV at 3 sigma at 125 C and 1.98 V (section 4.4). The trimmed-error row judges a search at each corner, and no row holds the drift |

@@ -11,8 +11,8 @@ of res_high_po resistors or of the output itself, so a part trimmed at one tempe
 supply keeps its trim at the others.
 
 The ladder's unit is 108 kOhm of res_high_po, 0.69 um wide and 234 um long. A leg is two units
-and a rung one. Each leg is driven by a CMOS pair with the PMOS source and well on the output
-and the NMOS source on VSS, so the leg's level is exactly VOUT or 0 V and the PMOS has no body
+and a rung one. Each leg is driven by a CMOS pair, a 40 um PMOS with its source and well on the
+output and a 1 um NMOS to VSS, so the leg's level is exactly VOUT or 0 V and the PMOS has no body
 effect. TRIM6 is the sign bit, so its leg is driven through an inverter and the unblown fuses
 (all zeros) give the untrimmed output.
 
@@ -24,7 +24,7 @@ The other places were rejected for these reasons.
 | OTA offset current | its step scales with 1/gm of the pair, so a trimmed part drifts with temperature, and its sources add flicker noise at the mirror |
 | Conductance from the tap to VOUT or VSS | a step of 0.34 mV needs 15 MOhm in the least bit |
 
-## 2 Failure met
+## 2 Failure of the ladder
 
 The first ladder had 54 kOhm units 1.41 um wide and one more unit between the ladder and MID.
 A code sweep at tt gave steps of 0.25 to 0.41 mV (mean 0.34 mV) in a pattern that followed the
@@ -39,7 +39,21 @@ share. The sweep then gave 0.30 to 0.38 mV at tt with no mismatch. Over 30 seeds
 (`signoff sim signoff/cicro.toml trim --corner tt --samples 30`, revision 04f5bd9, schematic)
 the steps were 0.225 to 0.385 mV, within the 0 to 0.5 mV of the rows.
 
-## 3 Port width
+## 3 Failures of the switches
+
+The leg PMOS was first 8 um wide. Its gate drive is the output's 1 V alone, so at -40 C on the
+slow process it had 5.7 kOhm against the NMOS's 1 kOhm, and the step from code -1 to 0, where
+every leg switches, fell to 0.087 mV at ss_cold over 30 seeds. A review of the plan found it
+negative at the kit's sf corner at -40 C, 1.98 V and low resistors. A width of 24 um raised the
+least step at ss_cold to 0.24 mV but left the largest at tt at 0.43 mV. At 40 um (20 fingers) the
+`trim` runs of revision 515c632 gave 0.268 to 0.438 mV over the four corners and 0.215 to
+0.444 mV at the crossings, sf_cold_rclow and fs_cold_rclow included.
+
+The sign inverter was first drawn at L = 0.15 um. With TRIM6 high its PMOS leaked 0.21 uA in
+power-down at ff_hot, and the macro drew 0.41 uA against 0.20 uA at code 0. At L = 1 um the
+`powerdown` run at ff_hot gave 0.204 uA at codes -64, 0 and +63.
+
+## 4 Port width
 
 Six fuse bits cannot meet both the step and the range. At most 0.5 mV a step, 63 steps span
 31.5 mV, short of the 40 mV from -20 to +20 mV. The port is therefore TRIM[6:0], seven bits,
