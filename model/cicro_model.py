@@ -38,6 +38,22 @@ class ModelError(Exception):
 # Block results
 # ----------------------------------------------------------------------------
 
+def numeric_rows(path, lines, width):
+    """The rows after the header line, each of `width` finite numbers."""
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != width:
+            raise ModelError(f"{path}:{number}: {len(values)} columns, header has {width}")
+        if not all(map(math.isfinite, values)):
+            raise ModelError(f"{path}:{number}: a value is not finite: {line.strip()[:60]}")
+        rows.append(values)
+    return rows
+
+
 def read_table(path, names):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
     A complex vector takes two columns under one name. Returns a dict of
@@ -51,17 +67,7 @@ def read_table(path, names):
     header = lines[0].split()
     if not header or header[0] != "frequency":
         raise ModelError(f"{path}: no header line starting with 'frequency'")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != len(header):
-            raise ModelError(f"{path}:{number}: {len(values)} columns, header has {len(header)}")
-        if not all(map(math.isfinite, values)):
-            raise ModelError(f"{path}:{number}: a value is not finite: {line.strip()[:60]}")
-        rows.append(values)
+    rows = numeric_rows(path, lines, len(header))
     if len(rows) < 3:
         raise ModelError(f"{path}: {len(rows)} rows, too few")
     data = np.array(rows).T
@@ -400,15 +406,7 @@ def read_trim_law(path):
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0].split() != ["v-sweep", "trim_ratio"]:
         raise ModelError(f"{path}: no header line 'v-sweep trim_ratio'")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2:
-            raise ModelError(f"{path}:{number}: {len(values)} columns, header has 2")
-        rows.append(values)
+    rows = numeric_rows(path, lines, 2)
     if len(rows) != len(TRIM_CODES):
         raise ModelError(f"{path}: {len(rows)} codes, expected {len(TRIM_CODES)}")
     sweep, law = np.array(rows).T

@@ -101,6 +101,9 @@ def test_trim_rows(tmp_path):
     trimmed = table["Output error after trim, mean and 3 sigma"][0]
     assert trimmed[1:8] == ["all corners, 30 seeds, code searched", "-0.300", "-0.010", "0.290",
                             "mV", "-1 to 1", "extracted OTA"]
+    ends = table["Output noise density at 100 kHz, trim at its ends"][0]
+    assert ends[1:5] == ["all corners, codes -64 and +63", "28.4", "", "37.7"]
+    assert table["Power-down current, trim at its ends"][0][2:5] == ["0.203", "", "0.204"]
     largest = table["Largest step between adjacent trim codes"][0]
     assert largest[1:7] == ["tt, 30 seeds", "", "", "0.385", "mV", "at most 0.5"]
     least = table["Least step between adjacent trim codes"][0]

@@ -398,6 +398,9 @@ def test_trim_law_cut_short(tmp_path):
 
 def test_trim_law_garbled(tmp_path):
     text = law_text().replace(" 6.400000000000e+01  5.000000000000e-01", " 6.400000000000e+01  nan")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.read_trim_law(write(tmp_path / "trim_law.txt", text))
+    text = law_text().replace(" 6.400000000000e+01  5.000000000000e-01", " 6.400000000000e+01  1.5")
     with pytest.raises(model.ModelError, match="between 0 and 1"):
         model.read_trim_law(write(tmp_path / "trim_law.txt", text))
     text = law_text() + "Error: no such vector trim_ratio\n"

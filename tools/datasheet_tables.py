@@ -48,6 +48,7 @@ class Line:
 
 LINES = [
     Line("Output noise density at 100 kHz", "output_noise", ""),
+    Line("Output noise density at 100 kHz, trim at its ends", "output_noise_trim_ends", "codes -64 and +63"),
     Line("Integrated output noise, 10 Hz to 100 kHz", "integrated_noise", ""),
     Line("Phase margin, 2 pF with 50 kOhm", "phase_margin", "", where="cload=2p"),
     Line("Phase margin, 10 pF with 50 kOhm", "phase_margin", "", where="cload=10p"),
@@ -63,6 +64,8 @@ LINES = [
     Line("Output from final when READY rises", "function_ready", ""),
     Line("Supply current, load included", "supply_current", "READY high"),
     Line("Power-down current", "powerdown_current", "clock running"),
+    Line("Power-down current, trim at its ends", "powerdown_current_trim_ends",
+         "clock running, codes -64 and +63"),
     Line("Supply rejection at 100 kHz", "supply_rejection", ""),
     Line("Least supply rejection, 10 Hz to 10 MHz", "supply_rejection_band", ""),
     Line("Output excursion on 100 ns supply steps, 1.62 to 1.98 V", "supply_step_excursion",

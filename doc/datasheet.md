@@ -360,6 +360,10 @@ revision b23a2b2).
 | 0 | 30.01 | 29.06 | 36.84 | 31.66 |
 | +63 | 30.67 | 29.72 | 37.66 | 32.35 |
 
+The project rows `output_noise_trim_ends` and `powerdown_current_trim_ends` hold the output
+noise at every corner and the power-down current at ff_hot with the trim at both ends of its
+range, to the specification's limits of 45 nV/rtHz and 1 uA.
+
 Power-down and the wake-up do not depend on the code. At the two ends of the code range at tt
 the output was within 1 mV of its final value 0.927 us (code -64) and 0.961 us (+63) after PD,
 against 0.946 us at code 0, with an overshoot of 0.018 mV at the most, and READY rose 2.19 us
