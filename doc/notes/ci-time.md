@@ -61,3 +61,14 @@ slow part, and the count alone would have ended 1.6 us before the output was wit
 the monitor is still needed. The new run has 0.66 of the time points of the old one. Its wall
 time fell less than that, because the machine carried more load during it, so the two wall
 times are not a clean comparison.
+
+## 5 Run order with the trim
+
+The trim added a row over 30 seeds at each corner, 124 short runs, and its rows were written
+ahead of the brown-out rows. Runs are queued in the order of their rows, so in the CI run of
+revision ba0b2ee on a clean clone the two brown-out runs started 924 s into the buffer's sign-off,
+behind the trim's runs, and ended at 1776 s. The spec check took 1778 s and the whole of CI
+2050 s (34.2 min), past the aim of 30 minutes. The brown-out rows now follow the slow ramp's
+row. In the CI run of revision b60d1cc the brown-out runs started at 52 s and ended at 962 s, the
+slow ramp ended at 1014 s, the spec check took 1112 s, the faults 177 s and the whole of CI
+1371 s (22.9 min), each on an otherwise idle machine with 8 cores. No row or bench changed.
