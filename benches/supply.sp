@@ -14,14 +14,25 @@ rclk     CLK_SRC CLK 200
 vpd      PD_SRC 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 rpd      PD_SRC PD 200
 
-* fuses unblown, trim at code 0
-xdut     VDD VSS VREF VOUT PD CLK READY VSS VSS VSS VSS VSS VSS VSS cicro
+xdut     VDD VSS VREF VOUT PD CLK READY TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 cicro
 rload    VOUT VSS 50k
 cload    VOUT VSS 10p
 
 * READY load, a kit buffer's input and an estimated wire
 xready_load READY VSS VSS VDD VDD READY_BUF sky130_fd_sc_hd__buf_1
 cready      READY VSS 10f
+
+* fuse outputs
+* code is the signed trim code, -64 to +63, in two's complement on TRIM6..0.
+.param code = 0
+.param word = {code < 0 ? code + 128 : code}
+vfuse0   TRIM0 0 {vdd*(floor(word/1)  - 2*floor(word/2))}
+vfuse1   TRIM1 0 {vdd*(floor(word/2)  - 2*floor(word/4))}
+vfuse2   TRIM2 0 {vdd*(floor(word/4)  - 2*floor(word/8))}
+vfuse3   TRIM3 0 {vdd*(floor(word/8)  - 2*floor(word/16))}
+vfuse4   TRIM4 0 {vdd*(floor(word/16) - 2*floor(word/32))}
+vfuse5   TRIM5 0 {vdd*(floor(word/32) - 2*floor(word/64))}
+vfuse6   TRIM6 0 {vdd*(floor(word/64) - 2*floor(word/128))}
 
 .include ../spice/cicro.spice
 .include ../spice/cicro_core.spice

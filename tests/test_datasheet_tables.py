@@ -104,6 +104,8 @@ def test_trim_rows(tmp_path):
     ends = table["Output noise density at 100 kHz, trim at its ends"][0]
     assert ends[1:5] == ["all corners, codes -64 and +63", "28.4", "", "37.7"]
     assert table["Power-down current, trim at its ends"][0][2:5] == ["0.203", "", "0.204"]
+    assert table["Supply current, trim at its ends"][0][1:5] == ["tt, READY high, codes -64 and +63", "416",
+                                                                  "", "421"]
     largest = table["Largest step between adjacent trim codes"][0]
     assert largest[1:7] == ["tt, 30 seeds", "", "", "0.385", "mV", "at most 0.5"]
     least = table["Least step between adjacent trim codes"][0]

@@ -58,3 +58,12 @@ power-down at ff_hot, and the macro drew 0.41 uA against 0.20 uA at code 0. At L
 Six fuse bits cannot meet both the step and the range. At most 0.5 mV a step, 63 steps span
 31.5 mV, short of the 40 mV from -20 to +20 mV. The port is therefore TRIM[6:0], seven bits,
 128 codes of about 0.34 mV over -21.4 to +22.1 mV.
+
+## 5 Brown-out excursion
+
+With the ladder in place, the `brownout` runs of the signoff run of revision 024df21 gave the
+output outside its 1 mV band with READY high for 111 ns at ss_cold (up to 1.23 mV) and 12.5 ns
+at tt (1.005 mV), at the start of the 1.6 V/us fall to 0 V, against 93 ns and none on revision
+b23a2b2 before the trim. `brownout_ready_fall`, which judges the output when READY falls, stays
+met (0.72 mV at tt, 0.43 mV at ss_cold). No run has separated the cause, whether the ladder's
+current from the output or its capacitance on the tap, so the excursion stays listed as open.
