@@ -36,19 +36,23 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
-# OTA layout
+# Layouts
 # ----------------------------------------------------------------------------
+# One Magic script a drawn block under layout/, each writing the GDS that
+# LAYOUT_GDS names (OTA_GDS for the OTA's script).
 
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN     := $(patsubst layout/%.tcl,%,$(wildcard layout/cicro_*.tcl))
+GDS       := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(BUILD)/layout/cicro_ota.gds
+layout: $(GDS)
 
-$(BUILD)/layout/cicro_ota.gds: layout/cicro_ota.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@
-	OTA_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 \
-	    || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
-	@test -s $@ || { echo "no GDS written, see $(BUILD)/layout/magic.log"; exit 1; }
+	OTA_GDS=$@ LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written, see $(BUILD)/layout/$*.log"; exit 1; }
 
 # The picture in doc/ is committed, so it is remade on request only.
 layout-png: $(BUILD)/layout/cicro_ota.gds tools/plot_layout.py
@@ -165,10 +169,13 @@ datasheet-plots: build
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+# Each drawn block's own configuration first, then the buffer's.
+
+BLOCK_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/cicro_*.toml)))
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/cicro_ota.toml
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
