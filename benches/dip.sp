@@ -23,13 +23,21 @@ cload    VOUT VSS 10p
 
 .include ../spice/cicro_core.spice
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xdut.xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
-save v(vout) v(vdd) v(xdut.xbias.idle) v(xdut.xbias.start) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(vdd) v(xdut.xbias.idle) v(xdut.xbias.start) i(vsense)
 tran 10n 101u 0 50n
-meas tran iref_before find @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=24u
-meas tran iref find @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=100u
-meas tran iref_low min @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] from=25u to=100u
+meas tran iref_before find i(vsense) at=24u
+meas tran iref find i(vsense) at=100u
+meas tran iref_low min i(vsense) from=25u to=100u
 meas tran vout_v find v(vout) at=100u
 meas tran idle_v find v(xdut.xbias.idle) at=100u
 meas tran start_max_v max v(xdut.xbias.start) from=25u to=100u

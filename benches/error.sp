@@ -21,10 +21,18 @@ cload    VOUT VSS 10p
 
 .include ../spice/cicro_core.spice
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xdut.xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
 op
-let i_ref_ua = 1e6*@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_ref_ua = 1e6*i(vsense)
 let vout_err_mv = 1e3*(v(vout) - 1.0)
 let mid_mv = 1e3*v(xdut.mid)
 print i_ref_ua mid_mv vout_err_mv

@@ -48,12 +48,20 @@ iinject 0 MID dc 0 ac {inject_i}
 rload   VOUT VSS 50k
 cload   VOUT VSS {cload}
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
-save vdd vout pbias nbias n1 cs xota.n2 mid inn i(vinject) i(vota_gnd) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save vdd vout pbias nbias n1 cs xota.n2 mid inn i(vinject) i(vota_gnd) i(vsense)
 op
 print v(vout) v(pbias) v(nbias) v(n1) v(cs)
-let i_ref_ua = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_ref_ua = 1e6*i(vsense)
 let i_ota_gnd_ua = 1e6*i(vota_gnd)
 let m5_vsd_mv = 1e3*(v(vdd) - v(cs))
 let m1_vsd_mv = 1e3*(v(cs) - v(xota.n2))

@@ -34,11 +34,19 @@ vfuse6   TRIM6 0 {vdd*(floor(word/64) - 2*floor(word/128))}
 
 .include ../spice/cicro_core.spice
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xdut.xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
 op
 print v(vout) v(xdut.pbias) v(xdut.nbias)
-let i_ref_ua = 1e6*@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_ref_ua = 1e6*i(vsense)
 print i_ref_ua
 
 * 10 Hz to 100 kHz, ten points a decade, so the last point is 100 kHz

@@ -25,13 +25,21 @@ xgood_load GOOD VSS VSS VDD VDD GOOD_BUF sky130_fd_sc_hd__buf_1
 
 .option method=gear reltol=1e-4
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xdut.xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
-save v(vout) v(vdd) v(good) v(xdut.pbias) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(vout) v(vdd) v(good) v(xdut.pbias) i(vsense)
 tran 1n 5.6u
 wrdata supply_step_core.txt v(vout) v(vdd) v(xdut.pbias)
 
-meas tran i_ref_a find @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] at=1u
+meas tran i_ref_a find i(vsense) at=1u
 meas tran vout_ref find v(vout) at=1u
 meas tran vout_max max v(vout) from=1u to=5.5u
 meas tran vout_min min v(vout) from=1u to=5.5u

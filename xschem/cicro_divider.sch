@@ -84,6 +84,7 @@ C {lab_pin.sym} 300 -30 0 0 {name=l22 lab=G3}
 C {lab_pin.sym} 300 30 0 0 {name=l23 lab=BOT}
 C {lab_pin.sym} 280 0 0 0 {name=l24 lab=BOT}
 T {End dummies, shorted to BOT} 500 -100 0 0 0.25 0.25 {}
+T {Drawn in one array as D F G G F F G G F D, so both arms share one centroid} 0 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R9
 W=5.73
 L=20.8
@@ -102,10 +103,3 @@ mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l28 lab=BOT}
 C {lab_pin.sym} 600 30 0 0 {name=l29 lab=BOT}
 C {lab_pin.sym} 580 0 0 0 {name=l30 lab=BOT}
-T {Estimated wire loads} 500 -300 0 0 0.25 0.25 {}
-C {capa.sym} 500 -200 0 0 {name=C1 value=10f m=1}
-C {lab_pin.sym} 500 -230 0 0 {name=l31 lab=MID}
-C {lab_pin.sym} 500 -170 0 0 {name=l32 lab=BOT}
-C {capa.sym} 600 -200 0 0 {name=C2 value=20f m=1}
-C {lab_pin.sym} 600 -230 0 0 {name=l33 lab=TOP}
-C {lab_pin.sym} 600 -170 0 0 {name=l34 lab=BOT}

@@ -65,6 +65,14 @@ vmid_port  MID_PORT 0 dc 0.5 ac 0
 xdiv_port  TOP_PORT MID_PORT VSS                      cicro_divider
 xtrim_port VDD VSS TOP_PORT MID_PORT VSS VSS VSS VSS VSS VSS VSS cicro_trim
 
+* reference current
+* The extracted bias numbers its devices anew, so the current of R1's
+* branch is read by a replica of R1 across R1's voltage. The replica's own
+* mismatch draw sits in the figure.
+bsense   SENSE_IN 0 V=v(xbias.rtop)
+vsense   SENSE_IN SENSE 0
+xrsense  VSS SENSE VSS sky130_fd_pr__res_high_po W=1.41 L=32.3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -73,7 +81,7 @@ option numdgt=12
 
 * Operating point
 op
-let i_ref_ua       = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_ref_ua       = 1e6*i(vsense)
 let ota_vout_mv    = 1e3*(v(out) - 1.0)
 let ota_vd_uv      = 1e6*(v(inp) - v(inn))
 let divider_ratio  = v(mid_tap)/v(top_tap)

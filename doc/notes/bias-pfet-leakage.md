@@ -4,8 +4,10 @@
 
 Once the reference runs, the start-up of `cicro_bias` holds START low and STARTB and IDLE at
 their rails, so no start-up device is meant to conduct. What it still draws is the leakage of its
-off transistors. The `startup` bench prints it as `istart_na`, the sum of the drain currents of
-MS1 and of every start-up PMOS on VDD. It must stay at a few nA.
+off transistors. The `startup` bench printed it as `istart_na`, the sum of the drain currents of
+MS1 and of every start-up PMOS on VDD, while the bias was simulated from its schematic. It must
+stay at a few nA. The extracted bias has no device names to sum by, so the bench now prints the
+start-up's nodes instead (START and IDLE at VSS once the reference runs).
 
 ## 2 Failure
 
