@@ -3,9 +3,9 @@
 * noise.sp   Output noise density and integrated noise
 * ============================================================================
 * The 1 kOhm source and the load stay in, so the figure is the whole
-* buffer's. The divider's share is printed to show that the poly resistors
-* are noisy, and benches/post/noise_shares.py prints the OTA mirror's and
-* pair's shares at 10 Hz from the devices' own vectors.
+* buffer's. benches/post/noise_shares.py prints the OTA mirror's and pair's
+* shares at 10 Hz and the divider's at 100 kHz from the devices' own
+* vectors, the last to show that the poly resistors are noisy.
 
 vdd      VDD 0 {vdd}
 vss      VSS 0 0
@@ -55,28 +55,20 @@ setplot noise1
 let n = length(onoise_spectrum)
 let vn_100k_nv = 1e9*onoise_spectrum[n-1]
 
-* divider, the body and the head of each of its eight units
-let divider_sq = 0
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr1.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr1.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr2.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr2.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr3.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr3.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr4.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr4.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr5.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr5.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr6.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr6.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr7.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr7.rhead[n-1]^2
-let divider_sq = divider_sq + onoise_r.xdut.xdiv.xr8.rbody[n-1]^2 + onoise_r.xdut.xdiv.xr8.rhead[n-1]^2
-let divider_nv = 1e9*sqrt(divider_sq)
-print vn_100k_nv divider_nv
+print vn_100k_nv
 wrdata noise.txt onoise_spectrum
 setplot noise2
 let vn_int_uv = 1e6*onoise_total
 print vn_int_uv
 
-* every device at 10 Hz alone, for the post script
-noise v(VOUT) vref lin 1 10 10 1
-setplot noise3
+* every device at 10 Hz and at 100 kHz alone, for the post script
 set wr_vecnames
 set wr_singlescale
+noise v(VOUT) vref lin 1 10 10 1
+setplot noise3
 wrdata noise_devices.txt all
+noise v(VOUT) vref lin 1 100k 100k 1
+setplot noise4
+wrdata noise_devices_100k.txt all
 .endc
 .end

@@ -18,7 +18,7 @@ CASE = ROOT / "tests" / "cases" / "noise_shares"
 
 @pytest.fixture
 def run(tmp_path):
-    for name in ("run.sp", "cells.spice", "noise_devices.txt"):
+    for name in ("run.sp", "cells.spice", "noise_devices.txt", "noise_devices_100k.txt"):
         shutil.copy(CASE / name, tmp_path / name)
     return tmp_path
 
@@ -148,3 +148,66 @@ def test_share_above_the_total_fails(run):
 def test_usage_without_an_instance(capsys):
     assert noise_shares.main(["noise_shares.py"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Divider
+# -----------------------------------------------------------------------------
+
+def test_divider_units_give_the_known_share(run):
+    # live units 5, sqrt(5), sqrt(8) and sqrt(2) nV, 40 nV^2 in all; the two
+    # dummies carry 9 nV each in both parts and must be left out
+    figures = noise_shares.divider_share(run, "xdut.xdiv")
+    assert figures["divider_nv"] == pytest.approx(math.sqrt(40), rel=1e-6)
+    assert figures["divider_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["divider_units"] == 4
+    assert figures["divider_hz"] == 1e5
+
+
+def test_schematic_divider_vectors(run):
+    (run / "cells.spice").write_text(
+        ".subckt cicro_divider TOP MID BOT\n"
+        "XR1 F1 TOP BOT sky130_fd_pr__res_high_po W=5.73 L=20.8 mult=1 m=1\n"
+        "XR2 MID F1 BOT sky130_fd_pr__res_high_po W=5.73 L=20.8 mult=1 m=1\n"
+        "XR9 BOT BOT BOT sky130_fd_pr__res_high_po W=5.73 L=20.8 mult=1 m=1\n"
+        ".ends\n")
+    names = ["frequency", "onoise_spectrum", "onoise_r.xdut.xdiv.xr1.rbody", "onoise_r.xdut.xdiv.xr1.rhead",
+             "onoise_r.xdut.xdiv.xr2.rbody", "onoise_r.xdut.xdiv.xr2.rhead"]
+    values = [1e5, 1e-8, 3e-9, 4e-9, 0.0, 1e-9]
+    (run / "noise_devices_100k.txt").write_text(" ".join(names) + "\n" + " ".join(map(str, values)) + "\n")
+    figures = noise_shares.divider_share(run, "xdut.xdiv")
+    assert figures["divider_nv"] == pytest.approx(math.sqrt(26), rel=1e-9)
+    assert figures["divider_units"] == 2
+
+
+def test_divider_figures_are_printed_with_its_instance(run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    assert noise_shares.main(["noise_shares.py", "xdut.xota", "xdut.xdiv"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert math.isclose(float(printed["divider_nv"]), math.sqrt(40), rel_tol=1e-5)
+    assert math.isclose(float(printed["mirror_uv"]), 0.5, rel_tol=1e-5)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("onoise_r.xdut.xdiv.x3.x0.rhead ", "onoise_r.xdut.xdiv.x3.x0.rheat ", "no noise vector onoise_r.xdut.xdiv.x3"),
+    ("onoise_r.xdut.xdiv.x0.x0.rbody ", "onoise_r.xdut.xdiv.x9.x0.rbody ", "no noise vector onoise_r.xdut.xdiv.x0"),
+    ("2.00000000e-08", "5.00000000e-09", "in all"),
+])
+def test_divider_data_faults_fail(run, old, new, message):
+    edit(run / "noise_devices_100k.txt", old, new)
+    with pytest.raises(noise_shares.ShareError, match=message):
+        noise_shares.divider_share(run, "xdut.xdiv")
+
+
+def test_divider_without_units_fails(run):
+    text = (run / "cells.spice").read_text().replace("sky130_fd_pr__res_high_po_5p73 l=20.8", "sky130_fd_pr__cap_mim_m3_1")
+    (run / "cells.spice").write_text(text)
+    with pytest.raises(noise_shares.ShareError, match="no sky130_fd_pr__res_high_po unit"):
+        noise_shares.divider_share(run, "xdut.xdiv")
+
+
+def test_divider_data_file_missing_fails(run, monkeypatch, capsys):
+    (run / "noise_devices_100k.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    assert noise_shares.main(["noise_shares.py", "xdut.xota", "xdut.xdiv"]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -9,14 +9,17 @@ import sys
 
 BITS = 7
 
-# ladder unit: 108 kOhm of res_high_po at the kit's 0.69 um width
+# ladder unit: 108 kOhm of res_high_po at the kit's 0.69 um width, drawn as
+# a snake of two 117 um legs, which extracts with its bend as 234.99 um
 UNIT_W = 0.69
-UNIT_L = 234
+UNIT_L = 234.99
 
 # leg switches
 # The PMOS has only the output's 1 V of gate drive. At 8 um it unbalanced
-# the carry from code -1 to 0 at -40 C on the slow and sf corners.
-PMOS_W, PMOS_NF = 40, 20
+# the carry from code -1 to 0 at -40 C on the slow and sf corners. One
+# finger each, because the gates are static and every extracted finger is
+# a device that each bench simulates.
+PMOS_W, PMOS_NF = 40, 1
 NMOS_W = 1
 SWITCH_L = 0.15
 
@@ -66,11 +69,6 @@ class Sheet:
         self.label(x + 20, source_y, source, flip=1)
         self.label(x + 20, y, body, flip=1)
 
-    def capacitor(self, name, x, y, value, top, bottom):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-
 
 def main():
     sheet = Sheet()
@@ -118,11 +116,6 @@ def main():
     for rung in range(1, BITS):
         x = 200 * rung
         sheet.resistor(f"RR{rung}", x, 460, nodes[rung - 1], nodes[rung])
-
-    # wiring estimate
-    sheet.text("Estimated wire loads", 1800, 420)
-    sheet.capacitor("C1", 1800, 500, "10f", "MID", "VSS")
-    sheet.capacitor("C2", 1900, 500, "20f", "TOP", "VSS")
 
     header = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
     sys.stdout.write(header + "\n" + "\n".join(sheet.lines) + "\n")

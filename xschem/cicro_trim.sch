@@ -60,7 +60,7 @@ T {PMOS 40 um against the NMOS's 1 um, as their drives differ, so that the carry
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP0
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,7 +96,7 @@ C {lab_pin.sym} 20 -80 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -132,7 +132,7 @@ C {lab_pin.sym} 220 -80 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP2
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -168,7 +168,7 @@ C {lab_pin.sym} 420 -80 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -204,7 +204,7 @@ C {lab_pin.sym} 620 -80 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP4
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,7 +240,7 @@ C {lab_pin.sym} 820 -80 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MP5
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -276,7 +276,7 @@ C {lab_pin.sym} 1020 -80 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MP6
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,7 +312,7 @@ C {lab_pin.sym} 1220 -80 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPT
 W=40
 L=0.15
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -350,7 +350,7 @@ T {Ladder. Legs are two units, rungs one unit, and the output node is MID itself
 T {so the tap sees the ladder's 108 kOhm and a step of VOUT / 128 at its Thevenin source.} 0 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RL0A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 0 230 0 0 {name=l74 lab=Y0}
 C {lab_pin.sym} -20 200 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=RL0B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 0 350 0 0 {name=l77 lab=L0}
 C {lab_pin.sym} -20 320 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RL1A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 200 230 0 0 {name=l80 lab=Y1}
 C {lab_pin.sym} 180 200 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 320 0 0 {name=RL1B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 200 350 0 0 {name=l83 lab=L1}
 C {lab_pin.sym} 180 320 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RL2A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 400 230 0 0 {name=l86 lab=Y2}
 C {lab_pin.sym} 380 200 0 0 {name=l87 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 320 0 0 {name=RL2B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 400 350 0 0 {name=l89 lab=L2}
 C {lab_pin.sym} 380 320 0 0 {name=l90 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RL3A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 600 230 0 0 {name=l92 lab=Y3}
 C {lab_pin.sym} 580 200 0 0 {name=l93 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 320 0 0 {name=RL3B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -422,7 +422,7 @@ C {lab_pin.sym} 600 350 0 0 {name=l95 lab=L3}
 C {lab_pin.sym} 580 320 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RL4A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 800 230 0 0 {name=l98 lab=Y4}
 C {lab_pin.sym} 780 200 0 0 {name=l99 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RL4B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -440,7 +440,7 @@ C {lab_pin.sym} 800 350 0 0 {name=l101 lab=L4}
 C {lab_pin.sym} 780 320 0 0 {name=l102 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RL5A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -449,7 +449,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l104 lab=Y5}
 C {lab_pin.sym} 980 200 0 0 {name=l105 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 320 0 0 {name=RL5B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1000 350 0 0 {name=l107 lab=L5}
 C {lab_pin.sym} 980 320 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RL6A
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 1200 230 0 0 {name=l110 lab=Y6}
 C {lab_pin.sym} 1180 200 0 0 {name=l111 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 320 0 0 {name=RL6B
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -476,7 +476,7 @@ C {lab_pin.sym} 1200 350 0 0 {name=l113 lab=MID}
 C {lab_pin.sym} 1180 320 0 0 {name=l114 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=RLTA
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 1400 230 0 0 {name=l116 lab=YT}
 C {lab_pin.sym} 1380 200 0 0 {name=l117 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1400 320 0 0 {name=RLTB
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 1400 350 0 0 {name=l119 lab=L0}
 C {lab_pin.sym} 1380 320 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 460 0 0 {name=RR1
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 200 490 0 0 {name=l122 lab=L1}
 C {lab_pin.sym} 180 460 0 0 {name=l123 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 460 0 0 {name=RR2
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -512,7 +512,7 @@ C {lab_pin.sym} 400 490 0 0 {name=l125 lab=L2}
 C {lab_pin.sym} 380 460 0 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 460 0 0 {name=RR3
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -521,7 +521,7 @@ C {lab_pin.sym} 600 490 0 0 {name=l128 lab=L3}
 C {lab_pin.sym} 580 460 0 0 {name=l129 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 800 460 0 0 {name=RR4
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -530,7 +530,7 @@ C {lab_pin.sym} 800 490 0 0 {name=l131 lab=L4}
 C {lab_pin.sym} 780 460 0 0 {name=l132 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 460 0 0 {name=RR5
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -539,17 +539,10 @@ C {lab_pin.sym} 1000 490 0 0 {name=l134 lab=L5}
 C {lab_pin.sym} 980 460 0 0 {name=l135 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 460 0 0 {name=RR6
 W=0.69
-L=234
+L=234.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 430 0 0 {name=l136 lab=L5}
 C {lab_pin.sym} 1200 490 0 0 {name=l137 lab=MID}
 C {lab_pin.sym} 1180 460 0 0 {name=l138 lab=VSS}
-T {Estimated wire loads} 1800 420 0 0 0.25 0.25 {}
-C {capa.sym} 1800 500 0 0 {name=C1 value=10f m=1}
-C {lab_pin.sym} 1800 470 0 0 {name=l139 lab=MID}
-C {lab_pin.sym} 1800 530 0 0 {name=l140 lab=VSS}
-C {capa.sym} 1900 500 0 0 {name=C2 value=20f m=1}
-C {lab_pin.sym} 1900 470 0 0 {name=l141 lab=TOP}
-C {lab_pin.sym} 1900 530 0 0 {name=l142 lab=VSS}

@@ -2,9 +2,10 @@
 # ============================================================================
 # noise_shares.py   OTA mirror and pair shares of output noise
 # ============================================================================
-"""Reads the per-device noise that the noise bench wrote at one frequency and
-the OTA netlist that the run included, and prints the output noise of the
-OTA's mirror (M3, M4) and input pair (M1, M2) as 'name = number'.
+"""Reads the per-device noise that the noise bench wrote at 10 Hz and the OTA
+netlist that the run included, and prints the output noise of the OTA's
+mirror (M3, M4) and input pair (M1, M2) as 'name = number'. Given the
+divider's instance too, it prints the divider's output noise at 100 kHz.
 
 Devices are found by their connections, not their names, because the
 extracted OTA numbers its fingers anew on every layout change. A device that
@@ -23,7 +24,9 @@ class ShareError(Exception):
 
 PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 MIRROR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 OTA = "cicro_ota"
+DIVIDER = "cicro_divider"
 
 # name=value, where a quoted or braced value may hold spaces
 PARAMETER = re.compile(r"""\w+\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
@@ -168,15 +171,63 @@ def shares(folder, instance, deck="run.sp", data="noise_devices.txt"):
 
 
 # ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+def divider_units(devices):
+    """Resistor units of the divider. Dummies, with both ends on one net, carry
+    no signal and are left out."""
+    units = [d for d in devices if d[2].startswith(RESISTOR_MODEL) and len(d[1]) == 3 and d[1][0] != d[1][1]]
+    if not units:
+        raise ShareError(f"no {RESISTOR_MODEL} unit in {DIVIDER}")
+    return units
+
+
+def resistor_noise(vectors, instance, name):
+    """Output noise of one res_high_po, its body and heads in power, V/rtHz.
+    The schematic's unit holds them directly and the extracted unit one level
+    down, so both are found under the instance's name."""
+    prefix = f"onoise_r.{instance}.{name}."
+    parts = {key: value for key, value in vectors.items()
+             if key.startswith(prefix) and key.endswith((".rbody", ".rhead"))}
+    for part in (".rbody", ".rhead"):
+        if not any(key.endswith(part) for key in parts):
+            raise ShareError(f"no noise vector {prefix}...{part[1:]}")
+    return math.sqrt(sum(value ** 2 for value in parts.values()))
+
+
+def divider_share(folder, instance, deck="run.sp", data="noise_devices_100k.txt"):
+    folder = Path(folder)
+    units = divider_units(subcircuit(read_deck(folder / deck), DIVIDER))
+    vectors = read_vectors(folder / data)
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise ShareError(f"{folder / data}: no onoise_spectrum or frequency")
+    total = vectors["onoise_spectrum"]
+    noise = math.sqrt(sum(resistor_noise(vectors, instance, name) ** 2 for name, _, _ in units))
+    if noise <= 0 or noise > total * (1 + 1e-6):
+        raise ShareError(f"divider share {noise:.3g} V/rtHz against {total:.3g} in all")
+    return {
+        "divider_hz": vectors["frequency"],
+        "divider_nv": 1e9 * noise,
+        "divider_pct": 100 * (noise / total) ** 2,
+        "divider_units": len(units),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 2 or not re.fullmatch(r"[\w.]+", argv[1]):
-        print("usage: noise_shares.py OTA_INSTANCE (for example xdut.xota)", file=sys.stderr)
+    if len(argv) not in (2, 3) or not all(re.fullmatch(r"[\w.]+", word) for word in argv[1:]):
+        print("usage: noise_shares.py OTA_INSTANCE [DIVIDER_INSTANCE] (for example xdut.xota xdut.xdiv)",
+              file=sys.stderr)
         return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = shares(os.environ.get("SIGNOFF_DIR", "."), argv[1].lower())
+        figures = shares(folder, argv[1].lower())
+        if len(argv) == 3:
+            figures.update(divider_share(folder, argv[2].lower()))
     except ShareError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -14,3 +14,13 @@ X9 OUT nc sky130_fd_pr__cap_mim_m3_1 l=26.69 w=26.69
 C0 N1 VSS 0.14p
 C1 n2 VSS 0.10p
 .ends
+* cicro_divider as extracted: two units an arm, with its two dummies shorted
+.subckt cicro_divider TOP MID BOT
+X0 MID net_1 BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+X1 net_1 TOP BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+X2 BOT BOT BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+X3 MID net_2 BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+X4 net_2 BOT BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+X5 BOT BOT BOT sky130_fd_pr__res_high_po_5p73 l=20.8
+Cw0 MID BOT 7.5f
+.ends
