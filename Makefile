@@ -54,9 +54,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written, see $(BUILD)/layout/$*.log"; exit 1; }
 
-# The picture in doc/ is committed, so it is remade on request only.
-layout-png: $(BUILD)/layout/cicro_ota.gds tools/plot_layout.py
-	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $< doc/cicro_ota_layout.png
+# The picture in doc/ is committed, so it is remade on request only. Its
+# name carries the revision that drew it, and it replaces the one before.
+PICTURED  := $(filter $(DRAWN),cicro_ota cicro_bias cicro_divider cicro_trim cicro_pdsw cicro_uvlo)
+LAYOUT_REV = $(shell git rev-parse --short HEAD)
+
+layout-png: $(PICTURED:%=$(BUILD)/layout/%.gds) tools/plot_layout.py
+	rm -f doc/cicro_layout_*.png
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py $(PICTURED:%=$(BUILD)/layout/%.gds) doc/cicro_layout_$(LAYOUT_REV).png
 
 # ----------------------------------------------------------------------------
 # Sequencer, routed on sky130_fd_sc_hd
