@@ -12,43 +12,8 @@ C {iopin.sym} -380 -470 0 0 {name=p4 lab=PBIAS}
 C {iopin.sym} -380 -440 0 0 {name=p5 lab=VREF}
 C {opin.sym} -380 -410 0 0 {name=p6 lab=GOOD}
 T {Sense tap SNS at 10 in 28 units of 1.41 x 51 um, which meets VREF at 1.40 V of supply and trips near 1.44 V with MP's offset. VREF tap TV at 5 in 28} 0 -560 0 0 0.25 0.25 {}
+T {The string is 28 equal units in series, as drawn in one array, so that every unit carries its own heads and the taps track} 700 -520 0 0 0.25 0.25 {}
 T {MH shorts one top unit while GOOD is high, so the supply must fall to about 1.40 V to clear it. TV rises by 1/27 with it, a few mV against VREF's margin} 0 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=RH
-W=1.41
-L=51
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 0 -490 0 0 {name=lrha lab=VDD}
-C {lab_pin.sym} 0 -430 0 0 {name=lrhb lab=T1}
-C {lab_pin.sym} -20 -460 0 0 {name=lrhc lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 -460 0 0 {name=RT
-W=1.41
-L=867
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 100 -490 0 0 {name=lrta lab=T1}
-C {lab_pin.sym} 100 -430 0 0 {name=lrtb lab=SNS}
-C {lab_pin.sym} 80 -460 0 0 {name=lrtc lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -460 0 0 {name=RB
-W=1.41
-L=255
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 -490 0 0 {name=lrba lab=SNS}
-C {lab_pin.sym} 200 -430 0 0 {name=lrbb lab=TV}
-C {lab_pin.sym} 180 -460 0 0 {name=lrbc lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 -400 0 0 {name=RV
-W=1.41
-L=255
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 240 -430 0 0 {name=lrva lab=TV}
-C {lab_pin.sym} 240 -370 0 0 {name=lrvb lab=FT}
-C {lab_pin.sym} 220 -400 0 0 {name=lrvc lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -460 0 0 {name=MF
 W=4
 L=0.5
@@ -250,16 +215,6 @@ C {lab_pin.sym} 100 100 0 0 {name=lmg4g lab=GOOD}
 C {lab_pin.sym} 140 70 0 1 {name=lmg4d lab=GOODB}
 C {lab_pin.sym} 140 130 0 1 {name=lmg4s lab=VSS}
 C {lab_pin.sym} 140 100 0 1 {name=lmg4b lab=VSS}
-T {Estimated wire loads} 700 -100 0 0 0.25 0.25 {}
-C {capa.sym} 700 0 0 0 {name=C1 value=5f m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=lc1a lab=SNS}
-C {lab_pin.sym} 700 30 0 0 {name=lc1b lab=VSS}
-C {capa.sym} 800 0 0 0 {name=C2 value=5f m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=lc2a lab=CO}
-C {lab_pin.sym} 800 30 0 0 {name=lc2b lab=VSS}
-C {capa.sym} 900 0 0 0 {name=C3 value=5f m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=lc3a lab=GOOD}
-C {lab_pin.sym} 900 30 0 0 {name=lc3b lab=VSS}
 T {Second comparator, VREF against TV. CV falls once VREF is above 0.18 VDD, so GOOD holds low while VREF is absent or late} 0 -980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MT2
 W=1.56
@@ -459,9 +414,255 @@ C {lab_pin.sym} 340 200 0 0 {name=lmg2bg lab=CV}
 C {lab_pin.sym} 380 170 0 1 {name=lmg2bd lab=GOOD}
 C {lab_pin.sym} 380 230 0 1 {name=lmg2bs lab=VSS}
 C {lab_pin.sym} 380 200 0 1 {name=lmg2bb lab=VSS}
-C {capa.sym} 1000 0 0 0 {name=C4 value=5f m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=lc4a lab=CV}
-C {lab_pin.sym} 1000 30 0 0 {name=lc4b lab=VSS}
-C {capa.sym} 1100 0 0 0 {name=C5 value=5f m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=lc5a lab=TV}
-C {lab_pin.sym} 1100 30 0 0 {name=lc5b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -460 0 0 {name=RH
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 700 -490 0 0 {name=lrha lab=VDD}
+C {lab_pin.sym} 700 -430 0 0 {name=lrhb lab=T1}
+C {lab_pin.sym} 680 -460 0 0 {name=lrhc lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -460 0 0 {name=RT1
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -490 0 0 {name=lrt1a lab=T1}
+C {lab_pin.sym} 800 -430 0 0 {name=lrt1b lab=S1}
+C {lab_pin.sym} 780 -460 0 0 {name=lrt1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -460 0 0 {name=RT2
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 -490 0 0 {name=lrt2a lab=S1}
+C {lab_pin.sym} 900 -430 0 0 {name=lrt2b lab=S2}
+C {lab_pin.sym} 880 -460 0 0 {name=lrt2c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -460 0 0 {name=RT3
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 -490 0 0 {name=lrt3a lab=S2}
+C {lab_pin.sym} 1000 -430 0 0 {name=lrt3b lab=S3}
+C {lab_pin.sym} 980 -460 0 0 {name=lrt3c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -460 0 0 {name=RT4
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -490 0 0 {name=lrt4a lab=S3}
+C {lab_pin.sym} 1100 -430 0 0 {name=lrt4b lab=S4}
+C {lab_pin.sym} 1080 -460 0 0 {name=lrt4c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -460 0 0 {name=RT5
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 -490 0 0 {name=lrt5a lab=S4}
+C {lab_pin.sym} 1200 -430 0 0 {name=lrt5b lab=S5}
+C {lab_pin.sym} 1180 -460 0 0 {name=lrt5c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 -460 0 0 {name=RT6
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -490 0 0 {name=lrt6a lab=S5}
+C {lab_pin.sym} 1300 -430 0 0 {name=lrt6b lab=S6}
+C {lab_pin.sym} 1280 -460 0 0 {name=lrt6c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 -460 0 0 {name=RT7
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 -490 0 0 {name=lrt7a lab=S6}
+C {lab_pin.sym} 1400 -430 0 0 {name=lrt7b lab=S7}
+C {lab_pin.sym} 1380 -460 0 0 {name=lrt7c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 -460 0 0 {name=RT8
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 -490 0 0 {name=lrt8a lab=S7}
+C {lab_pin.sym} 1500 -430 0 0 {name=lrt8b lab=S8}
+C {lab_pin.sym} 1480 -460 0 0 {name=lrt8c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 -460 0 0 {name=RT9
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 -490 0 0 {name=lrt9a lab=S8}
+C {lab_pin.sym} 1600 -430 0 0 {name=lrt9b lab=S9}
+C {lab_pin.sym} 1580 -460 0 0 {name=lrt9c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1700 -460 0 0 {name=RT10
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 -490 0 0 {name=lrt10a lab=S9}
+C {lab_pin.sym} 1700 -430 0 0 {name=lrt10b lab=S10}
+C {lab_pin.sym} 1680 -460 0 0 {name=lrt10c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 -460 0 0 {name=RT11
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 -490 0 0 {name=lrt11a lab=S10}
+C {lab_pin.sym} 1800 -430 0 0 {name=lrt11b lab=S11}
+C {lab_pin.sym} 1780 -460 0 0 {name=lrt11c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1900 -460 0 0 {name=RT12
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 -490 0 0 {name=lrt12a lab=S11}
+C {lab_pin.sym} 1900 -430 0 0 {name=lrt12b lab=S12}
+C {lab_pin.sym} 1880 -460 0 0 {name=lrt12c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 -460 0 0 {name=RT13
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 -490 0 0 {name=lrt13a lab=S12}
+C {lab_pin.sym} 2000 -430 0 0 {name=lrt13b lab=S13}
+C {lab_pin.sym} 1980 -460 0 0 {name=lrt13c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=RT14
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 700 -350 0 0 {name=lrt14a lab=S13}
+C {lab_pin.sym} 700 -290 0 0 {name=lrt14b lab=S14}
+C {lab_pin.sym} 680 -320 0 0 {name=lrt14c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -320 0 0 {name=RT15
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -350 0 0 {name=lrt15a lab=S14}
+C {lab_pin.sym} 800 -290 0 0 {name=lrt15b lab=S15}
+C {lab_pin.sym} 780 -320 0 0 {name=lrt15c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 -320 0 0 {name=RT16
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 -350 0 0 {name=lrt16a lab=S15}
+C {lab_pin.sym} 900 -290 0 0 {name=lrt16b lab=S16}
+C {lab_pin.sym} 880 -320 0 0 {name=lrt16c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -320 0 0 {name=RT17
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1000 -350 0 0 {name=lrt17a lab=S16}
+C {lab_pin.sym} 1000 -290 0 0 {name=lrt17b lab=SNS}
+C {lab_pin.sym} 980 -320 0 0 {name=lrt17c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -320 0 0 {name=RB1
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -350 0 0 {name=lrb1a lab=SNS}
+C {lab_pin.sym} 1100 -290 0 0 {name=lrb1b lab=B1}
+C {lab_pin.sym} 1080 -320 0 0 {name=lrb1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -320 0 0 {name=RB2
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 -350 0 0 {name=lrb2a lab=B1}
+C {lab_pin.sym} 1200 -290 0 0 {name=lrb2b lab=B2}
+C {lab_pin.sym} 1180 -320 0 0 {name=lrb2c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1300 -320 0 0 {name=RB3
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -350 0 0 {name=lrb3a lab=B2}
+C {lab_pin.sym} 1300 -290 0 0 {name=lrb3b lab=B3}
+C {lab_pin.sym} 1280 -320 0 0 {name=lrb3c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 -320 0 0 {name=RB4
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 -350 0 0 {name=lrb4a lab=B3}
+C {lab_pin.sym} 1400 -290 0 0 {name=lrb4b lab=B4}
+C {lab_pin.sym} 1380 -320 0 0 {name=lrb4c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 -320 0 0 {name=RB5
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 -350 0 0 {name=lrb5a lab=B4}
+C {lab_pin.sym} 1500 -290 0 0 {name=lrb5b lab=TV}
+C {lab_pin.sym} 1480 -320 0 0 {name=lrb5c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 -320 0 0 {name=RV1
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1600 -350 0 0 {name=lrv1a lab=TV}
+C {lab_pin.sym} 1600 -290 0 0 {name=lrv1b lab=V1}
+C {lab_pin.sym} 1580 -320 0 0 {name=lrv1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1700 -320 0 0 {name=RV2
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 -350 0 0 {name=lrv2a lab=V1}
+C {lab_pin.sym} 1700 -290 0 0 {name=lrv2b lab=V2}
+C {lab_pin.sym} 1680 -320 0 0 {name=lrv2c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1800 -320 0 0 {name=RV3
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 -350 0 0 {name=lrv3a lab=V2}
+C {lab_pin.sym} 1800 -290 0 0 {name=lrv3b lab=V3}
+C {lab_pin.sym} 1780 -320 0 0 {name=lrv3c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1900 -320 0 0 {name=RV4
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1900 -350 0 0 {name=lrv4a lab=V3}
+C {lab_pin.sym} 1900 -290 0 0 {name=lrv4b lab=V4}
+C {lab_pin.sym} 1880 -320 0 0 {name=lrv4c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 -320 0 0 {name=RV5
+W=1.41
+L=51
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 -350 0 0 {name=lrv5a lab=V4}
+C {lab_pin.sym} 2000 -290 0 0 {name=lrv5b lab=FT}
+C {lab_pin.sym} 1980 -320 0 0 {name=lrv5c lab=VSS}
