@@ -8,10 +8,12 @@
 # ----------------------------------------------------------------------------
 # Device sizes
 # ----------------------------------------------------------------------------
-# Every MOS is one finger. The pairs (4 um) and the mirrors (2 um) are split
-# into two units of half the width for common centroid, and each
-# pair and mirror row ends in a dummy unit. Other devices keep the schematic's
-# W and L.
+# Every MOS is one finger and keeps the schematic's W and L, except that the
+# pairs (4 um) and the mirrors (2 um) are split into two units of half the
+# width for common centroid, with a dummy unit at each end of the row. The
+# tails give about 2 uA from PBIAS, the long pull-ups (0.42 by 8 um) put a
+# small current into CO and CV so that a starved pair reads not good, and
+# MH is wide enough to short one unit of the string.
 
 #       role     device                          w      l
 set devices {
@@ -142,8 +144,9 @@ snap internal
 # Rows from the top: the VREF comparator's pair and mirror, the supply
 # comparator's pair and mirror, then the output gate with MF. Each entry is
 # a device or a unit: name, role, gate, drain, source, and how it stands to
-# the one before (abut shares the guard ring, gap leaves 1.5 um). A dummy's
-# terminals are tied to its ring.
+# the one before (abut shares the guard ring, gap leaves 1.5 um, and well
+# leaves 3 um between the PMOS well and the first NMOS). A dummy's terminals
+# are tied to its ring.
 
 set row_order {pv nv pu nu logic}
 
@@ -204,7 +207,6 @@ set stub_w     0.28
 set column_w   0.3
 set margin     0.9
 set x_column0  0.0
-set column_x {}
 set i 0
 foreach net $columns {
     set col_x($net) [expr {$x_column0 + $i * $pitch}]
@@ -227,7 +229,6 @@ proc add_pin {band net x y {layer m1}} {
 
 foreach row $row_order {
     set x $x_start
-    set last_role ""
     set half 0.0
     set pmos_x1($row) ""
     foreach {name role gate drain source join} $rows($row) {
@@ -255,7 +256,6 @@ foreach row $row_order {
         }
     }
     set row_half($row) $half
-    set row_right($row) $x
 }
 
 # ----------------------------------------------------------------------------
@@ -315,8 +315,7 @@ foreach node $node_names {
         lassign [lindex $list 1] p2 s2
         if {$s1 eq $s2 && abs($p1 - $p2) == 1} {
             lappend hops [list $p1 $p2 $s1 $node]
-            set external [expr {$node in {T1 TV}}]
-            if {$external} {
+            if {$node in {T1 TV}} {
                 lappend pins_array [list $s1 $node [expr {([unit_x $p1] + [unit_x $p2]) / 2.0}]]
             }
             continue
