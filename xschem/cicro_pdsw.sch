@@ -309,13 +309,6 @@ C {lab_pin.sym} 1180 340 0 0 {name=l22g lab=RST}
 C {lab_pin.sym} 1220 370 0 1 {name=l22d lab=D}
 C {lab_pin.sym} 1220 310 0 1 {name=l22s lab=VDD}
 C {lab_pin.sym} 1220 340 0 1 {name=l22b lab=VDD}
-T {Estimated wire loads} 600 -100 0 0 0.25 0.25 {}
-C {capa.sym} 600 0 0 0 {name=C1 value=5f m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l30 lab=ENB}
-C {lab_pin.sym} 600 30 0 0 {name=l31 lab=VSS}
-C {capa.sym} 800 0 0 0 {name=C3 value=5f m=1}
-C {lab_pin.sym} 800 -30 0 0 {name=l34 lab=RST}
-C {lab_pin.sym} 800 30 0 0 {name=l35 lab=VSS}
 T {Output hold latch. MH1 sets HOLD while EN is low, FAST clears it, and the long MH5 and MH6 keep it.
 CH lifts HOLDB with the supply, so the latch comes up released if EN is already high after a dip.} 1400 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -480 0 0 {name=MH1
@@ -455,19 +448,13 @@ C {lab_pin.sym} 1380 -220 0 0 {name=lMDg lab=HOLD}
 C {lab_pin.sym} 1420 -250 0 1 {name=lMDd lab=OUT}
 C {lab_pin.sym} 1420 -190 0 1 {name=lMDs lab=N1}
 C {lab_pin.sym} 1420 -220 0 1 {name=lMDb lab=VSS}
-C {capa.sym} 900 0 0 0 {name=C4 value=5f m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l36 lab=HOLD}
-C {lab_pin.sym} 900 30 0 0 {name=l37 lab=VSS}
-C {capa.sym} 1000 0 0 0 {name=C5 value=3f m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l38 lab=HOLDB}
-C {lab_pin.sym} 1000 30 0 0 {name=l39 lab=VSS}
 T {PBIAS wake-up aid. While SHORT is high, MPB and MNB add four units of the bias's MPO and MNO
 to the PBIAS branch, so MCB charges five times faster while PBIAS settles at its own level.
 FAST opens MSP and MSN with PBIAS already there.} 2200 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -220 0 0 {name=MPB
 W=36.36
 L=0.99
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -503,7 +490,7 @@ C {lab_pin.sym} 2420 -220 0 1 {name=lMSPb lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -220 0 0 {name=MNB
 W=480
 L=1
-nf=40
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -536,12 +523,6 @@ C {lab_pin.sym} 2780 -220 0 0 {name=lMSNg lab=SHORT}
 C {lab_pin.sym} 2820 -250 0 1 {name=lMSNd lab=PBIAS}
 C {lab_pin.sym} 2820 -190 0 1 {name=lMSNs lab=PBN}
 C {lab_pin.sym} 2820 -220 0 1 {name=lMSNb lab=VSS}
-C {capa.sym} 1100 0 0 0 {name=C6 value=5f m=1}
-C {lab_pin.sym} 1100 -30 0 0 {name=l40 lab=PBD}
-C {lab_pin.sym} 1100 30 0 0 {name=l41 lab=VSS}
-C {capa.sym} 1200 0 0 0 {name=C7 value=5f m=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l42 lab=PBN}
-C {lab_pin.sym} 1200 30 0 0 {name=l43 lab=VSS}
 T {Fast-bias control. SHORT is HOLD or not GOOD, so the filter's bypass and the wake-up aid act
 from power-down until FAST, and again while the supply monitor reads a brown-out.} 3000 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -540 0 0 {name=MG1
@@ -618,52 +599,375 @@ C {lab_pin.sym} 3220 -410 0 1 {name=lMG4s lab=VSS}
 C {lab_pin.sym} 3220 -440 0 1 {name=lMG4b lab=VSS}
 T {PBIAS filter. RF1 to RF4 (1 MOhm) and MCB (about 17 pF to VDD) hold PGATE, the gates of M5 and M7,
 to VDD above about 10 kHz, while the monitor and the bias's own loads stay on PBIAS. The resistors sit
-in an n-well on VDD and PGATE is routed over VDD, so that their capacitance is to VDD too.
-MSG shorts the filter while SHORT is high, and MC5 clamps PGATE in power-down.} 3000 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 -200 0 0 {name=RF1
-W=0.35
-L=257
-model=res_high_po
+in an n-well on VDD, so that their capacitance is to VDD too. Each is ten bars of 21.94 um in series on
+the kit's 0.35 um model, 250 kOhm, as drawn. MSG shorts the filter while SHORT is high, and MC5
+clamps PGATE in power-down.} 3000 -320 0 0 0.25 0.25 {}
+T {MPB, MNB and MCB have few wide fingers, because nothing depends on their count and each drawn finger
+is simulated as a device of its own.} 3700 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -200 0 0 {name=RF1A
+L=21.94
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 3000 -230 0 0 {name=lRF1t lab=PBIAS}
-C {lab_pin.sym} 3000 -170 0 0 {name=lRF1m lab=RFA}
-C {lab_pin.sym} 2980 -200 0 0 {name=lRF1b lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 3150 -200 0 0 {name=RF2
-W=0.35
-L=257
-model=res_high_po
+C {lab_pin.sym} 3000 -230 0 0 {name=lRF1At lab=PBIAS}
+C {lab_pin.sym} 3000 -170 0 0 {name=lRF1Am lab=RF1_1}
+C {lab_pin.sym} 2980 -200 0 0 {name=lRF1Ab lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -120 0 0 {name=RF1B
+L=21.94
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 3150 -230 0 0 {name=lRF2t lab=RFA}
-C {lab_pin.sym} 3150 -170 0 0 {name=lRF2m lab=RFB}
-C {lab_pin.sym} 3130 -200 0 0 {name=lRF2b lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 3300 -200 0 0 {name=RF3
-W=0.35
-L=257
-model=res_high_po
+C {lab_pin.sym} 3000 -150 0 0 {name=lRF1Bt lab=RF1_1}
+C {lab_pin.sym} 3000 -90 0 0 {name=lRF1Bm lab=RF1_2}
+C {lab_pin.sym} 2980 -120 0 0 {name=lRF1Bb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -40 0 0 {name=RF1C
+L=21.94
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 3300 -230 0 0 {name=lRF3t lab=RFB}
-C {lab_pin.sym} 3300 -170 0 0 {name=lRF3m lab=RFC}
-C {lab_pin.sym} 3280 -200 0 0 {name=lRF3b lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 3450 -200 0 0 {name=RF4
-W=0.35
-L=257
-model=res_high_po
+C {lab_pin.sym} 3000 -70 0 0 {name=lRF1Ct lab=RF1_2}
+C {lab_pin.sym} 3000 -10 0 0 {name=lRF1Cm lab=RF1_3}
+C {lab_pin.sym} 2980 -40 0 0 {name=lRF1Cb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 40 0 0 {name=RF1D
+L=21.94
+model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {lab_pin.sym} 3450 -230 0 0 {name=lRF4t lab=RFC}
-C {lab_pin.sym} 3450 -170 0 0 {name=lRF4m lab=PGATE}
-C {lab_pin.sym} 3430 -200 0 0 {name=lRF4b lab=VDD}
+C {lab_pin.sym} 3000 10 0 0 {name=lRF1Dt lab=RF1_3}
+C {lab_pin.sym} 3000 70 0 0 {name=lRF1Dm lab=RF1_4}
+C {lab_pin.sym} 2980 40 0 0 {name=lRF1Db lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 120 0 0 {name=RF1E
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 90 0 0 {name=lRF1Et lab=RF1_4}
+C {lab_pin.sym} 3000 150 0 0 {name=lRF1Em lab=RF1_5}
+C {lab_pin.sym} 2980 120 0 0 {name=lRF1Eb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 200 0 0 {name=RF1F
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 170 0 0 {name=lRF1Ft lab=RF1_5}
+C {lab_pin.sym} 3000 230 0 0 {name=lRF1Fm lab=RF1_6}
+C {lab_pin.sym} 2980 200 0 0 {name=lRF1Fb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 280 0 0 {name=RF1G
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 250 0 0 {name=lRF1Gt lab=RF1_6}
+C {lab_pin.sym} 3000 310 0 0 {name=lRF1Gm lab=RF1_7}
+C {lab_pin.sym} 2980 280 0 0 {name=lRF1Gb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 360 0 0 {name=RF1H
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 330 0 0 {name=lRF1Ht lab=RF1_7}
+C {lab_pin.sym} 3000 390 0 0 {name=lRF1Hm lab=RF1_8}
+C {lab_pin.sym} 2980 360 0 0 {name=lRF1Hb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 440 0 0 {name=RF1I
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 410 0 0 {name=lRF1It lab=RF1_8}
+C {lab_pin.sym} 3000 470 0 0 {name=lRF1Im lab=RF1_9}
+C {lab_pin.sym} 2980 440 0 0 {name=lRF1Ib lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 520 0 0 {name=RF1J
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3000 490 0 0 {name=lRF1Jt lab=RF1_9}
+C {lab_pin.sym} 3000 550 0 0 {name=lRF1Jm lab=RFA}
+C {lab_pin.sym} 2980 520 0 0 {name=lRF1Jb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 -200 0 0 {name=RF2A
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 -230 0 0 {name=lRF2At lab=RFA}
+C {lab_pin.sym} 3150 -170 0 0 {name=lRF2Am lab=RF2_1}
+C {lab_pin.sym} 3130 -200 0 0 {name=lRF2Ab lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 -120 0 0 {name=RF2B
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 -150 0 0 {name=lRF2Bt lab=RF2_1}
+C {lab_pin.sym} 3150 -90 0 0 {name=lRF2Bm lab=RF2_2}
+C {lab_pin.sym} 3130 -120 0 0 {name=lRF2Bb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 -40 0 0 {name=RF2C
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 -70 0 0 {name=lRF2Ct lab=RF2_2}
+C {lab_pin.sym} 3150 -10 0 0 {name=lRF2Cm lab=RF2_3}
+C {lab_pin.sym} 3130 -40 0 0 {name=lRF2Cb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 40 0 0 {name=RF2D
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 10 0 0 {name=lRF2Dt lab=RF2_3}
+C {lab_pin.sym} 3150 70 0 0 {name=lRF2Dm lab=RF2_4}
+C {lab_pin.sym} 3130 40 0 0 {name=lRF2Db lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 120 0 0 {name=RF2E
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 90 0 0 {name=lRF2Et lab=RF2_4}
+C {lab_pin.sym} 3150 150 0 0 {name=lRF2Em lab=RF2_5}
+C {lab_pin.sym} 3130 120 0 0 {name=lRF2Eb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 200 0 0 {name=RF2F
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 170 0 0 {name=lRF2Ft lab=RF2_5}
+C {lab_pin.sym} 3150 230 0 0 {name=lRF2Fm lab=RF2_6}
+C {lab_pin.sym} 3130 200 0 0 {name=lRF2Fb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 280 0 0 {name=RF2G
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 250 0 0 {name=lRF2Gt lab=RF2_6}
+C {lab_pin.sym} 3150 310 0 0 {name=lRF2Gm lab=RF2_7}
+C {lab_pin.sym} 3130 280 0 0 {name=lRF2Gb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 360 0 0 {name=RF2H
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 330 0 0 {name=lRF2Ht lab=RF2_7}
+C {lab_pin.sym} 3150 390 0 0 {name=lRF2Hm lab=RF2_8}
+C {lab_pin.sym} 3130 360 0 0 {name=lRF2Hb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 440 0 0 {name=RF2I
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 410 0 0 {name=lRF2It lab=RF2_8}
+C {lab_pin.sym} 3150 470 0 0 {name=lRF2Im lab=RF2_9}
+C {lab_pin.sym} 3130 440 0 0 {name=lRF2Ib lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3150 520 0 0 {name=RF2J
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3150 490 0 0 {name=lRF2Jt lab=RF2_9}
+C {lab_pin.sym} 3150 550 0 0 {name=lRF2Jm lab=RFB}
+C {lab_pin.sym} 3130 520 0 0 {name=lRF2Jb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -200 0 0 {name=RF3A
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 -230 0 0 {name=lRF3At lab=RFB}
+C {lab_pin.sym} 3300 -170 0 0 {name=lRF3Am lab=RF3_1}
+C {lab_pin.sym} 3280 -200 0 0 {name=lRF3Ab lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -120 0 0 {name=RF3B
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 -150 0 0 {name=lRF3Bt lab=RF3_1}
+C {lab_pin.sym} 3300 -90 0 0 {name=lRF3Bm lab=RF3_2}
+C {lab_pin.sym} 3280 -120 0 0 {name=lRF3Bb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -40 0 0 {name=RF3C
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 -70 0 0 {name=lRF3Ct lab=RF3_2}
+C {lab_pin.sym} 3300 -10 0 0 {name=lRF3Cm lab=RF3_3}
+C {lab_pin.sym} 3280 -40 0 0 {name=lRF3Cb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 40 0 0 {name=RF3D
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 10 0 0 {name=lRF3Dt lab=RF3_3}
+C {lab_pin.sym} 3300 70 0 0 {name=lRF3Dm lab=RF3_4}
+C {lab_pin.sym} 3280 40 0 0 {name=lRF3Db lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 120 0 0 {name=RF3E
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 90 0 0 {name=lRF3Et lab=RF3_4}
+C {lab_pin.sym} 3300 150 0 0 {name=lRF3Em lab=RF3_5}
+C {lab_pin.sym} 3280 120 0 0 {name=lRF3Eb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 200 0 0 {name=RF3F
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 170 0 0 {name=lRF3Ft lab=RF3_5}
+C {lab_pin.sym} 3300 230 0 0 {name=lRF3Fm lab=RF3_6}
+C {lab_pin.sym} 3280 200 0 0 {name=lRF3Fb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 280 0 0 {name=RF3G
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 250 0 0 {name=lRF3Gt lab=RF3_6}
+C {lab_pin.sym} 3300 310 0 0 {name=lRF3Gm lab=RF3_7}
+C {lab_pin.sym} 3280 280 0 0 {name=lRF3Gb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 360 0 0 {name=RF3H
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 330 0 0 {name=lRF3Ht lab=RF3_7}
+C {lab_pin.sym} 3300 390 0 0 {name=lRF3Hm lab=RF3_8}
+C {lab_pin.sym} 3280 360 0 0 {name=lRF3Hb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 440 0 0 {name=RF3I
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 410 0 0 {name=lRF3It lab=RF3_8}
+C {lab_pin.sym} 3300 470 0 0 {name=lRF3Im lab=RF3_9}
+C {lab_pin.sym} 3280 440 0 0 {name=lRF3Ib lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 520 0 0 {name=RF3J
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3300 490 0 0 {name=lRF3Jt lab=RF3_9}
+C {lab_pin.sym} 3300 550 0 0 {name=lRF3Jm lab=RFC}
+C {lab_pin.sym} 3280 520 0 0 {name=lRF3Jb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 -200 0 0 {name=RF4A
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 -230 0 0 {name=lRF4At lab=RFC}
+C {lab_pin.sym} 3450 -170 0 0 {name=lRF4Am lab=RF4_1}
+C {lab_pin.sym} 3430 -200 0 0 {name=lRF4Ab lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 -120 0 0 {name=RF4B
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 -150 0 0 {name=lRF4Bt lab=RF4_1}
+C {lab_pin.sym} 3450 -90 0 0 {name=lRF4Bm lab=RF4_2}
+C {lab_pin.sym} 3430 -120 0 0 {name=lRF4Bb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 -40 0 0 {name=RF4C
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 -70 0 0 {name=lRF4Ct lab=RF4_2}
+C {lab_pin.sym} 3450 -10 0 0 {name=lRF4Cm lab=RF4_3}
+C {lab_pin.sym} 3430 -40 0 0 {name=lRF4Cb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 40 0 0 {name=RF4D
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 10 0 0 {name=lRF4Dt lab=RF4_3}
+C {lab_pin.sym} 3450 70 0 0 {name=lRF4Dm lab=RF4_4}
+C {lab_pin.sym} 3430 40 0 0 {name=lRF4Db lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 120 0 0 {name=RF4E
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 90 0 0 {name=lRF4Et lab=RF4_4}
+C {lab_pin.sym} 3450 150 0 0 {name=lRF4Em lab=RF4_5}
+C {lab_pin.sym} 3430 120 0 0 {name=lRF4Eb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 200 0 0 {name=RF4F
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 170 0 0 {name=lRF4Ft lab=RF4_5}
+C {lab_pin.sym} 3450 230 0 0 {name=lRF4Fm lab=RF4_6}
+C {lab_pin.sym} 3430 200 0 0 {name=lRF4Fb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 280 0 0 {name=RF4G
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 250 0 0 {name=lRF4Gt lab=RF4_6}
+C {lab_pin.sym} 3450 310 0 0 {name=lRF4Gm lab=RF4_7}
+C {lab_pin.sym} 3430 280 0 0 {name=lRF4Gb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 360 0 0 {name=RF4H
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 330 0 0 {name=lRF4Ht lab=RF4_7}
+C {lab_pin.sym} 3450 390 0 0 {name=lRF4Hm lab=RF4_8}
+C {lab_pin.sym} 3430 360 0 0 {name=lRF4Hb lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 440 0 0 {name=RF4I
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 410 0 0 {name=lRF4It lab=RF4_8}
+C {lab_pin.sym} 3450 470 0 0 {name=lRF4Im lab=RF4_9}
+C {lab_pin.sym} 3430 440 0 0 {name=lRF4Ib lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3450 520 0 0 {name=RF4J
+L=21.94
+model=res_high_po_0p35
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 3450 490 0 0 {name=lRF4Jt lab=RF4_9}
+C {lab_pin.sym} 3450 550 0 0 {name=lRF4Jm lab=PGATE}
+C {lab_pin.sym} 3430 520 0 0 {name=lRF4Jb lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -200 0 0 {name=MCB
 W=250
 L=10
-nf=30
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -714,16 +1018,3 @@ C {lab_pin.sym} 4080 -200 0 0 {name=lMC5g lab=EN}
 C {lab_pin.sym} 4120 -170 0 1 {name=lMC5d lab=PGATE}
 C {lab_pin.sym} 4120 -230 0 1 {name=lMC5s lab=VDD}
 C {lab_pin.sym} 4120 -200 0 1 {name=lMC5b lab=VDD}
-T {Estimated wire loads of the filter} 3000 -20 0 0 0.25 0.25 {}
-C {capa.sym} 3000 60 0 0 {name=C8 value=5f m=1}
-C {lab_pin.sym} 3000 30 0 0 {name=lC8t lab=SHORT}
-C {lab_pin.sym} 3000 90 0 0 {name=lC8b lab=VSS}
-C {capa.sym} 3150 60 0 0 {name=C9 value=1f m=1}
-C {lab_pin.sym} 3150 30 0 0 {name=lC9t lab=GX}
-C {lab_pin.sym} 3150 90 0 0 {name=lC9b lab=VSS}
-C {capa.sym} 3300 60 0 0 {name=C10 value=20f m=1}
-C {lab_pin.sym} 3300 30 0 0 {name=lC10t lab=PGATE}
-C {lab_pin.sym} 3300 90 0 0 {name=lC10b lab=VDD}
-C {capa.sym} 3450 60 0 0 {name=C11 value=5f m=1}
-C {lab_pin.sym} 3450 30 0 0 {name=lC11t lab=PGATE}
-C {lab_pin.sym} 3450 90 0 0 {name=lC11b lab=VSS}
