@@ -81,11 +81,11 @@ set mims {
 # ----------------------------------------------------------------------------
 # Rows from the top: small PMOS with the hold's MIM, small NMOS, MNB with
 # one half of MCB and MPB, then the other half of MCB and the filter's
-# resistors. Every gate is contacted on top
-# and leaves upward in metal1, every source, drain, head and ring leaves
-# downward. Each channel between rows holds one metal2 track a net for
-# the row above and, below those, one a net for the row below, so that
-# no two stubs meet. Metal3 columns join a net's tracks.
+# resistors. Every gate is contacted on top and leaves upward in metal1,
+# and every source, drain, head and ring leaves downward. Each channel
+# between rows holds one metal2 track a net for the row above and, below
+# those, one a net for the row below, so that no two stubs meet. Metal3
+# columns join a net's tracks.
 
 set rows {
     {MI1 MC1 MC5 MH1 MH3 MH5 MG1 MG2 MR2 MR3 MR5 MR8 MR10 XCH}
@@ -328,9 +328,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach run $runs {
         lassign $run first last
         if {$first eq $last} continue
-        set top 0.0
-        set bottom 0.0
-        set top [expr {$row_bottom($r)}]
+        set top $row_bottom($r)
         foreach name [lindex $rows $r] {
             if {$info($name,well)} {set top [expr {max($top, $info($name,cy) + $info($name,hy))}]}
         }
