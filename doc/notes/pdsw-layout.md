@@ -87,7 +87,7 @@ tracks and column are not drawn over VDD as the schematic's note on the filter a
 ## 5 Results
 
 The block's own row was judged by `signoff run signoff/cicro_pdsw.toml -j 2`, which ended
-SIGNOFF PASS in 6 s with no DRC error in either deck and the LVS match. Its figure and the
+SIGNOFF PASS in 7 s with no DRC error in either deck and the LVS match. Its figure and the
 bench at the other corners (`signoff sim signoff/cicro_pdsw.toml pdsw_leakage`, extracted) are
 listed below.
 
@@ -103,14 +103,20 @@ The same bench on the schematic gives 0.0100 uA at ff_hot. The clamped nodes tak
 
 The buffer's benches were run at tt with the switches extracted (`signoff sim
 signoff/cicro.toml BENCH --corner tt`) and with the switches on their new schematic and the
-OTA still extracted (the same configuration without the switches' layout entry). The
-figures are listed below.
+OTA still extracted (the same configuration without the switches' layout entry). The wake
+runs were limited to trim code 0 (`--at code=0`). The figures are listed below.
 
 | Bench, figure | Switches extracted | Switches on schematic |
 |---|---|---|
 | noise, output noise at 100 kHz (nV/rtHz) | 30.01 | 30.01 |
 | psrr, supply rejection at 100 kHz (dB) | 60.80 | 59.63 |
 | psrr_wide, least rejection 10 Hz to 10 MHz (dB) | 33.38 at 6.7 MHz | 34.74 at 6.3 MHz |
+| wake, code 0, wake-up time (us) | 0.935 | 0.931 |
+| wake, code 0, output error at READY (mV) | 0.0012 | 0.0017 |
+| wake, code 0, overshoot (mV) | 0.021 | 0.021 |
+| wake, code 0, run time (min) | 6.2 | 5.8 |
+| powerdown, core's power-down current, code 0 (nA) | 0.684 | 0.659 |
+| powerdown, whole macro's power-down current, code 0 (nA) | 1.497 | 1.472 |
 
 The least supply rejection falls by 1.4 dB with the drawn switches and still meets its row of
 26 dB.
