@@ -439,28 +439,6 @@ spiceprefix=X
 C {lab_pin.sym} 0 270 0 0 {name=l88 lab=IDLE}
 C {lab_pin.sym} 0 330 0 0 {name=l89 lab=VDD}
 
-T {Estimated wire loads, not drawn devices} 300 220 0 0 0.25 0.25 {}
-C {capa.sym} 300 300 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l90 lab=PBIAS}
-C {lab_pin.sym} 300 330 0 0 {name=l91 lab=VSS}
-C {capa.sym} 500 300 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 500 270 0 0 {name=l92 lab=NBIAS}
-C {lab_pin.sym} 500 330 0 0 {name=l93 lab=VSS}
-C {capa.sym} 700 300 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 700 270 0 0 {name=l94 lab=RTOP}
-C {lab_pin.sym} 700 330 0 0 {name=l95 lab=VSS}
-C {capa.sym} 900 300 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 900 270 0 0 {name=l96 lab=IDLE}
-C {lab_pin.sym} 900 330 0 0 {name=l97 lab=VSS}
-C {capa.sym} 1100 300 0 0 {name=CW5 value=3f m=1}
-C {lab_pin.sym} 1100 270 0 0 {name=l98 lab=STARTB}
-C {lab_pin.sym} 1100 330 0 0 {name=l99 lab=VSS}
-C {capa.sym} 1300 300 0 0 {name=CW6 value=5f m=1}
-C {lab_pin.sym} 1300 270 0 0 {name=l100 lab=START}
-C {lab_pin.sym} 1300 330 0 0 {name=l101 lab=VSS}
-C {capa.sym} 1500 300 0 0 {name=CW7 value=1f m=1}
-C {lab_pin.sym} 1500 270 0 0 {name=l102 lab=NAND_MID}
-C {lab_pin.sym} 1500 330 0 0 {name=l103 lab=VSS}
 
 T {PBIAS output branch. MPO is regular Vt, because lvt M5 and M7 leaked
 2.75 uA at ff, 125 C in power-down. MNO is 1.25 units of MN1, so MPO carries 12.5 uA.
@@ -504,6 +482,3 @@ C {lab_pin.sym} 1980 -650 0 0 {name=l201g lab=NBIAS}
 C {lab_pin.sym} 2020 -680 0 1 {name=l201d lab=PBIAS}
 C {lab_pin.sym} 2020 -620 0 1 {name=l201s lab=VSS}
 C {lab_pin.sym} 2020 -650 0 1 {name=l201b lab=VSS}
-C {capa.sym} 1700 300 0 0 {name=CW8 value=10f m=1}
-C {lab_pin.sym} 1700 270 0 0 {name=l104 lab=PREF}
-C {lab_pin.sym} 1700 330 0 0 {name=l105 lab=VSS}
