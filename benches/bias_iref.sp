@@ -18,8 +18,9 @@ xdut     VDD VSS EN PBIAS NBIAS cicro_bias
 * ----------------------------------------------------------------------------
 * Gate loads of the buffer
 * ----------------------------------------------------------------------------
-* PBIAS carries M5, M7 and the bypass PMOS in the switches (about 300 um2
-* of gate), NBIAS the 480 um2 NMOS of the switches in weak inversion.
+* PBIAS carries the switches' 36 um2 PMOS, and M5 and M7 (265 um2) while
+* the filter is bypassed. NBIAS carries the switches' 480 um2 NMOS, in weak
+* inversion at about a quarter of its oxide capacitance.
 cpbias   PBIAS VDD 3p
 cnbias   NBIAS VSS 1p
 

@@ -11,7 +11,7 @@
 # Finger widths are the schematic's W over its nf. Every matched device keeps
 # the schematic's finger count.
 
-#       name   device                        w      l      nf   net order (fingers' columns, gate)
+#       name   device                        w      l      nf
 set devices {
         unit   sky130_fd_pr__nfet_01v8       12.0   1.0    8
         mpa    sky130_fd_pr__pfet_01v8_lvt   7.0    1.0    1
@@ -514,7 +514,7 @@ set x_last_column $x_col(EN)
 
 set r1_left [expr {$x_last_column + 1.5}]
 set r1_cx   [expr {$r1_left + 1.27}]
-lassign [place r1 $dev(r1) $r1_cx 0.0 w $w_(r1) l $l_(r1)] r1_width r1_height
+place r1 $dev(r1) $r1_cx 0.0 w $w_(r1) l $l_(r1)
 set r1_head [expr {$l_(r1) / 2.0 + 0.9975}]
 bus r1 RTOP $r1_head right
 bus r1 VSS  [expr {-$r1_head}] right
