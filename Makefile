@@ -11,6 +11,9 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := cicro_bias cicro_ota cicro_divider cicro_trim cicro_pdsw cicro_uvlo
 NETLISTS  := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
+# each drawn block's own sign-off configuration
+BLOCK_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/cicro_*.toml)))
+
 .PHONY: all build netlists layout layout-png seq seq-bench flow fits sizing powerup-slow crossings model-sweeps datasheet-tables datasheet-plots test pending clean
 
 # ----------------------------------------------------------------------------
@@ -141,12 +144,13 @@ model-sweeps: build
 # From the values of a whole `signoff run` of both configurations, for
 # example make datasheet-tables REVISION=$$(git rev-parse --short HEAD)
 
-DATASHEET_VALUES := $(BUILD)/signoff/cicro/spec/values.csv $(BUILD)/signoff/cicro_ota/spec/values.csv
-DATASHEET_REPORT := $(BUILD)/signoff/cicro_ota/report.json
+BLOCK_NAMES      := $(patsubst signoff/%.toml,%,$(BLOCK_CONFIGS))
+DATASHEET_VALUES := $(BUILD)/signoff/cicro/spec/values.csv $(BLOCK_NAMES:%=$(BUILD)/signoff/%/spec/values.csv)
+DATASHEET_REPORT := $(BLOCK_NAMES:%=--report $(BUILD)/signoff/%/report.json)
 
 datasheet-tables:
 	@test -n "$(REVISION)" || { echo "give the revision of the sign-off run: make datasheet-tables REVISION=..."; exit 1; }
-	$(PYTHON) tools/datasheet_tables.py $(DATASHEET_VALUES) --revision $(REVISION) --report $(DATASHEET_REPORT) \
+	$(PYTHON) tools/datasheet_tables.py $(DATASHEET_VALUES) --revision $(REVISION) $(DATASHEET_REPORT) \
 	    --readme README.md
 
 # The curves, each from its own run of this revision (about 15 minutes)
@@ -175,8 +179,6 @@ datasheet-plots: build
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 # Each drawn block's own configuration first, then the buffer's.
-
-BLOCK_CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/cicro_*.toml)))
 
 test: build
 	$(PYTHON) -m pytest -q tests

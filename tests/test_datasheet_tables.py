@@ -16,16 +16,17 @@ import datasheet_tables  # noqa: E402
 
 VALUES = CASES / "datasheet_values.csv"
 REPORT = CASES / "datasheet_report.json"
+BLOCK_REPORT = CASES / "datasheet_report_blocks.json"
 PENDING = CASES / "datasheet_pending"
 
 
-def generate(tmp_path, values=VALUES, report=REPORT, revision="a74a465"):
+def generate(tmp_path, values=VALUES, report=(REPORT, BLOCK_REPORT), revision="a74a465"):
     datasheet = tmp_path / "datasheet.md"
     shutil.copy(CASES / "datasheet_template.md", datasheet)
     arguments = [str(v) for v in (values if isinstance(values, list) else [values])]
     arguments += ["--revision", revision, "--pending", str(PENDING), "--datasheet", str(datasheet)]
-    if report:
-        arguments += ["--report", str(report)]
+    for path in ([] if report is None else [report] if isinstance(report, Path) else report):
+        arguments += ["--report", str(path)]
     return datasheet_tables.main(arguments), datasheet
 
 
@@ -51,7 +52,7 @@ def test_known_electrical_rows(tmp_path):
     table = rows(datasheet, "electrical")
 
     noise = table["Output noise density at 100 kHz"][0]
-    assert noise[1:8] == ["all corners", "28.0", "30.0", "40.0", "nV/rtHz", "at most 45", "extracted OTA"]
+    assert noise[1:8] == ["all corners", "28.0", "30.0", "40.0", "nV/rtHz", "at most 45", "extracted blocks"]
 
     margin = table["Phase margin, 10 pF with 50 kOhm"][0]
     assert margin[1:5] == ["tt and ff_hot", "82.0", "84.0", "84.0"]
@@ -66,6 +67,31 @@ def test_known_electrical_rows(tmp_path):
     assert table["Sequencer routing violations"][0][4] == "0"
     assert table["OTA area"][0][3] == "20605"
     assert table["OTA input noise at 100 kHz, OTA alone"][0][7] == "extracted layout"
+
+
+def test_drawn_block_rows_and_areas(tmp_path):
+    status, datasheet = generate(tmp_path)
+    assert status == 0
+    table = rows(datasheet, "electrical")
+    reference = table["Reference current, reference alone"][0]
+    assert reference[1:8] == ["all corners, after a 100 us ramp", "6.84", "9.68", "14.2", "uA", "6 to 18",
+                              "extracted layout"]
+    ratio = table["Divider ratio error, mean and 3 sigma, divider alone"][0]
+    assert ratio[1:7] == ["tt and ss_cold, 30 seeds", "-0.177", "0.005", "0.186", "%", "-0.6 to 0.6"]
+    assert table["Switches' current in power-down, switches alone"][0][1:5] == ["ff_hot", "", "", "0.010"]
+    assert table["Monitor rising trip, mean and 3 sigma, monitor alone"][0][2:5] == ["1.40", "1.45", "1.49"]
+    assert [table[name][0][3] for name in ("Reference area", "Divider area", "Trim area", "Switches area",
+                                           "Monitor area")] == ["7158", "2281", "13517", "11681", "9259"]
+    assert "block areas from the reports" in datasheet.read_text()
+
+
+def test_source_names_the_extracted_blocks():
+    line = datasheet_tables.Line("Noise", "output_noise", "")
+    every = set(datasheet_tables.ANALOG)
+    assert datasheet_tables.source_text(line, {"schematic"}, every) == "extracted blocks"
+    assert datasheet_tables.source_text(line, {"schematic"}, {"cicro_ota", "cicro_uvlo"}) == "extracted ota, uvlo"
+    assert datasheet_tables.source_text(line, {"schematic"}, set()) == "schematic"
+    assert datasheet_tables.source_text(line, {"layout"}, set()) == "extracted layout"
 
 
 def test_open_and_model_rows(tmp_path):
@@ -100,7 +126,7 @@ def test_trim_rows(tmp_path):
     table = rows(datasheet, "electrical")
     trimmed = table["Output error after trim, mean and 3 sigma"][0]
     assert trimmed[1:8] == ["all corners, 30 seeds, code searched", "-0.300", "-0.010", "0.290",
-                            "mV", "-1 to 1", "extracted OTA"]
+                            "mV", "-1 to 1", "extracted blocks"]
     ends = table["Output noise density at 100 kHz, trim at its ends"][0]
     assert ends[1:5] == ["all corners, codes -64 and +63", "28.4", "", "37.7"]
     assert table["Power-down current, trim at its ends"][0][2:5] == ["0.203", "", "0.204"]
@@ -165,6 +191,11 @@ def test_missing_report_figure_fails(tmp_path):
     report.write_text('{"figures": {}}')
     assert generate(tmp_path, report=report)[0] == 1
     assert generate(tmp_path, report=None)[0] == 1
+    assert generate(tmp_path, report=REPORT)[0] == 1
+
+
+def test_figure_in_two_reports_fails(tmp_path):
+    assert generate(tmp_path, report=[REPORT, BLOCK_REPORT, BLOCK_REPORT])[0] == 1
 
 
 def test_bad_revision_and_markers_fail(tmp_path):
@@ -173,7 +204,8 @@ def test_bad_revision_and_markers_fail(tmp_path):
     assert status == 0
     datasheet.write_text(datasheet.read_text().replace("<!-- datasheet_tables corners end -->", ""))
     assert datasheet_tables.main([str(VALUES), "--revision", "a74a465", "--report", str(REPORT),
-                                  "--pending", str(PENDING), "--datasheet", str(datasheet)]) == 1
+                                  "--report", str(BLOCK_REPORT), "--pending", str(PENDING),
+                                  "--datasheet", str(datasheet)]) == 1
 
 
 def test_readme_gets_the_summary_table(tmp_path):
@@ -182,8 +214,8 @@ def test_readme_gets_the_summary_table(tmp_path):
                       "<!-- datasheet_tables electrical end -->\n\nTail\n")
     datasheet = tmp_path / "datasheet.md"
     shutil.copy(CASES / "datasheet_template.md", datasheet)
-    common = [str(VALUES), "--revision", "a74a465", "--report", str(REPORT), "--pending", str(PENDING),
-              "--datasheet", str(datasheet)]
+    common = [str(VALUES), "--revision", "a74a465", "--report", str(REPORT), "--report", str(BLOCK_REPORT),
+              "--pending", str(PENDING), "--datasheet", str(datasheet)]
     assert datasheet_tables.main(common + ["--readme", str(readme)]) == 0
     assert rows(readme, "electrical") == rows(datasheet, "electrical")
     assert readme.read_text().endswith("Tail\n")

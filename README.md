@@ -35,10 +35,10 @@ READY <--| (logic) |  FAST | pdsw |   | lvt PMOS pair,+---|--+-----------+----> 
 |---|---|---|
 | `cicro_bias` | weak-inversion beta multiplier on res_high_po with start-up, PBIAS from a regular-Vt branch | VDD VSS EN PBIAS NBIAS |
 | `cicro_ota` | PMOS lvt input pair in an RC-filtered well, two-stage Miller OTA with res_high_po Rc and cap_mim_m3_1 Cc | VDD VSS INP INN OUT PBIAS N1 CS |
-| `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units with end dummies | TOP MID BOT |
+| `cicro_divider` | two 5 kOhm arms of 1.25 kOhm res_high_po units, drawn interleaved in one array with end dummies | TOP MID BOT |
 | `cicro_trim` | output trim, an R-2R ladder of 108 kOhm res_high_po units from the output into the tap, typed out by `xschem/cicro_trim.py` | VDD VSS TOP MID TRIM0 to TRIM6 |
 | `cicro_pdsw` | power-down clamps, output pull-down, output hold until FAST, power-on reset, PBIAS filter onto PGATE with its bypass | VDD VSS EN FAST GOOD PBIAS PGATE NBIAS N1 OUT RST |
-| `cicro_uvlo` | supply and reference monitor, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
+| `cicro_uvlo` | supply and reference monitor on a string of 28 equal res_high_po units, GOOD high above about 1.44 V of supply with VREF above 0.18 VDD | VDD VSS EN PBIAS VREF GOOD |
 | `cicro_seq` | wake-up sequencer, ten flops, clock stopped in power-down and while READY is high | CLK PD RST GOOD EN FAST READY VDD VSS |
 | `cicro_core` | bias, OTA, divider, trim, switches and monitor | VDD VSS VREF VOUT EN FAST RST GOOD TRIM0 to TRIM6 |
 | `cicro` | the macro | VDD VSS VREF VOUT PD CLK READY TRIM0 to TRIM6 |
@@ -63,6 +63,14 @@ TRIM0, from the chip's fuses. `cicro_trim` is an R-2R ladder whose legs switch b
 output and VSS and whose output node is the divider's tap, so it injects a current
 proportional to the output and the code, and the unblown fuses (code 0) inject none. Each code
 moves the output by about 0.34 mV.
+
+Every analog leaf is drawn by a short Magic script under `layout/` from the kit's device
+generators, and every bench of the buffer simulates the six leaves as extracted (capacitance
+only). The divider's arms interleave in one array with a dummy at each end, the reference's
+unit NMOS sits at the centre of its eight-unit partner, and the monitor's string is one array
+of equal units. Each drawn block has a configuration of its own, `signoff/cicro_BLOCK.toml`,
+with zero DRC errors, an LVS match and one row on the block alone (the divider's configuration
+also checks the trim ladder).
 
 READY is driven by the sequencer and qualified there by GOOD from `cicro_uvlo`. One comparator
 holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, falling back
@@ -151,15 +159,15 @@ is run by `make test`.
 | Command | What it does |
 |---|---|
 | `make` | builds the netlists and runs the `wake` bench at tt |
-| `make test` | pytest, then `signoff run` on `signoff/cicro_ota.toml` and `signoff/cicro.toml`, then prints `signoff/pending` |
+| `make test` | pytest, then `signoff run` on each drawn block's configuration and on `signoff/cicro.toml`, then prints `signoff/pending` |
 | `make netlists` | netlists the xschem leaves into `build/netlist/` |
 | `make seq` | runs the sequencer through the stock flow and writes the routed block's SPICE netlist |
-| `make layout`, `make layout-png` | draws the OTA in batch Magic into `build/layout/`, and its picture in `doc/` |
+| `make layout`, `make layout-png` | draws every analog leaf in batch Magic into `build/layout/`, and one picture of them side by side in `doc/`, named by the revision that drew it |
 | `make seq-bench`, `make flow` | the sequencer's Icarus benches and its stock OpenROAD flow |
 | `make fits`, `make sizing` | refits the devices and reruns the OTA sizing |
 | `make powerup-slow` | the 100 us supply ramp from 0 V of the whole macro at all four corners (CI runs a shorter slow ramp at ss_cold) |
 | `make crossings` | the buffer's rows at the crossings of process, passives, supply and temperature, outside CI |
-| `make datasheet-tables REVISION=...` | rewrites the datasheet's tables from the values of the last `signoff run` of both configurations |
+| `make datasheet-tables REVISION=...` | rewrites the datasheet's tables from the values of the last `signoff run` of every configuration |
 | `make model-sweeps` | the model at every corner: noise spectrum, output error over mismatch and phase margin over RC load, with the plots in `doc/plots/` |
 | `make datasheet-plots` | reruns the datasheet's curves on this revision and redraws them in `doc/plots/` |
 
@@ -174,7 +182,7 @@ pytest and matplotlib, which `.ci/run` installs.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics |
-| `layout/` | Magic script of the OTA layout |
+| `layout/` | Magic scripts of the six drawn analog leaves |
 | `spice/` | `cicro_core` and `cicro` |
 | `rtl/`, `syn/`, `flow/` | sequencer RTL, its Yosys mapping script, its stock-flow script |
 | `benches/` | ngspice decks of every row, with `benches/post/measure.py` for phase margin and settling |

@@ -137,11 +137,11 @@ transistor process with the same corner of the resistors and capacitors.
 The table below gives the least, typical (tt) and greatest figure of each sign-off row over the
 corners at which the row is run, with the limit of the specification. Rows judged on mean and
 3 sigma over 30 mismatch seeds give the worst mean less 3 sigma as Min, the mean at tt as Typ
-and the worst mean plus 3 sigma as Max. The source "extracted OTA" means that the OTA is
-simulated from its extracted layout (capacitance only) and every other analog block on
-schematic transistors with junction areas and estimated wire loads. The benches of the macro
-simulate the sequencer as its routed sky130_fd_sc_hd netlist. "Extracted layout" is the OTA
-alone, and "model" marks the Python model of errors and noise. A row marked open stands in the
+and the worst mean plus 3 sigma as Max. The source "extracted blocks" means that every analog
+block (OTA, reference, divider, trim, switches and monitor) is simulated from its extracted
+layout (capacitance only). The benches of the macro simulate the sequencer as its routed
+sky130_fd_sc_hd netlist. "Extracted layout" is one drawn block alone on its own bench, and
+"model" marks the Python model of errors and noise. A row marked open stands in the
 project's list of open items (section 8), and a stretch row gates nothing.
 
 <!-- datasheet_tables electrical begin -->
@@ -576,17 +576,29 @@ to move, and the excursion scales with the slope.
 
 ## 7 Layout
 
-The OTA is the one drawn block. Its layout, drawn by a Magic script from the kit's device
-generators, is shown below. It has a common-centroid input pair with dummies in a well of its
-own, the mirror in A B B A order, a MIM array of nine units for Cc, and the well's filter (a
-two-leg res_high_po and an NMOS capacitor) above the tail row. It passes DRC and LVS in `signoff
-run signoff/cicro_ota.toml`, and the same run gives an area of 23873 um2 (revision 3afd591,
-whose OTA is that of revision b23a2b2). The other analog blocks and the macro are not drawn yet,
-and the sequencer's routed block comes from the stock flow. The PGATE filter in `cicro_pdsw`
-must be drawn with its resistors in an n-well on VDD and PGATE routed over VDD, so that the
-gate line keeps its capacitance to VDD and little to VSS.
+Every analog block is drawn by a short Magic script from the kit's device generators, and every
+bench of the buffer simulates all six as extracted (capacitance only). Each block has a sign-off
+configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match and one row on the block alone. The areas below are the LVS check's figures
+of `signoff run` on each block's configuration on revision bc83058.
 
-![OTA layout](cicro_ota_layout.png)
+| Block | Area (um2) | Arrangement |
+|---|---|---|
+| `cicro_ota` | 23873 | common-centroid input pair with dummies in a well of its own, mirror in A B B A order, nine MIM units for Cc, the well's filter above the tail row |
+| `cicro_bias` | 7158 | the unit NMOS at the centre of a 3 by 3 array with its eight-unit partner and dummies, PMOS mirror with end dummies, R1 as one unit, start-up and its MIM |
+| `cicro_divider` | 2281 | ten 5.73 um units in one array, arms interleaved as D F G G F F G G F D |
+| `cicro_trim` | 13517 | 22 snakes of 0.69 um in ladder order with end dummies, each leg switch under its leg |
+| `cicro_pdsw` | 11681 | clamps, output hold and its MIM, PGATE filter bars in an n-well on VDD with the PMOS capacitor, power-on reset |
+| `cicro_uvlo` | 9259 | both comparators with A B B A pairs and mirrors, the string as 28 equal units of 1.41 um in one array |
+| Sum | 67769 | |
+
+The figure below shows the blocks in the order of the table, drawn by `make layout-png`. The
+macro is not assembled yet, and the sequencer's routed block comes from the stock flow. The
+PGATE filter's resistors sit in an n-well on VDD, but PGATE itself is routed in metal2 beside
+other nets rather than over VDD, and keeps 20 fF to VSS against 85 fF to VDD in the
+extraction of the switches.
+
+![Drawn blocks](cicro_layout_LAYOUT_REV.png)
 
 ## 8 Misses and open items
 
