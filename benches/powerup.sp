@@ -38,7 +38,9 @@ cready      READY VSS 10f
 set num_threads=1
 
 save v(vout) v(ready) v(vdd) v(xdut.rst)
-tran 0.5n 12u
+* READY rises by 6.9 us at every corner, and the output creeps by at most
+* 6 uV a microsecond after it, so a record of 9.5 us gives its final value.
+tran 0.5n 9.5u
 wrdata powerup.txt v(vout) v(ready) v(xdut.rst) v(vdd)
 .endc
 .end

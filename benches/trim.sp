@@ -2,11 +2,12 @@
 * ============================================================================
 * trim.sp   Trim search, code steps and drift of a trimmed part
 * ============================================================================
-* One mismatch sample a run. A DC sweep walks the 128 codes in signed order,
-* so the search is exhaustive and the steps between adjacent codes come
-* from the same sweep.
+* One mismatch sample a run. With sweep=1 a DC sweep walks the 128 codes in
+* signed order, so the search is exhaustive and the steps between adjacent
+* codes come from the same sweep. With sweep=0 the code is found by
+* bisection, as a tester trims a part, in nine operating points.
 
-.param drift=0
+.param drift=0 sweep=1
 
 vdd      VDD 0 {vdd}
 vss      VSS 0 0
@@ -42,6 +43,8 @@ rfuse6   FUSE6 TRIM6 1k
 * temperatures and supplies with its process and seed
 vdrift   DRIFT 0 {drift}
 rdrift   DRIFT 0 1meg
+vsweep   SWEEP 0 {sweep}
+rsweep   SWEEP 0 1meg
 
 .include ../spice/cicro_core.spice
 
@@ -56,36 +59,102 @@ if v(drift) > 0.5
   option temp = 27
   alter vdd dc = 1.8
 end
-dc vcode 0 127 1
+if v(sweep) > 0.5
+  dc vcode 0 127 1
 
-* search
-let vout_mv = 1e3*(v(vout) - 1.0)
-let best = 0
-let index = 1
-while index < 128
-  if abs(vout_mv[index]) < abs(vout_mv[best])
-    let best = index
+  * search
+  let vout_mv = 1e3*(v(vout) - 1.0)
+  let best = 0
+  let index = 1
+  while index < 128
+    if abs(vout_mv[index]) < abs(vout_mv[best])
+      let best = index
+    end
+    let index = index + 1
   end
-  let index = index + 1
-end
-let trim_code = best - 64
-let trimmed_err_mv = vout_mv[best]
-let untrimmed_err_mv = vout_mv[64]
+  let trim_code = best - 64
+  let trimmed_err_mv = vout_mv[best]
+  let untrimmed_err_mv = vout_mv[64]
 
-* steps between adjacent codes
-let steps_mv = vout_mv[1,127] - vout_mv[0,126]
-let trim_step_max_mv = maximum(steps_mv)
-let trim_step_min_mv = minimum(steps_mv)
-let trim_range_low_mv = vout_mv[0] - vout_mv[64]
-let trim_range_high_mv = vout_mv[127] - vout_mv[64]
-let trim_range_mv = trim_range_high_mv
-if -trim_range_low_mv < trim_range_mv
-  let trim_range_mv = -trim_range_low_mv
+  * steps between adjacent codes
+  let steps_mv = vout_mv[1,127] - vout_mv[0,126]
+  let trim_step_max_mv = maximum(steps_mv)
+  let trim_step_min_mv = minimum(steps_mv)
+  let trim_range_low_mv = vout_mv[0] - vout_mv[64]
+  let trim_range_high_mv = vout_mv[127] - vout_mv[64]
+  let trim_range_mv = trim_range_high_mv
+  if -trim_range_low_mv < trim_range_mv
+    let trim_range_mv = -trim_range_low_mv
+  end
+  print trim_code untrimmed_err_mv trimmed_err_mv trim_step_max_mv trim_step_min_mv
+  print trim_range_low_mv trim_range_high_mv trim_range_mv
+  wrdata trim_sweep.txt vout_mv
+  set best_code = "$&best"
+else
+  * Vectors of the const plot outlive the operating points below, so every
+  * vector of the search is made there before the first of them.
+  setplot const
+  let low_mv = 0
+  let high_mv = 0
+  let zero_mv = 0
+  let lo = 0
+  let hi = 127
+  let lo_mv = 0
+  let hi_mv = 0
+  let gap = 0
+  let middle = 0
+  let error_mv = 0
+
+  * ends and code 0
+  alter vcode dc = 0
+  op
+  let low_mv = 1e3*(v(vout) - 1.0)
+  alter vcode dc = 127
+  op
+  let high_mv = 1e3*(v(vout) - 1.0)
+  alter vcode dc = 64
+  op
+  let zero_mv = 1e3*(v(vout) - 1.0)
+
+  * bisection for the first code at or above 1.000 V, the output rising
+  * with the code; lo stays below and hi at or above
+  let lo_mv = low_mv
+  let hi_mv = high_mv
+  let gap = hi - lo
+  while gap > 1
+    let middle = floor((lo + hi) / 2)
+    alter vcode dc = middle
+    op
+    let error_mv = 1e3*(v(vout) - 1.0)
+    if error_mv < 0
+      let lo = middle
+      let lo_mv = error_mv
+    else
+      let hi = middle
+      let hi_mv = error_mv
+    end
+    let gap = hi - lo
+  end
+
+  * the nearer of the two, or an end when 1.000 V lies outside the range
+  let best = hi
+  let trimmed_err_mv = hi_mv
+  if abs(lo_mv) < abs(hi_mv)
+    let best = lo
+    let trimmed_err_mv = lo_mv
+  end
+  let trim_code = best - 64
+  let untrimmed_err_mv = zero_mv
+  let trim_range_low_mv = low_mv - zero_mv
+  let trim_range_high_mv = high_mv - zero_mv
+  let trim_range_mv = trim_range_high_mv
+  if -trim_range_low_mv < trim_range_mv
+    let trim_range_mv = -trim_range_low_mv
+  end
+  print trim_code untrimmed_err_mv trimmed_err_mv
+  print trim_range_low_mv trim_range_high_mv trim_range_mv
+  set best_code = "$&best"
 end
-print trim_code untrimmed_err_mv trimmed_err_mv trim_step_max_mv trim_step_min_mv
-print trim_range_low_mv trim_range_high_mv trim_range_mv
-wrdata trim_sweep.txt vout_mv
-set best_code = "$&best"
 
 * the trimmed part at the corners' temperatures and supplies
 if $at_test > 0
