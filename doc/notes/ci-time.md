@@ -72,3 +72,44 @@ behind the trim's runs, and ended at 1776 s. The spec check took 1778 s and the 
 row. In the CI run of revision b60d1cc the brown-out runs started at 52 s and ended at 962 s, the
 slow ramp ended at 1014 s, the spec check took 1112 s, the faults 177 s and the whole of CI
 1371 s (22.9 min), each on an otherwise idle machine with 8 cores. No row or bench changed.
+
+## 6 Every block extracted
+
+With all six analog blocks drawn and simulated as extracted, the first whole CI run (revision
+bc83058, `.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took
+45.4 minutes of wall time and 297.5 minutes of CPU time (user 293.8, system 3.7), against the
+30 minutes and 200 CPU-minutes aimed at. The extracted core holds about 540 devices where the
+schematics held about 290, because every finger and every dummy is a device, and under the
+kit's mismatch models each sampled run pays for each instance. The run time of each bench's
+runs in the buffer's sign-off, summed over its runs (each run's wall time with eight runs at
+once), is listed below.
+
+| Bench | Runs | Summed (min) | Longest run (min) |
+|---|---|---|---|
+| trim | 124 | 63.1 | 1.4 |
+| powerup | 4 | 48.5 | 13.4 |
+| brownout | 2 | 37.6 | 18.9 |
+| wake | 6 | 36.6 | 6.6 |
+| uvlo | 60 | 30.2 | 0.7 |
+| powerup_slow | 1 | 23.2 | 23.2 |
+| supply | 3 | 14.6 | 5.3 |
+| startup | 64 | 6.0 | 0.1 |
+| dip | 36 | 4.5 | 0.2 |
+| every other bench | 155 | 6.6 | 0.9 |
+
+The planted faults added 526 s of wall time, most of it the 30 trim sweeps of the fault on the
+trim's crossed bits, which the drawn trim no longer let through to the simulation.
+
+The steps below were taken without easing any row.
+
+| Step | Before | After |
+|---|---|---|
+| The trimmed error and the range take the code by bisection (nine operating points), the step rows keep the sweep of 128 codes | 124 sweeps | 30 sweeps and 124 searches, a search about a quarter of a sweep's time |
+| The trim's crossed bits are planted in its layout script and caught by LVS in the divider's configuration | 30 sweeps | none |
+| The monitor's bench starts at 0.9 V and keeps the 100 us ramp's slope up and down, with KLU | 200 us record | 96 us at tt |
+| The wake-up record ends 1.8 us after READY | 5.5 us | 4.5 us |
+| The power-up record ends 2.6 us after the latest READY | 12 us | 9.5 us |
+
+At ss_hot the bisection found the same code as the sweep on each of 8 seeds and on the nominal
+part, and at tt the monitor's rising trip was 1.4463 V with both records. The output moved by at most 3 uV
+(wake-up) and 15 uV (power-up, ff_hot) over the cut part of each record.
