@@ -13,7 +13,7 @@
 
 #       name   device                        w      l      nf
 set devices {
-        unit   sky130_fd_pr__nfet_01v8       12.0   1.0    8
+        unit   sky130_fd_pr__nfet_01v8       48.0   1.0    2
         mpa    sky130_fd_pr__pfet_01v8_lvt   7.0    1.0    1
         mpo    sky130_fd_pr__pfet_01v8       9.09   0.99   1
         mpr    sky130_fd_pr__pfet_01v8       0.42   0.35   1
@@ -21,7 +21,7 @@ set devices {
         mgp1   sky130_fd_pr__pfet_01v8       0.42   0.35   1
         mgp2   sky130_fd_pr__pfet_01v8       0.42   0.35   1
         mip    sky130_fd_pr__pfet_01v8       0.84   0.35   1
-        mno    sky130_fd_pr__nfet_01v8       12.0   1.0    10
+        mno    sky130_fd_pr__nfet_01v8       24.0   1.0    5
         mne    sky130_fd_pr__nfet_01v8       12.0   1.0    2
         ms1    sky130_fd_pr__nfet_01v8       0.42   1.0    1
         mgn1   sky130_fd_pr__nfet_01v8       0.42   0.15   1
@@ -34,6 +34,12 @@ set devices {
 # mpe   long keeper, so that MNE wins by 3.5 or more
 # mno   1.25 units of MN1 for the PBIAS branch
 # mne   a quarter of MN1
+#
+# The extracted netlist simulates one device a finger, and the buffer's
+# mismatch runs cost time in proportion to the device count, so the wide
+# devices take few, wide fingers. Two fingers of 48 um make the nine units
+# one row about as wide as it is tall. MNO takes five fingers of 24 um,
+# which fit beside the array in its upper half.
 
 #       name   device                          w      l
 set passives {
@@ -279,99 +285,83 @@ set right_nets {RTOP VSS PBIAS IDLE STARTB START EN}
 # ----------------------------------------------------------------------------
 # Beta-multiplier NMOS array
 # ----------------------------------------------------------------------------
-# Three rows of three units with MN1 at the centre, so that MN1 and the
-# eight MN2 units share one centroid. Two-finger dummies end every row, and
-# a row of short dummies of the same finger pitch lies above and below, so
-# every unit sees the same poly and contacts on all four sides. Neighbours
-# share their rings.
+# One row of nine units with MN1 at the centre, so that MN1 and the eight
+# MN2 units share one centroid. A dummy finger of the same width ends the
+# row at each side. Neighbours share their rings.
 
 set unit_rx  [expr {$nf_(unit) * 1.29 / 2.0 + 0.57}]
-set end_rx   [expr {2 * 1.29 / 2.0 + 0.57}]
+set end_rx   [expr {1.29 / 2.0 + 0.57}]
 set unit_ry  [expr {$w_(unit) / 2.0 + 0.275 + 0.51}]
-set short_w  2.0
-set short_ry [expr {$short_w / 2.0 + 0.275 + 0.51}]
 
 set w_(end)     $w_(unit)
 set l_(end)     $l_(unit)
-set nf_(end)    2
+set nf_(end)    1
 set dev(end)    $dev(unit)
-set w_(short)   $short_w
-set l_(short)   $l_(unit)
-set nf_(short)  $nf_(unit)
-set dev(short)  $dev(unit)
-set w_(corner)  $short_w
-set l_(corner)  $l_(unit)
-set nf_(corner) 2
-set dev(corner) $dev(unit)
 
-set pattern(1) {MN2A MN2B MN2C}
-set pattern(2) {MN2D MN1  MN2E}
-set pattern(3) {MN2F MN2G MN2H}
-set row_y(1)   [expr {2.0 * $unit_ry}]
-set row_y(2)   0.0
-set row_y(3)   [expr {-2.0 * $unit_ry}]
-set dummy_y(top)    [expr {3.0 * $unit_ry + $short_ry}]
-set dummy_y(bottom) [expr {-3.0 * $unit_ry - $short_ry}]
-set array_top    [expr {$dummy_y(top) + $short_ry}]
-set array_bottom [expr {$dummy_y(bottom) - $short_ry}]
-set array_right  [expr {4.0 * $end_rx + 6.0 * $unit_rx}]
+set pattern {MN2A MN2B MN2C MN2D MN1 MN2E MN2F MN2G MN2H}
+set array_top    $unit_ry
+set array_bottom [expr {-$unit_ry}]
+set array_right  [expr {4.0 * $end_rx + 18.0 * $unit_rx}]
 
-# dummy rows
-foreach side {top bottom} {
-    set x 0.0
-    set inst 0
-    foreach kind {corner short short short corner} {
-        incr inst
-        set x [mos dummy_${side}_$inst $kind $x centre $dummy_y($side) 1]
-        tie_dummy dummy_${side}_$inst {left right}
+bus gate  NBIAS [expr {$w_(unit) / 2.0 + 0.275}]
+bus array PREF  2.4   left
+bus array NBIAS 0.8   left
+bus array RTOP  -0.8  right
+bus array VSS   -2.4  right
+
+set x [mos end_left end 0.0 centre 0.0 1]
+tie_dummy end_left left
+foreach name $pattern {
+    set inst [string tolower $name]
+    set x [mos $inst unit $x centre 0.0 1]
+    if {$name eq "MN1"} {
+        set drain NBIAS
+        set source VSS
+    } else {
+        set drain PREF
+        set source RTOP
+    }
+    for {set k 0} {$k <= $nf_(unit)} {incr k} {
+        set cx [column_x $inst $k]
+        set net [expr {$k % 2 ? $drain : $source}]
+        cut via1 $cx $bus_y(array,$net)
+        on_bus array $net $cx
+    }
+    gate_bar $inst
+    for {set j 0} {$j < $nf_(unit)} {incr j} {
+        set fx [finger_x $inst $j]
+        cut via1 $fx $bus_y(gate,NBIAS)
+        on_bus gate NBIAS $fx
     }
 }
+set x [mos end_right end $x centre 0.0 1]
+tie_dummy end_right right
 
-# active rows
-foreach row {1 2 3} {
-    set cy $row_y($row)
-    bus gate$row NBIAS [expr {$cy + $w_(unit) / 2.0 + 0.275}]
-    bus row$row PREF   [expr {$cy + 2.4}] left
-    bus row$row RTOP   [expr {$cy - 0.8}] right
-    if {$row == 2} {
-        bus row$row NBIAS [expr {$cy + 0.8}] left
-        bus row$row VSS   [expr {$cy - 2.4}] right
-    }
-
-    set x [mos end_${row}_left end 0.0 centre $cy 1]
-    tie_dummy end_${row}_left left
-    foreach name $pattern($row) {
-        set inst [string tolower $name]
-        set x [mos $inst unit $x centre $cy 1]
-        if {$name eq "MN1"} {
-            set drain NBIAS
-            set source VSS
-        } else {
-            set drain PREF
-            set source RTOP
-        }
-        for {set k 0} {$k <= $nf_(unit)} {incr k} {
-            set cx [column_x $inst $k]
-            set net [expr {$k % 2 ? $drain : $source}]
-            cut via1 $cx $bus_y(row$row,$net)
-            on_bus row$row $net $cx
-        }
-        gate_bar $inst
-        for {set j 0} {$j < $nf_(unit)} {incr j} {
-            set fx [finger_x $inst $j]
-            cut via1 $fx $bus_y(gate$row,NBIAS)
-            on_bus gate$row NBIAS $fx
-        }
-    }
-    set x [mos end_${row}_right end $x centre $cy 1]
-    tie_dummy end_${row}_right right
-}
-
-# every ring of the array to VSS along the centre row's VSS track
+# every ring of the array to VSS along its VSS track
 foreach x [list 0.0 [expr {2.0 * $end_rx}] [expr {$array_right - 2.0 * $end_rx}] $array_right] {
-    stack $x $bus_y(row2,VSS) li m2
-    on_bus row2 VSS $x
+    stack $x $bus_y(array,VSS) li m2
+    on_bus array VSS $x
 }
+
+# ----------------------------------------------------------------------------
+# MNO
+# ----------------------------------------------------------------------------
+# Beside the array, its diffusion topped with the array's, so that its gate
+# contacts sit under the array's gate bus. Sources on the even columns, and
+# the columns leave downwards to the array's VSS track and a PBIAS track.
+
+bus array PBIAS -4.0 right
+mos mno mno [expr {$array_right + 1.0}] top [expr {$w_(unit) / 2.0}]
+for {set k 0} {$k <= $nf_(mno)} {incr k} {
+    stub array [expr {$k % 2 ? "PBIAS" : "VSS"}] [column_x mno $k] $g(mno,dy)
+}
+gate_bar mno
+for {set j 0} {$j < $nf_(mno)} {incr j} {
+    set fx [finger_x mno $j]
+    cut via1 $fx $bus_y(gate,NBIAS)
+    on_bus gate NBIAS $fx
+}
+ring_tie array VSS $g(mno,left) $g(mno,rbot)
 
 # ----------------------------------------------------------------------------
 # PMOS row
@@ -438,7 +428,7 @@ rect nwell -0.265 [expr {$p_bottom - 0.265}] [expr {$p_right + 0.265}] [expr {$g
 # ----------------------------------------------------------------------------
 # Lower NMOS row
 # ----------------------------------------------------------------------------
-# MNO, MNE and the start-up NMOS, their diffusions topped on one line.
+# MNE and the start-up NMOS, their diffusions topped on one line.
 
 set n_bus_top [expr {$array_bottom - 1.0}]
 set index 0
@@ -450,22 +440,22 @@ set n_gate [expr {$n_bus_top - 4 * $pitch_bus - 1.0 - 0.51}]
 set n_base [expr {$n_gate - 0.275}]
 
 set x 0.0
-set x [mos mno mno $x top $n_base]
-foreach inst {mne ms1 mgn1 mgn2 min} {
+set x [mos mne mne $x top $n_base]
+foreach inst {ms1 mgn1 mgn2 min} {
     set x [expr {$x + 1.0}]
     set x [mos $inst $inst $x top $n_base]
 }
 set n_right $x
-set n_bottom $g(mno,rbot)
+set n_bottom $g(mne,rbot)
 
 set index 0
-foreach net {VSS PBIAS IDLE PREF NBIAS STARTB NAND_MID START} {
+foreach net {VSS IDLE PREF NBIAS STARTB NAND_MID START} {
     bus nbot $net [expr {$n_bottom - 1.0 - $index * $pitch_bus}]
     incr index
 }
 
-# MNO and MNE, sources on the outer columns
-foreach {inst drain} {mno PBIAS mne IDLE} {
+# MNE, sources on the outer columns
+foreach {inst drain} {mne IDLE} {
     for {set k 0} {$k <= $nf_($inst)} {incr k} {
         stub nbot [expr {$k % 2 ? $drain : "VSS"}] [column_x $inst $k] $g($inst,dy)
     }
@@ -486,16 +476,15 @@ foreach {inst first second gate} {
 }
 
 # rings to VSS
-foreach inst {mno mne ms1 mgn1 mgn2 min} {
+foreach inst {mne ms1 mgn1 mgn2 min} {
     ring_tie nbot VSS $g($inst,left) $g($inst,rbot)
 }
-ring_tie nbot VSS $g(mno,right) $g(mno,rbot)
 
 # ----------------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------------
 
-set x_right [expr {max($array_right, $p_right, $n_right) + 1.5}]
+set x_right [expr {max($g(mno,right), $p_right, $n_right) + 1.5}]
 column PREF  $x_pref  left
 column NBIAS $x_nbias left
 set index 0
@@ -553,10 +542,10 @@ draw_buses
 # ----------------------------------------------------------------------------
 
 port_label VDD   m2 0.0 $bus_y(pbot,VDD)
-port_label VSS   m3 $x_col(VSS) $bus_y(row2,VSS)
+port_label VSS   m3 $x_col(VSS) $bus_y(array,VSS)
 port_label EN    m3 $x_col(EN) $bus_y(ntop,EN)
-port_label PBIAS m3 $x_col(PBIAS) $bus_y(nbot,PBIAS)
-port_label NBIAS m3 $x_nbias $bus_y(row2,NBIAS)
+port_label PBIAS m3 $x_col(PBIAS) $bus_y(array,PBIAS)
+port_label NBIAS m3 $x_nbias $bus_y(array,NBIAS)
 
 # ----------------------------------------------------------------------------
 # Output

@@ -53,11 +53,13 @@ C {lab_pin.sym} 320 -870 0 1 {name=l8 lab=NBIAS}
 
 T {NMOS pair in weak inversion: W/L = 96 per unit at 10 uA.
 MN2 is eight units beside the MN1 diode (K = 8), so
-Iref = n UT ln(8) / R1. L = 1 keeps DIBL and flicker noise low.} 0 -790 0 0 0.25 0.25 {}
+Iref = n UT ln(8) / R1. L = 1 keeps DIBL and flicker noise low.
+Two fingers a unit, because the extracted netlist simulates every finger
+and two of 48 um set the nine units in one row about as wide as it is tall.} 0 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -650 0 0 {name=MN1
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,7 +77,7 @@ C {lab_pin.sym} 20 -620 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -650 0 0 {name=MN2A
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,7 +95,7 @@ C {lab_pin.sym} 320 -620 0 1 {name=l16 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -650 0 0 {name=MN2B
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +113,7 @@ C {lab_pin.sym} 520 -620 0 1 {name=l20 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -650 0 0 {name=MN2C
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -129,7 +131,7 @@ C {lab_pin.sym} 720 -620 0 1 {name=l24 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -650 0 0 {name=MN2D
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -147,7 +149,7 @@ C {lab_pin.sym} 920 -620 0 1 {name=l28 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -650 0 0 {name=MN2E
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,7 +167,7 @@ C {lab_pin.sym} 1120 -620 0 1 {name=l32 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -650 0 0 {name=MN2F
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,7 +185,7 @@ C {lab_pin.sym} 1320 -620 0 1 {name=l36 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -650 0 0 {name=MN2G
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -201,7 +203,7 @@ C {lab_pin.sym} 1520 -620 0 1 {name=l40 lab=RTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -650 0 0 {name=MN2H
 W=96
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,6 +444,7 @@ C {lab_pin.sym} 0 330 0 0 {name=l89 lab=VDD}
 
 T {PBIAS output branch. MPO is regular Vt, because lvt M5 and M7 leaked
 2.75 uA at ff, 125 C in power-down. MNO is 1.25 units of MN1, so MPO carries 12.5 uA.
+MNO has five fingers of 24 um, which fit beside the MN1 array.
 MPO is that unit of the OTA's M5 and M7 (W5/4 and L5 from tools/size_ota.py),
 so their currents are width ratios.
 PBIAS has no kick of its own. One pulled it to 0.07 V and M7 drove OUT to 1.4 V,
@@ -467,7 +470,7 @@ C {lab_pin.sym} 2020 -900 0 1 {name=l200b lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -650 0 0 {name=MNO
 W=120
 L=1
-nf=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
