@@ -272,8 +272,9 @@ snap internal
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# From the top: gate buses, the PMOS row, its drain buses, the NMOS array,
-# the gate buses of the lower row, the lower NMOS row and its drain buses.
+# From the top: gate buses, the PMOS row, its drain buses, the NMOS array
+# with MNO to its right, the gate buses of the lower row, the lower NMOS row
+# and its drain buses.
 # PREF and NBIAS columns stand at the left, the other columns between the
 # rows and R1, and the MIM beyond R1.
 
