@@ -116,6 +116,8 @@ CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh,ff_hot_lowv
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml noise loop error psrr psrr_wide supply_step_core startup wake supply powerdown \
 	    --corner $(CROSSINGS) -j 6 --out $(BUILD)/crossings
+	$(SIGNOFF) sim benches/crossings.toml bias_iref pdsw_leakage uvlo_trip \
+	    --corner $(CROSSINGS),sf_cold_rclow,fs_cold_rclow -j 6 --out $(BUILD)/crossings_blocks
 
 # The model at every corner: its noise spectrum against the buffer's, its
 # output error before and after trim from 100 mismatch samples of the
