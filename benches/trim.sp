@@ -48,6 +48,11 @@ rsweep   SWEEP 0 1meg
 
 .include ../spice/cicro_core.spice
 
+* A code step is 0.3 mV on 1 V, below the default reltol of 1e-3, and with
+* that tolerance a sweep point can stop up to 1 mV off. 1e-5 holds every
+* point to about 10 uV.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 

@@ -67,7 +67,7 @@ moves the output by about 0.34 mV.
 Every analog leaf is drawn by a short Magic script under `layout/` from the kit's device
 generators, and every bench of the buffer simulates the six leaves as extracted (capacitance
 only). The divider's arms interleave in one array with a dummy at each end, the reference's
-unit NMOS sits at the centre of its eight-unit partner, and the monitor's string is one array
+unit NMOS sits at the centre of a row of its eight-unit partner, and the monitor's string is one array
 of equal units. Each drawn block has a configuration of its own, `signoff/cicro_BLOCK.toml`,
 with zero DRC errors, an LVS match and one row on the block alone (the divider's configuration
 also checks the trim ladder).

@@ -585,7 +585,7 @@ of `signoff run` on each block's configuration on revision bc83058.
 | Block | Area (um2) | Arrangement |
 |---|---|---|
 | `cicro_ota` | 23873 | common-centroid input pair with dummies in a well of its own, mirror in A B B A order, nine MIM units for Cc, the well's filter above the tail row |
-| `cicro_bias` | 7158 | the unit NMOS at the centre of a 3 by 3 array with its eight-unit partner and dummies, PMOS mirror with end dummies, R1 as one unit, start-up and its MIM |
+| `cicro_bias` | 7242 | the unit NMOS at the centre of one row with its eight-unit partner, two fingers of 48 um a unit and a dummy finger at each end, PMOS mirror with end dummies, R1 as one unit, start-up and its MIM |
 | `cicro_divider` | 2281 | ten 5.73 um units in one array, arms interleaved as D F G G F F G G F D |
 | `cicro_trim` | 13517 | 22 snakes of 0.69 um in ladder order with end dummies, each leg switch under its leg |
 | `cicro_pdsw` | 11681 | clamps, output hold and its MIM, PGATE filter bars in an n-well on VDD with the PMOS capacitor, power-on reset |
