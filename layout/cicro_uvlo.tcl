@@ -11,21 +11,26 @@
 # Every MOS is one finger and keeps the schematic's W and L, except that the
 # pairs (4 um) and the mirrors (2 um) are split into two units of half the
 # width for common centroid, with a dummy unit at each end of the row. The
-# tails give about 2 uA from PBIAS, the long pull-ups (0.42 by 8 um) put a
+# tails give about 2 uA from PBIAS (MT twice that), the long pull-ups (0.42 by 8 um) put a
 # small current into CO and CV so that a starved pair reads not good, and
-# MH is wide enough to short one unit of the string.
+# MH is wide enough to short one unit of the string. The inverters on CO and
+# CV are kept small because their gates load the comparator outputs.
 
 #       role     device                          w      l
 set devices {
         pair     sky130_fd_pr__pfet_01v8_lvt     2.0    4.0
         mirror   sky130_fd_pr__nfet_01v8         1.0    2.0
         tail     sky130_fd_pr__pfet_01v8         1.56   1.0
+        tail_u   sky130_fd_pr__pfet_01v8         3.12   1.0
         pull     sky130_fd_pr__pfet_01v8         0.42   8.0
         reset    sky130_fd_pr__pfet_01v8         1.0    0.5
         hyst     sky130_fd_pr__pfet_01v8         4.0    0.5
-        nor_p    sky130_fd_pr__pfet_01v8         2.0    0.5
-        inv_p    sky130_fd_pr__pfet_01v8         1.0    0.5
-        nor_n    sky130_fd_pr__nfet_01v8         0.5    0.5
+        buf_p    sky130_fd_pr__pfet_01v8         0.42   0.5
+        buf_n    sky130_fd_pr__nfet_01v8_lvt     0.42   0.5
+        nand_p   sky130_fd_pr__pfet_01v8         1.0    0.5
+        nand_n   sky130_fd_pr__nfet_01v8         1.0    0.5
+        out_p    sky130_fd_pr__pfet_01v8         2.0    0.5
+        out_n    sky130_fd_pr__nfet_01v8         1.0    0.5
         enable   sky130_fd_pr__nfet_01v8         4.0    0.5
 }
 
@@ -142,7 +147,8 @@ snap internal
 # Rows
 # ----------------------------------------------------------------------------
 # Rows from the top: the VREF comparator's pair and mirror, the supply
-# comparator's pair and mirror, then the output gate with MF. Each entry is
+# comparator's pair and mirror, then the output gate with MF. Each mirror
+# row ends with the inverter on its comparator's output. Each entry is
 # a device or a unit: name, role, gate, drain, source, and how it stands to
 # the one before (abut shares the guard ring, gap leaves 1.5 um, and well
 # leaves 3 um between the PMOS well and the first NMOS). A dummy's terminals
@@ -168,6 +174,8 @@ set rows(nv) {
     mv4b  mirror  DV    CV    VSS   abut
     mv3b  mirror  DV    DV    VSS   abut
     dnv2  mirror  -     -     -     abut
+    mi2n  buf_n   CV    CVB   VSS   gap
+    mi2p  buf_p   CV    CVB   VDD   well
 }
 set rows(pu) {
     du1   pair    -     -     -     first
@@ -176,7 +184,7 @@ set rows(pu) {
     mu2b  pair    SNS   CO    CSU   abut
     mu1b  pair    VREF  DM    CSU   abut
     du2   pair    -     -     -     abut
-    mt    tail    PBIAS CSU   VDD   gap
+    mt    tail_u  PBIAS CSU   VDD   gap
     mp    pull    PBIAS CO    VDD   gap
     mr    reset   EN    CO    VDD   gap
 }
@@ -187,19 +195,26 @@ set rows(nu) {
     mu4b  mirror  DM    CO    VSS   abut
     mu3b  mirror  DM    DM    VSS   abut
     dnu2  mirror  -     -     -     abut
+    mi1n  buf_n   CO    COB   VSS   gap
+    mi1p  buf_p   CO    COB   VDD   well
 }
 set rows(logic) {
-    mg1   nor_p   CO    GX    VDD   first
-    mg1b  nor_p   CV    GOOD  GX    gap
-    mg3   inv_p   GOOD  GOODB VDD   gap
-    mg2   nor_n   CO    GOOD  VSS   well
-    mg2b  nor_n   CV    GOOD  VSS   gap
-    mg4   nor_n   GOOD  GOODB VSS   gap
+    mg1   nand_p  COB   GOODB VDD   first
+    mg1b  nand_p  CVB   GOODB VDD   gap
+    mg3   out_p   GOODB GOOD  VDD   gap
+    mg2   nand_n  COB   GOODB GX    well
+    mg2b  nand_n  CVB   GX    VSS   gap
+    mg4   out_n   GOODB GOOD  VSS   gap
     mf    enable  EN    FT    VSS   gap
 }
 
+# CO and CV stay in the channel under their pair row. The mirror row's
+# pins on them go up into that channel, and their track is the lowest
+# there, so that these stubs cross no stub of the pair row.
+array set local_band {nu,CO pu:down nv,CV pv:down}
+
 # Nets brought to a metal2 column at the left edge, from the left
-set columns {VSS VDD GOODB FT SNS TV DM CO DV CV GOOD EN PBIAS VREF}
+set columns {VSS VDD GOODB FT SNS TV DM COB DV CVB GOOD EN PBIAS VREF}
 
 set pitch      0.8
 set track_w    0.4
@@ -221,10 +236,13 @@ set x_start [expr {$x_column0 + [llength $columns] * $pitch + 2.5}]
 # above or below its row: gates go up, drains, sources and ring ties down.
 
 proc add_pin {band net x y {layer m1}} {
-    global pins band_nets
+    global pins band_nets local_band
+    set origin $band
+    set row [lindex [split $band :] 0]
+    if {[info exists local_band($row,$net)]} {set band $local_band($row,$net)}
     if {![info exists band_nets($band)]} {set band_nets($band) {}}
     if {[lsearch $band_nets($band) $net] < 0} {lappend band_nets($band) $net}
-    lappend pins($band) [list $net $x $y $layer]
+    lappend pins($band) [list $net $x $y $layer $origin]
 }
 
 foreach row $row_order {
@@ -256,6 +274,13 @@ foreach row $row_order {
         }
     }
     set row_half($row) $half
+}
+
+foreach {key band} [array get local_band] {
+    set net [lindex [split $key ,] 1]
+    set list $band_nets($band)
+    set k [lsearch $list $net]
+    set band_nets($band) [concat [lreplace $list $k $k] $net]
 }
 
 # ----------------------------------------------------------------------------
@@ -458,10 +483,9 @@ foreach hop $hops {
 
 foreach band [array names pins] {
     lassign [split $band :] row side
-    set base [pin_base $band]
     foreach pin $pins($band) {
-        lassign $pin net x dy layer
-        set y [expr {$base + $dy}]
+        lassign $pin net x dy layer origin
+        set y [expr {[pin_base $origin] + $dy}]
         set ty [track_y $band $net]
         if {$layer eq "li"} {cut mcon $x $y}
         cut via1 $x $y

@@ -50,9 +50,9 @@ C {lab_pin.sym} 400 -460 0 0 {name=lmhg lab=GOODB}
 C {lab_pin.sym} 440 -430 0 1 {name=lmhd lab=T1}
 C {lab_pin.sym} 440 -490 0 1 {name=lmhs lab=VDD}
 C {lab_pin.sym} 440 -460 0 1 {name=lmhb lab=VDD}
-T {Comparator on VREF, tail of about 2 uA from PBIAS, off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
+T {Supply comparator, tail from PBIAS at twice the width of MT2, so that CO rises faster when the supply falls. Off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MT
-W=1.56
+W=3.12
 L=1
 nf=1
 mult=1
@@ -178,43 +178,6 @@ C {lab_pin.sym} 460 -260 0 0 {name=lmrg lab=EN}
 C {lab_pin.sym} 500 -230 0 1 {name=lmrd lab=CO}
 C {lab_pin.sym} 500 -290 0 1 {name=lmrs lab=VDD}
 C {lab_pin.sym} 500 -260 0 1 {name=lmrb lab=VDD}
-T {GOOD is the NOR of both comparators' outputs, with its inverse for MH} 0 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 120 20 0 0 {name=MG3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 100 20 0 0 {name=lmg3g lab=GOOD}
-C {lab_pin.sym} 140 50 0 1 {name=lmg3d lab=GOODB}
-C {lab_pin.sym} 140 -10 0 1 {name=lmg3s lab=VDD}
-C {lab_pin.sym} 140 20 0 1 {name=lmg3b lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 120 100 0 0 {name=MG4
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 100 100 0 0 {name=lmg4g lab=GOOD}
-C {lab_pin.sym} 140 70 0 1 {name=lmg4d lab=GOODB}
-C {lab_pin.sym} 140 130 0 1 {name=lmg4s lab=VSS}
-C {lab_pin.sym} 140 100 0 1 {name=lmg4b lab=VSS}
 T {Second comparator, VREF against TV. CV falls once VREF is above 0.18 VDD, so GOOD holds low while VREF is absent or late} 0 -980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MT2
 W=1.56
@@ -342,78 +305,6 @@ C {lab_pin.sym} 460 -900 0 0 {name=lmrvg lab=EN}
 C {lab_pin.sym} 500 -870 0 1 {name=lmrvd lab=CV}
 C {lab_pin.sym} 500 -930 0 1 {name=lmrvs lab=VDD}
 C {lab_pin.sym} 500 -900 0 1 {name=lmrvb lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MG1
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 20 0 0 {name=lmg1g lab=CO}
-C {lab_pin.sym} 20 50 0 1 {name=lmg1d lab=GX}
-C {lab_pin.sym} 20 -10 0 1 {name=lmg1s lab=VDD}
-C {lab_pin.sym} 20 20 0 1 {name=lmg1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MG1B
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} -20 120 0 0 {name=lmg1bg lab=CV}
-C {lab_pin.sym} 20 150 0 1 {name=lmg1bd lab=GOOD}
-C {lab_pin.sym} 20 90 0 1 {name=lmg1bs lab=GX}
-C {lab_pin.sym} 20 120 0 1 {name=lmg1bb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=MG2
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 200 0 0 {name=lmg2g lab=CO}
-C {lab_pin.sym} 260 170 0 1 {name=lmg2d lab=GOOD}
-C {lab_pin.sym} 260 230 0 1 {name=lmg2s lab=VSS}
-C {lab_pin.sym} 260 200 0 1 {name=lmg2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 360 200 0 0 {name=MG2B
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 340 200 0 0 {name=lmg2bg lab=CV}
-C {lab_pin.sym} 380 170 0 1 {name=lmg2bd lab=GOOD}
-C {lab_pin.sym} 380 230 0 1 {name=lmg2bs lab=VSS}
-C {lab_pin.sym} 380 200 0 1 {name=lmg2bb lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 -460 0 0 {name=RH
 W=1.41
 L=51
@@ -666,3 +557,184 @@ mult=1}
 C {lab_pin.sym} 2000 -350 0 0 {name=lrv5a lab=V4}
 C {lab_pin.sym} 2000 -290 0 0 {name=lrv5b lab=FT}
 C {lab_pin.sym} 1980 -320 0 0 {name=lrv5c lab=VSS}
+T {Each comparator output drives one small inverter drawn beside its mirror, so that CO and CV stay short and lightly loaded. Its NMOS is lvt, so that CO need rise only about 0.45 V to trip it. GOOD is the AND of COB and CVB, a NAND onto GOODB and an inverter} 0 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 20 0 0 {name=MI1N
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -20 20 0 0 {name=lmi1ng lab=CO}
+C {lab_pin.sym} 20 -10 0 1 {name=lmi1nd lab=COB}
+C {lab_pin.sym} 20 50 0 1 {name=lmi1ns lab=VSS}
+C {lab_pin.sym} 20 20 0 1 {name=lmi1nb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MI1P
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 120 0 0 {name=lmi1pg lab=CO}
+C {lab_pin.sym} 20 150 0 1 {name=lmi1pd lab=COB}
+C {lab_pin.sym} 20 90 0 1 {name=lmi1ps lab=VDD}
+C {lab_pin.sym} 20 120 0 1 {name=lmi1pb lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 200 0 0 {name=MI2N
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 220 200 0 0 {name=lmi2ng lab=CV}
+C {lab_pin.sym} 260 170 0 1 {name=lmi2nd lab=CVB}
+C {lab_pin.sym} 260 230 0 1 {name=lmi2ns lab=VSS}
+C {lab_pin.sym} 260 200 0 1 {name=lmi2nb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 360 200 0 0 {name=MI2P
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 200 0 0 {name=lmi2pg lab=CV}
+C {lab_pin.sym} 380 230 0 1 {name=lmi2pd lab=CVB}
+C {lab_pin.sym} 380 170 0 1 {name=lmi2ps lab=VDD}
+C {lab_pin.sym} 380 200 0 1 {name=lmi2pb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 480 20 0 0 {name=MG1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 460 20 0 0 {name=lmg1g lab=COB}
+C {lab_pin.sym} 500 50 0 1 {name=lmg1d lab=GOODB}
+C {lab_pin.sym} 500 -10 0 1 {name=lmg1s lab=VDD}
+C {lab_pin.sym} 500 20 0 1 {name=lmg1b lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 20 0 0 {name=MG1B
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 20 0 0 {name=lmg1bg lab=CVB}
+C {lab_pin.sym} 620 50 0 1 {name=lmg1bd lab=GOODB}
+C {lab_pin.sym} 620 -10 0 1 {name=lmg1bs lab=VDD}
+C {lab_pin.sym} 620 20 0 1 {name=lmg1bb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MG2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 460 200 0 0 {name=lmg2g lab=COB}
+C {lab_pin.sym} 500 170 0 1 {name=lmg2d lab=GOODB}
+C {lab_pin.sym} 500 230 0 1 {name=lmg2s lab=GX}
+C {lab_pin.sym} 500 200 0 1 {name=lmg2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MG2B
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 200 0 0 {name=lmg2bg lab=CVB}
+C {lab_pin.sym} 620 170 0 1 {name=lmg2bd lab=GX}
+C {lab_pin.sym} 620 230 0 1 {name=lmg2bs lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=lmg2bb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 120 320 0 0 {name=MG3
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 320 0 0 {name=lmg3g lab=GOODB}
+C {lab_pin.sym} 140 350 0 1 {name=lmg3d lab=GOOD}
+C {lab_pin.sym} 140 290 0 1 {name=lmg3s lab=VDD}
+C {lab_pin.sym} 140 320 0 1 {name=lmg3b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 320 0 0 {name=MG4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 320 0 0 {name=lmg4g lab=GOODB}
+C {lab_pin.sym} 260 290 0 1 {name=lmg4d lab=GOOD}
+C {lab_pin.sym} 260 350 0 1 {name=lmg4s lab=VSS}
+C {lab_pin.sym} 260 320 0 1 {name=lmg4b lab=VSS}
