@@ -9,20 +9,25 @@
 # Device sizes
 # ----------------------------------------------------------------------------
 # Every MOS is one finger and keeps the schematic's W and L, except that the
-# pairs (4 um) and the mirrors (2 um) are split into two units of half the
+# pairs (4 and 8 um) and the mirrors (2 um) are split into two units of half the
 # width for common centroid, with a dummy unit at each end of the row. The
 # tails give about 2 uA from PBIAS (MT twice that), the long pull-ups (0.42 by 8 um) put a
 # small current into CO and CV so that a starved pair reads not good, and
 # MH is wide enough to short one unit of the string. The inverters on CO and
-# CV are kept small because their gates load the comparator outputs.
+# CV are kept small because their gates load the comparator outputs. The
+# supply comparator's pair units are 4 by 2 um, the same area at four times
+# the W/L, for headroom at ss_cold, and its pull-up is half as long to keep
+# the offset.
 
 #       role     device                          w      l
 set devices {
         pair     sky130_fd_pr__pfet_01v8_lvt     2.0    4.0
+        pair_u   sky130_fd_pr__pfet_01v8_lvt     4.0    2.0
         mirror   sky130_fd_pr__nfet_01v8         1.0    2.0
         tail     sky130_fd_pr__pfet_01v8         1.56   1.0
         tail_u   sky130_fd_pr__pfet_01v8         3.12   1.0
         pull     sky130_fd_pr__pfet_01v8         0.42   8.0
+        pull_u   sky130_fd_pr__pfet_01v8         0.42   4.0
         reset    sky130_fd_pr__pfet_01v8         1.0    0.5
         hyst     sky130_fd_pr__pfet_01v8         4.0    0.5
         buf_p    sky130_fd_pr__pfet_01v8         0.42   0.5
@@ -157,15 +162,15 @@ snap internal
 set row_order {pv nv pu nu logic}
 
 set rows(pv) {
-    dv1   pair    -     -     -     first
+    mpv   pull    PBIAS CV    VDD   first
+    mrv   reset   EN    CV    VDD   gap
+    dv1   pair    -     -     -     gap
     mv1a  pair    TV    DV    CSV   abut
     mv2a  pair    VREF  CV    CSV   abut
     mv2b  pair    VREF  CV    CSV   abut
     mv1b  pair    TV    DV    CSV   abut
     dv2   pair    -     -     -     abut
     mt2   tail    PBIAS CSV   VDD   gap
-    mpv   pull    PBIAS CV    VDD   gap
-    mrv   reset   EN    CV    VDD   gap
 }
 set rows(nv) {
     dnv1  mirror  -     -     -     first
@@ -178,15 +183,15 @@ set rows(nv) {
     mi2p  buf_p   CV    CVB   VDD   well
 }
 set rows(pu) {
-    du1   pair    -     -     -     first
-    mu1a  pair    VREF  DM    CSU   abut
-    mu2a  pair    SNS   CO    CSU   abut
-    mu2b  pair    SNS   CO    CSU   abut
-    mu1b  pair    VREF  DM    CSU   abut
-    du2   pair    -     -     -     abut
-    mt    tail_u  PBIAS CSU   VDD   gap
-    mp    pull    PBIAS CO    VDD   gap
+    mp    pull_u  PBIAS CO    VDD   first
     mr    reset   EN    CO    VDD   gap
+    du1   pair_u  -     -     -     gap
+    mu1a  pair_u  VREF  DM    CSU   abut
+    mu2a  pair_u  SNS   CO    CSU   abut
+    mu2b  pair_u  SNS   CO    CSU   abut
+    mu1b  pair_u  VREF  DM    CSU   abut
+    du2   pair_u  -     -     -     abut
+    mt    tail_u  PBIAS CSU   VDD   gap
 }
 set rows(nu) {
     dnu1  mirror  -     -     -     first
@@ -210,7 +215,10 @@ set rows(logic) {
 
 # CO and CV stay in the channel under their pair row. The mirror row's
 # pins on them go up into that channel, and their track is the lowest
-# there, so that these stubs cross no stub of the pair row.
+# there, so that these stubs cross no stub of the pair row. The pull-up and
+# the reset switch stand at the left of the pair, over the mirror, so that
+# the track stays short, and the track above it is left empty so that no
+# VDD wire runs beside the output.
 array set local_band {nu,CO pu:down nv,CV pv:down}
 
 # Nets brought to a metal2 column at the left edge, from the left
@@ -259,7 +267,7 @@ foreach row $row_order {
         }
         set x [expr {$cx + $rx}]
         set half [expr {max($half, [ring_y $role] + 0.27)}]
-        lappend placed($row) [list $name $role $cx $gate $drain $source]
+        lappend placed($row) [list $name $role $cx $gate $drain $source $join]
         if {[is_pmos $role]} {
             if {$pmos_x1($row) eq ""} {set pmos_x1($row) [expr {$cx - $rx}]}
             set pmos_x2($row) [expr {$cx + $rx}]
@@ -280,7 +288,7 @@ foreach {key band} [array get local_band] {
     set net [lindex [split $key ,] 1]
     set list $band_nets($band)
     set k [lsearch $list $net]
-    set band_nets($band) [concat [lreplace $list $k $k] $net]
+    set band_nets($band) [concat [lreplace $list $k $k] [list {} $net]]
 }
 
 # ----------------------------------------------------------------------------
@@ -421,13 +429,13 @@ proc pin_base {band} {
 foreach row $row_order {
     set cy $row_y($row)
     foreach entry $placed($row) {
-        lassign $entry name role cx gate drain source
+        lassign $entry name role cx gate drain source join
         place $name $dev($role) $cx $cy w $w_($role) l $l_($role) nf 1 m 1
         if {$gate ne "-"} continue
 
         # dummy tied to its outer ring
         set rx [ring_x $role]
-        set sign [expr {$entry eq [lindex $placed($row) 0] ? -1 : 1}]
+        set sign [expr {$join eq "abut" ? 1 : -1}]
         set outer [expr {$cx + $sign * $rx}]
         set inner [expr {$cx - $sign * [column_dx $role]}]
         hwire m1 $cy $outer $inner 0.3
@@ -494,6 +502,7 @@ foreach band [array names pins] {
         lappend reach($band,$net) $x
     }
     foreach net $band_nets($band) {
+        if {$net eq ""} continue
         set ty [track_y $band $net]
         set xs $reach($band,$net)
         if {[info exists col_x($net)]} {

@@ -50,7 +50,7 @@ C {lab_pin.sym} 400 -460 0 0 {name=lmhg lab=GOODB}
 C {lab_pin.sym} 440 -430 0 1 {name=lmhd lab=T1}
 C {lab_pin.sym} 440 -490 0 1 {name=lmhs lab=VDD}
 C {lab_pin.sym} 440 -460 0 1 {name=lmhb lab=VDD}
-T {Supply comparator, tail from PBIAS at twice the width of MT2, so that CO rises faster when the supply falls. Off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
+T {Supply comparator, tail from PBIAS at twice the width of MT2. The pair is 8 by 2 um, the area of the VREF pair at four times its W/L, so that it keeps headroom for the tail at 1.4 V in ss_cold and CO rises faster when the supply falls. Off with the bias in power-down} 0 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -260 0 0 {name=MT
 W=3.12
 L=1
@@ -70,8 +70,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=lmtd lab=CSU}
 C {lab_pin.sym} 20 -290 0 1 {name=lmts lab=VDD}
 C {lab_pin.sym} 20 -260 0 1 {name=lmtb lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -260 0 0 {name=MU1
-W=4
-L=4
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,8 +88,8 @@ C {lab_pin.sym} 140 -230 0 1 {name=lmu1d lab=DM}
 C {lab_pin.sym} 140 -290 0 1 {name=lmu1s lab=CSU}
 C {lab_pin.sym} 140 -260 0 1 {name=lmu1b lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -260 0 0 {name=MU2
-W=4
-L=4
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,10 +141,10 @@ C {lab_pin.sym} 220 -160 0 0 {name=lmu4g lab=DM}
 C {lab_pin.sym} 260 -190 0 1 {name=lmu4d lab=CO}
 C {lab_pin.sym} 260 -130 0 1 {name=lmu4s lab=VSS}
 C {lab_pin.sym} 260 -160 0 1 {name=lmu4b lab=VSS}
-T {MP sources a small current into CO, so a pair starved of headroom at low supply reads not good} 360 -300 0 0 0.25 0.25 {}
+T {MP sources a small current into CO, so a pair starved of headroom at low supply reads not good. It is half the length of MPV because the wider pair needs twice the current for the same offset and trip} 360 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 -260 0 0 {name=MP
 W=0.42
-L=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
