@@ -5,7 +5,7 @@
 `cicro_uvlo` is drawn by `layout/cicro_uvlo.tcl`, a Magic script that places the kit's device
 generators and wires them by hand-placed stubs, tracks and columns. `make layout` runs it in
 batch Magic and writes `build/layout/cicro_uvlo.gds`, which is never committed. The cell
-measures 76 by 124 um, 9,466 um2 by the LVS check's area figure, and the resistor string takes
+measures 76 by 127 um, 9,655 um2 by the LVS check's area figure, and the resistor string takes
 about half of it.
 
 Every device is one finger. Gates leave their row upwards and drains, sources and guard-ring
@@ -13,7 +13,10 @@ ties downwards, each on a metal2 stub to a metal3 track in the channel beside th
 that reaches more than one channel, and every port, runs up a metal2 column at the left edge.
 The ports are labelled on their columns. The comparator outputs CO and CV are the exception.
 Each stays on one track, the lowest in the channel under its pair row, and the mirror row's pins
-on it rise into that channel, so that neither output reaches a column.
+on it rise into that channel, so that neither output reaches a column. The pull-up and the reset
+switch on each output stand at the left end of the pair row, above the mirror, so the track runs
+only from the mirror to the inverter. The track above it is left empty, so the nearest VDD
+track is two pitches away.
 
 ## 2 Floorplan
 
@@ -21,16 +24,17 @@ The rows of the cell are listed below from the top. Each PMOS row stands in one 
 
 | Row | Devices | Arrangement |
 |---|---|---|
-| VREF comparator pair | MV1, MV2, MT2, MPV, MRV | dummy, A B B A, dummy, then the tail, the pull-up and the reset switch |
+| VREF comparator pair | MPV, MRV, MV1, MV2, MT2 | the pull-up and the reset switch, then dummy, A B B A, dummy, then the tail |
 | VREF comparator mirror | MV3, MV4, MI2N, MI2P | dummy, A B B A, dummy, then CV's inverter, its PMOS in a well of its own |
-| Supply comparator pair | MU1, MU2, MT, MP, MR | dummy, A B B A, dummy, then the tail, the pull-up and the reset switch |
+| Supply comparator pair | MP, MR, MU1, MU2, MT | the pull-up and the reset switch, then dummy, A B B A, dummy, then the tail |
 | Supply comparator mirror | MU3, MU4, MI1N, MI1P | dummy, A B B A, dummy, then CO's inverter, its PMOS in a well of its own |
 | Output gate | MG1, MG1B, MG3, MG2, MG2B, MG4, MF | PMOS in one well, then the NMOS and the string's enable switch |
 | String | RH, RT, RB, RV, MH | 28 units of res_high_po 1.41 by 51 um and two dummies in one array, MH at its top left |
 
 ## 3 Matching
 
-Each input pair device (4 by 4 um) is two units of 2 by 4 um, and each mirror device (2 by 2 um)
+Each input pair device of the VREF comparator (4 by 4 um) is two units of 2 by 4 um, each of the
+supply comparator (8 by 2 um) two units of 4 by 2 um, and each mirror device (2 by 2 um)
 is two units of 1 by 2 um, in A B B A order with a dummy of the same size at each end of the
 row. Neighbouring units share their guard ring, and every unit has its drain on the left, so the
 units of both devices are drawn alike. The pair dummies have their gate, drain and source on
@@ -60,30 +64,32 @@ former schematic through a copy of the configuration). The change moves the trip
 
 ## 4 Wiring
 
-The wiring capacitance of the main nodes, summed over every capacitor of `signoff extract
-signoff/cicro_uvlo.toml cicro_uvlo` (C only) that touches the node, is listed below for this
-revision and for revision f2fdc6e, where CO and CV still ran up the columns and drove the output
-gate directly.
+The wiring capacitance of the main nodes, summed over every capacitor of the extraction (C only)
+that touches the node, is listed below. The figures for revision faae379 come from the
+extraction of `signoff run signoff/cicro_uvlo.toml` and those for revision fde0bca from
+`signoff extract signoff/cicro_uvlo.toml cicro_uvlo`. On revision f2fdc6e CO and CV still ran
+up the columns and drove the output gate directly.
 
-| Node | Extracted (fF) | Of which to VSS (fF) | Of which to VDD (fF) | Revision f2fdc6e (fF) |
-|---|---|---|---|---|
-| SNS | 35.3 | 10.7 | 6.3 | 34.9 |
-| TV | 24.7 | 7.6 | 5.7 | 24.2 |
-| CO | 14.6 | 4.2 | 8.0 | 25.0 |
-| CV | 14.3 | 4.2 | 7.7 | 28.4 |
-| COB | 14.2 | 5.9 | 5.0 | |
-| CVB | 17.8 | 6.4 | 4.9 | |
-| GOOD | 6.8 | 3.3 | 2.7 | 16.1 |
-| GOODB | 20.5 | 5.0 | 7.5 | |
-| DM | 19.6 | 11.1 | 3.5 | 19.7 |
-| DV | 18.9 | 10.8 | 3.2 | 19.1 |
-| PBIAS | 31.1 | 4.2 | 9.5 | 30.7 |
-| EN | 28.0 | 8.8 | 4.4 | 27.4 |
+| Node | faae379 (fF) | Of which to VSS (fF) | Of which to VDD (fF) | fde0bca (fF) | f2fdc6e (fF) |
+|---|---|---|---|---|---|
+| SNS | 34.2 | 10.9 | 6.2 | 35.3 | 34.9 |
+| TV | 28.9 | 8.3 | 5.6 | 24.7 | 24.2 |
+| CO | 12.3 | 3.7 | 3.9 | 14.6 | 25.0 |
+| CV | 11.2 | 4.1 | 3.1 | 14.3 | 28.4 |
+| COB | 14.2 | 5.9 | 5.0 | 14.2 | |
+| CVB | 17.9 | 6.5 | 4.9 | 17.8 | |
+| GOOD | 6.8 | 3.3 | 2.7 | 6.8 | 16.1 |
+| GOODB | 20.5 | 5.0 | 7.5 | 20.5 | |
+| DM | 22.0 | 11.1 | 5.2 | 19.6 | 19.7 |
+| DV | 22.1 | 11.1 | 5.6 | 18.9 | 19.1 |
+| PBIAS | 24.0 | 4.0 | 9.9 | 31.1 | 30.7 |
+| EN | 18.5 | 4.0 | 2.8 | 28.0 | 27.4 |
 
-The extraction holds 393 fF of wiring in all. Most of it is coupling between the metal2 columns,
-which run side by side for up to 120 um. EN couples 10 fF into PBIAS on adjacent columns. CO's
-track still runs about 40 um, from MU4's drains to MR at the far end of the pair row, beside the
-VDD track of the same channel, and that run holds most of its 8 fF to VDD.
+The extraction holds 370 fF of wiring in all, against 393 fF on revision fde0bca. Most of it is
+coupling between the metal2 columns, which run side by side for up to 120 um. CO's coupling to
+VDD fell from 8.0 to 3.9 fF once its track no longer ran 40 um beside the VDD track to MR at the
+far end of the pair row. DM and DV gained about 3 fF each, because the pull-up and reset stubs
+of the outputs now cross the mirror's diode track.
 
 ## 5 Results
 
@@ -97,27 +103,31 @@ then rises at the slope of the buffer's 100 us ramp. The second row holds the de
 fall of the supply to 1.0 V in 1 us, on `benches/uvlo_fall.sp` (design note on the supply
 monitor's fall detection).
 
-The run `signoff run signoff/cicro_uvlo.toml -j 2` on this revision (extracted monitor) ended
-SIGNOFF FAIL in 89 s of wall time, with zero DRC errors in both decks, an LVS match and the
-rising trip met, but the fall delay missed at three corners. Its rising trip spans are listed
-below.
+The run `signoff run signoff/cicro_uvlo.toml -j 2` on revision faae379 (extracted monitor)
+ended SIGNOFF FAIL, with zero DRC errors in both decks, an LVS match and the
+rising trip met, but the fall delay missed at ss_cold and ss_hot. Its rising trip spans are
+listed below beside those of revision fde0bca. The wider supply pair narrows the spread, from a
+sigma of about 18 mV to about 12 mV at tt.
 
-| Corner | Mean minus 3 sigma (V) | Mean plus 3 sigma (V) |
-|---|---|---|
-| tt | 1.392 | 1.498 |
-| ss_cold | 1.408 | 1.501 |
-| ss_hot | 1.383 | 1.490 |
-| ff_hot | 1.391 | 1.505 |
+| Corner | faae379, mean minus 3 sigma (V) | faae379, mean plus 3 sigma (V) | fde0bca (V) |
+|---|---|---|---|
+| tt | 1.409 | 1.480 | 1.392 to 1.498 |
+| ss_cold | 1.414 | 1.483 | 1.408 to 1.501 |
+| ss_hot | 1.402 | 1.473 | 1.383 to 1.490 |
+| ff_hot | 1.413 | 1.485 | 1.391 to 1.505 |
 
 The fall testbench of the same run gave the nominal figures below. The trips are taken on ramps
 at the slope of the buffer's 100 us ramp, and the delay on the fast fall.
 
 | Corner | Rising trip (V) | Falling trip (V) | Hysteresis (mV) | Fall delay (ns) | Limit (ns) |
 |---|---|---|---|---|---|
-| tt | 1.4396 | 1.3959 | 43.6 | 90.6 | 80 |
-| ss_cold | 1.4497 | 1.4032 | 46.5 | 114.3 | 80 |
-| ss_hot | 1.4307 | 1.3865 | 44.2 | 115.7 | 80 |
-| ff_hot | 1.4425 | 1.4006 | 41.8 | 60.8 | 80 |
+| tt | 1.4420 | 1.3991 | 42.9 | 66.6 | 80 |
+| ss_cold | 1.4460 | 1.4001 | 46.0 | 84.4 | 80 |
+| ss_hot | 1.4347 | 1.3913 | 43.4 | 87.7 | 80 |
+| ff_hot | 1.4465 | 1.4054 | 41.1 | 43.7 | 80 |
+
+On revision fde0bca the same run gave fall delays of 90.6, 114.3, 115.7 and 60.8 ns at these
+corners, with rising trips of 1.4396, 1.4497, 1.4307 and 1.4425 V.
 
 The figures below and to the end of this section come from revision f2fdc6e, before the output
 path was changed.
