@@ -135,6 +135,10 @@ schematics) gave the figures below. The row is now met at both corners.
 | `ready_err_mv` (at most 1 mV) | 0.121 | 0.086 |
 | `ready_outside_ns` | 93.0 | 138.7 |
 
+The supply current of the buffer on revision faae379, every analog block extracted, is
+427.3 uA at tt with the trim at code 0 (`signoff sim signoff/cicro.toml supply --corner tt
+--at code=0 -j 1`), within the limit of 520 uA.
+
 ## 6 Delay on the fast fall
 
 The delay on the fast fall is set mostly by CO's own capacitance. Near the trip CO sits in the
