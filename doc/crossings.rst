@@ -204,7 +204,55 @@ benches/crossings.toml trim --corner sf_cold_rclow,fs_cold_rclow,ss_cold_rclow,f
 The error after the trim's search was within -0.34 and +0.33 mV as mean and 3 sigma, and the
 range from code 0 at least 21.0 mV both ways on every seed, at all four.
 
-4 Failure met
+4 Drawn blocks
+==============
+
+After every analog block was drawn, the shortest bench of each drawn block was run at the five
+crossings and the two skewed corners with its extracted netlist, by the second command of
+``make crossings`` (``signoff sim benches/crossings.toml bias_iref pdsw_leakage uvlo_trip``,
+nominal parts, revision 83f5642). The divider's bench has no supply and its tap moves only with
+mismatch, so it is judged over seeds in its own configuration alone. Every figure is inside
+the limits of the block's own row (6 to 18 uA, at most 0.2 uA, 1.30 to 1.55 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference current (uA)
+     - Switches in power-down (uA)
+     - Monitor rising trip (V)
+   * - ss_cold_rclow
+     - 9.23
+     - 0.00005
+     - 1.4457
+   * - ss_hot_rclow
+     - 13.68
+     - 0.0061
+     - 1.4353
+   * - ff_cold_rchigh
+     - 7.31
+     - 0.00006
+     - 1.4494
+   * - ff_hot_rchigh
+     - 10.61
+     - 0.0101
+     - 1.4434
+   * - ff_hot_lowvdd
+     - 13.74
+     - 0.0098
+     - 1.4461
+   * - sf_cold_rclow
+     - 9.68
+     - 0.00006
+     - 1.4486
+   * - fs_cold_rclow
+     - 9.43
+     - 0.00005
+     - 1.4500
+
+The buffer's rows of section 2 were not run again at the crossings with the blocks drawn.
+
+5 Failure met
 =============
 
 The first ``error`` run gave mean minus and plus 3 sigma of -152.8 and +136.6 mV at

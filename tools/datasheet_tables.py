@@ -97,6 +97,7 @@ LINES = [
     Line("Switches' current in power-down, switches alone", "pdsw_powerdown_leakage", ""),
     Line("Monitor rising trip, mean and 3 sigma, monitor alone", "monitor_rising_trip", "30 seeds",
          kind="sigma"),
+    Line("Monitor fall delay, monitor alone", "monitor_fall_delay", "supply to 1.0 V in 1 us"),
     Line("OTA area", "cicro_ota.area_um2", "drawn OTA with Cc and Rc", kind="figure", unit="um2"),
     Line("Reference area", "cicro_bias.area_um2", "drawn reference with its start-up", kind="figure",
          unit="um2"),

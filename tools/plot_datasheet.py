@@ -26,7 +26,7 @@ import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
-EXTRACTED = "Extracted OTA, other blocks schematic"
+EXTRACTED = "Every analog block extracted"
 
 
 class PlotError(Exception):

@@ -13,14 +13,16 @@ The features are listed below.
 
 - Output noise density below 37 nV/rtHz at 100 kHz and below 17 uVrms from 10 Hz to 100 kHz at
   every corner.
-- Supply rejection above 32.9 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
+- Supply rejection above 31.9 dB from 10 Hz to 10 MHz, where a buck converter on the same chip
   switches.
-- Phase margin above 74.8 deg from 2 pF to 10 pF of load capacitance.
-- Output error within 4.9 mV as mean and 3 sigma over mismatch before trim, and within 0.37 mV
+- Phase margin above 74.7 deg from 2 pF to 10 pF of load capacitance.
+- Output error within 6.7 mV as mean and 3 sigma over mismatch before trim, and within 0.34 mV
   after a search of the seven-bit trim at every corner.
 - Wake-up to within 1 mV of the final output in under 1.2 us, without overshoot.
 - READY raised by a counted wake-up sequence, and held low by a supply and reference monitor.
-- Supply current of 418 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
+- Supply current of 424 uA at 1.8 V and 27 C, load included, and under 0.25 uA in power-down.
+- Every analog block drawn in Magic and simulated as extracted, with zero DRC errors and an LVS
+  match.
 - A wake-up sequencer in sky130_fd_sc_hd cells whose clock stops once READY is high.
 
 ### 1.1 Block diagram
@@ -149,43 +151,58 @@ project's list of open items (section 8), and a stretch row gates nothing.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Output noise density at 100 kHz | all corners | 29.1 | 30.0 | 36.8 | nV/rtHz | at most 45 | extracted OTA |
-| Integrated output noise, 10 Hz to 100 kHz (stretch) | all corners | 12.6 | 13.9 | 16.1 | uVrms | at most 18 | extracted OTA |
-| Phase margin, 2 pF with 50 kOhm | all corners | 79.3 | 81.9 | 82.8 | deg | at least 55 | extracted OTA |
-| Phase margin, 10 pF with 50 kOhm | all corners | 74.9 | 78.4 | 79.6 | deg | at least 55 | extracted OTA |
-| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -4.85 | -0.179 | 4.28 | mV | -15 to 15 | extracted OTA |
-| Output error after trim, mean and 3 sigma | all corners, 30 seeds, code searched | -0.362 | -0.025 | 0.332 | mV | -1 to 1 | extracted OTA |
-| Largest step between adjacent trim codes | tt, 30 seeds |  |  | 0.433 | mV | at most 0.5 | extracted OTA |
-| Least step between adjacent trim codes | tt, 30 seeds | 0.273 |  |  | mV | at least 0 | extracted OTA |
-| Trim range from code 0, lesser side | all corners, no mismatch | 21.2 | 21.5 | 21.8 | mV | at least 20 | extracted OTA |
-| Output error at the end of wake-up | tt, no mismatch |  | -0.114 |  | mV | -5 to 5 | extracted OTA |
-| Wake-up time to within 1 mV | all corners | 0.804 | 0.942 | 1.12 | us | at most 3 | extracted OTA |
-| Overshoot on wake-up | all corners | 0.006 | 0.015 | 0.027 | mV | at most 10 | extracted OTA |
-| Output from final when READY rises | all corners | 0.001 | 0.001 | 0.002 | mV | at most 1 | extracted OTA |
-| Supply current, load included | tt, READY high |  | 418 |  | uA | at most 520 | extracted OTA |
-| Power-down current | ff_hot, clock running |  |  | 0.204 | uA | at most 1 | extracted OTA |
-| Supply rejection at 100 kHz (stretch) | all corners | 58.3 | 59.8 | 62.9 | dB | at least 26 | extracted OTA |
-| Least supply rejection, 10 Hz to 10 MHz | all corners | 32.9 | 34.5 | 34.5 | dB | at least 26 | extracted OTA |
-| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | all corners, READY high | 2.18 | 2.18 | 2.45 | mV | at most 10 | extracted OTA |
-| Supply monitor rising trip, mean and 3 sigma | tt and ss_cold, 30 seeds | 1.38 | 1.44 | 1.51 | V | 1.3 to 1.55 | extracted OTA |
-| READY after a 5 us supply ramp, output from final | all corners | 0.011 | 0.024 | 0.222 | mV | at most 1 | extracted OTA |
-| READY after a slow supply ramp, output from final | ss_cold, 0.9 V, then 17.6 us |  |  | 0.158 | mV | at most 1 | extracted OTA |
-| READY after a brown-out, output from final | tt and ss_cold | 0.118 | 0.126 | 0.126 | mV | at most 1 | extracted OTA |
-| Output from final when READY falls in a supply dip | tt and ss_cold | 0.427 | 0.721 | 0.721 | mV | at most 1 | extracted OTA |
-| Reference current after a 100 us ramp | all corners | 7.05 | 10.3 | 15.5 | uA | at least 1 | extracted OTA |
-| Reference current after a 100 us ramp, 30 seeds | ss_cold and ff_hot, least seed | 6.29 |  |  | uA | at least 1 | extracted OTA |
-| Reference current after a 5 us supply dip | tt, ss_cold and ff_hot, dips to 0 to 1.2 V | 7.05 |  |  | uA | at least 1 | extracted OTA |
-| OTA input noise at 100 kHz, OTA alone | all corners | 12.8 | 13.0 | 16.0 | nV/rtHz | at most 18 | extracted layout |
+| Output noise density at 100 kHz | all corners | 29.2 | 30.1 | 37.0 | nV/rtHz | at most 45 | extracted blocks |
+| Output noise density at 100 kHz, trim at its ends | all corners, codes -64 and +63 | 28.5 |  | 37.8 | nV/rtHz | at most 45 | extracted blocks |
+| Integrated output noise, 10 Hz to 100 kHz (stretch) | all corners | 12.6 | 13.9 | 16.1 | uVrms | at most 18 | extracted blocks |
+| Phase margin, 2 pF with 50 kOhm | all corners | 79.1 | 81.8 | 82.6 | deg | at least 55 | extracted blocks |
+| Phase margin, 10 pF with 50 kOhm | all corners | 74.7 | 78.2 | 79.4 | deg | at least 55 | extracted blocks |
+| Output error before trim, mean and 3 sigma | all corners, 30 seeds | -6.64 | -0.305 | 5.72 | mV | -15 to 15 | extracted blocks |
+| Output error after trim, mean and 3 sigma | all corners, 30 seeds, code searched | -0.308 | -0.005 | 0.337 | mV | -1 to 1 | extracted blocks |
+| Largest step between adjacent trim codes | tt, 30 seeds |  |  | 0.395 | mV | at most 0.5 | extracted blocks |
+| Least step between adjacent trim codes | tt, 30 seeds | 0.291 |  |  | mV | at least 0 | extracted blocks |
+| Trim range from code 0, lesser side | all corners, no mismatch | 21.1 | 21.4 | 21.7 | mV | at least 20 | extracted blocks |
+| Output error at the end of wake-up | tt, no mismatch |  | -0.106 |  | mV | -5 to 5 | extracted blocks |
+| Wake-up time to within 1 mV | all corners | 0.800 | 0.937 | 1.10 | us | at most 3 | extracted blocks |
+| Wake-up time to within 1 mV, trim at its ends | tt, codes -64 and +63 | 0.922 |  | 0.955 | us | at most 3 | extracted blocks |
+| Overshoot on wake-up | all corners | 0.012 | 0.020 | 0.033 | mV | at most 10 | extracted blocks |
+| Output from final when READY rises | all corners | 0.000 | 0.001 | 0.002 | mV | at most 1 | extracted blocks |
+| Output from final when READY rises, trim at its ends | tt, codes -64 and +63 | 0.001 |  | 0.001 | mV | at most 1 | extracted blocks |
+| Supply current, load included | tt, READY high |  | 424 |  | uA | at most 520 | extracted blocks |
+| Supply current, trim at its ends | tt, READY high, codes -64 and +63 | 423 |  | 424 | uA | at most 520 | extracted blocks |
+| Power-down current | ff_hot, clock running |  |  | 0.242 | uA | at most 1 | extracted blocks |
+| Power-down current, trim at its ends | ff_hot, clock running, codes -64 and +63 | 0.242 |  | 0.242 | uA | at most 1 | extracted blocks |
+| Supply rejection at 100 kHz (stretch) | all corners | 59.9 | 61.0 | 64.3 | dB | at least 26 | extracted blocks |
+| Least supply rejection, 10 Hz to 10 MHz | all corners | 31.9 | 33.3 | 33.3 | dB | at least 26 | extracted blocks |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | all corners, READY high | 2.25 | 2.25 | 2.97 | mV | at most 10 | extracted blocks |
+| Supply monitor rising trip, mean and 3 sigma | tt and ss_cold, 30 seeds | 1.40 | 1.44 | 1.49 | V | 1.3 to 1.55 | extracted blocks |
+| READY after a 5 us supply ramp, output from final | all corners | 0.002 | 0.005 | 0.154 | mV | at most 1 | extracted blocks |
+| READY after a slow supply ramp, output from final | ss_cold, 0.9 V, then 17.6 us |  |  | 0.149 | mV | at most 1 | extracted blocks |
+| READY after a brown-out, output from final | tt and ss_cold | 0.092 | 0.122 | 0.122 | mV | at most 1 | extracted blocks |
+| Output from final when READY falls in a supply dip | tt and ss_cold | 0.705 | 0.870 | 0.870 | mV | at most 1 | extracted blocks |
+| Reference current after a 100 us ramp | all corners | 6.84 | 9.68 | 14.2 | uA | at least 1 | extracted blocks |
+| Reference current after a 100 us ramp, 30 seeds | ss_cold and ff_hot, least seed | 6.25 |  |  | uA | at least 1 | extracted blocks |
+| Reference current after a 5 us supply dip | tt, ss_cold and ff_hot, dips to 0 to 1.2 V | 6.84 |  |  | uA | at least 1 | extracted blocks |
+| OTA input noise at 100 kHz, OTA alone | all corners | 12.9 | 13.0 | 16.0 | nV/rtHz | at most 18 | extracted layout |
+| Reference current, reference alone | all corners, after a 100 us ramp | 6.84 | 9.68 | 14.2 | uA | 6 to 18 | extracted layout |
+| Divider ratio error, mean and 3 sigma, divider alone | all corners, 30 seeds | -0.177 | 0.005 | 0.186 | % | -0.6 to 0.6 | extracted layout |
+| Switches' current in power-down, switches alone | ff_hot |  |  | 0.010 | uA | at most 0.2 | extracted layout |
+| Monitor rising trip, mean and 3 sigma, monitor alone | all corners, 30 seeds | 1.40 | 1.44 | 1.48 | V | 1.3 to 1.55 | extracted layout |
+| Monitor fall delay, monitor alone (open) | all corners, supply to 1.0 V in 1 us | 44.0 | 66.6 | 87.8 | ns | at most 80 | extracted layout |
 | OTA area | drawn OTA with Cc and Rc |  | 23873 |  | um2 |  | layout |
-| Model output noise against the transistors | all corners | 0.046 | 0.129 | 0.283 | % | at most 15 | model |
-| Model phase margin against ngspice, 2 pF | all corners | 0.000 | 0.002 | 0.005 | deg | at most 1 | model |
+| Reference area | drawn reference with its start-up |  | 7242 |  | um2 |  | layout |
+| Divider area | ten units in one array |  | 2281 |  | um2 |  | layout |
+| Trim area | ladder and leg switches |  | 13517 |  | um2 |  | layout |
+| Switches area | clamps, hold, PGATE filter and reset |  | 11681 |  | um2 |  | layout |
+| Monitor area | string and both comparators |  | 9655 |  | um2 |  | layout |
+| Model output noise against the transistors | all corners | 0.049 | 0.133 | 0.291 | % | at most 15 | model |
+| Model phase margin against ngspice, 2 pF | all corners | 0.000 | 0.002 | 0.006 | deg | at most 1 | model |
 | Sequencer RTL bench failures | Icarus |  |  | 0 |  | at most 0 | RTL |
 | Sequencer reset test, unknown outputs | Icarus |  |  | 0 |  | at most 0 | mapped netlist |
 | Sequencer setup slack | slow corner, 5 % derate | 8.44 |  |  | ns | at least 0 | routed block |
 | Sequencer hold slack | fast corner, 5 % derate | 0.308 |  |  | ns | at least 0 | routed block |
 | Sequencer routing violations | stock flow |  |  | 0 |  | at most 0 | routed block |
 
-Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`), OTA area from the report of `signoff run signoff/cicro_ota.toml` on revision 024df21.
+Values of `signoff run` on revision 83f5642 (`cicro/spec/values.csv`, `cicro_bias/spec/values.csv`, `cicro_divider/spec/values.csv`, `cicro_ota/spec/values.csv`, `cicro_pdsw/spec/values.csv`, `cicro_uvlo/spec/values.csv`), block areas from the reports of each drawn block's `signoff run` on revision 83f5642.
 <!-- datasheet_tables electrical end -->
 
 ### 4.2 Figures by corner
@@ -198,48 +215,52 @@ same run as section 4.1.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Output noise density at 100 kHz | 30.0 | 29.1 | 36.8 | 31.7 | nV/rtHz |
+| Output noise density at 100 kHz | 30.1 | 29.2 | 37.0 | 31.7 | nV/rtHz |
 | Integrated output noise, 10 Hz to 100 kHz | 13.9 | 12.6 | 16.1 | 15.6 | uVrms |
-| Phase margin, 2 pF with 50 kOhm | 81.9 | 82.8 | 82.4 | 79.3 | deg |
-| Phase margin, 10 pF with 50 kOhm | 78.4 | 79.6 | 79.3 | 74.9 | deg |
-| Trim range from code 0, lesser side | 21.5 | 21.8 | 21.7 | 21.2 | mV |
-| Wake-up time to within 1 mV | 0.942 | 1.12 | 1.02 | 0.804 | us |
-| Overshoot on wake-up | 0.015 | 0.006 | 0.017 | 0.027 | mV |
-| Output from final when READY rises | 0.001 | 0.001 | 0.001 | 0.002 | mV |
-| Supply rejection at 100 kHz | 59.8 | 58.3 | 58.5 | 62.9 | dB |
-| Least supply rejection, 10 Hz to 10 MHz | 34.5 | 34.3 | 32.9 | 33.1 | dB |
-| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | 2.18 | 2.32 | 2.45 | 2.39 | mV |
-| READY after a 5 us supply ramp, output from final | 0.024 | 0.011 | 0.019 | 0.222 | mV |
-| Reference current after a 100 us ramp | 10.3 | 7.05 | 10.7 | 15.5 | uA |
-| OTA input noise at 100 kHz, OTA alone | 13.0 | 12.8 | 16.0 | 13.5 | nV/rtHz |
+| Phase margin, 2 pF with 50 kOhm | 81.8 | 82.6 | 82.2 | 79.1 | deg |
+| Phase margin, 10 pF with 50 kOhm | 78.2 | 79.4 | 79.1 | 74.7 | deg |
+| Trim range from code 0, lesser side | 21.4 | 21.6 | 21.7 | 21.1 | mV |
+| Wake-up time to within 1 mV | 0.937 | 1.10 | 1.01 | 0.800 | us |
+| Overshoot on wake-up | 0.020 | 0.012 | 0.020 | 0.033 | mV |
+| Output from final when READY rises | 0.001 | 0.002 | 0.000 | 0.001 | mV |
+| Supply rejection at 100 kHz | 61.0 | 59.9 | 59.9 | 64.3 | dB |
+| Least supply rejection, 10 Hz to 10 MHz | 33.3 | 33.0 | 32.0 | 31.9 | dB |
+| Output excursion on 100 ns supply steps, 1.62 to 1.98 V | 2.25 | 2.92 | 2.97 | 2.81 | mV |
+| READY after a 5 us supply ramp, output from final | 0.005 | 0.002 | 0.008 | 0.154 | mV |
+| Reference current after a 100 us ramp | 9.68 | 6.84 | 10.2 | 14.2 | uA |
+| OTA input noise at 100 kHz, OTA alone | 13.0 | 12.9 | 16.0 | 13.5 | nV/rtHz |
+| Reference current, reference alone | 9.68 | 6.84 | 10.2 | 14.2 | uA |
+| Monitor fall delay, monitor alone | 66.6 | 84.9 | 87.8 | 44.0 | ns |
 
-Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision 83f5642 (`cicro/spec/values.csv`, `cicro_bias/spec/values.csv`, `cicro_divider/spec/values.csv`, `cicro_ota/spec/values.csv`, `cicro_pdsw/spec/values.csv`, `cicro_uvlo/spec/values.csv`).
 <!-- datasheet_tables corners end -->
 
 ### 4.3 Curves
 
 Each curve below was drawn by `tools/plot_datasheet.py` from the data file that its bench wrote
-in the named run, with the extracted OTA and every other analog block on schematic
-transistors. The runs were made by `make datasheet-plots` (`signoff sim signoff/cicro.toml
-BENCH` into the folders named below) on revision 024df21,
-and the figures quoted below come from the same runs unless another run is named.
+in the named run, with every analog block extracted from its layout. The runs were made by
+`make datasheet-plots` (`signoff sim signoff/cicro.toml BENCH` into the folders named below) on
+revision 3bcf50b, whose circuits are those of the sign-off run of section 4.1 except the supply
+monitor, which was redrawn for a faster fall detection afterwards (section 6.3). The figures
+quoted below come from the same runs unless another run is named.
 
 The output noise spectrum at the four corners (run `noise --corner tt,ss_cold,ss_hot,ff_hot --out
 build/ds_small`) is shown below. Flicker noise sets the density up to about 10 kHz, and at
-100 kHz the density reads 29.1 to 36.8 nV/rtHz. Nearly all of the low-frequency noise comes
+100 kHz the density reads 29.2 to 37.0 nV/rtHz. Nearly all of the low-frequency noise comes
 from the OTA's NMOS mirror (M3, M4), not from the input pair. At 10 Hz the mirror makes 95 to
 97 % of the output noise power (1.26 to 1.80 uV/rtHz) and the pair 2.5 to 4.4 % (0.27 to
-0.30 uV/rtHz), as the `noise` bench prints from the devices' own noise. The mirror's length was
+0.30 uV/rtHz), as the `noise` bench prints from the devices' own noise. At 100 kHz the
+divider's eight units give 11.6 to 15.9 nV/rtHz, 16 to 19 % of the output noise power. The mirror's length was
 set through the sizing tool's bound on its flicker at 10 Hz (design note on the OTA mirror
 flicker), and the integrated noise from 10 Hz to 100 kHz is 12.6 to 16.1 uVrms.
 
 ![Output noise density, 10 Hz to 100 kHz](plots/noise.png)
 
 The loop gain and phase at tt into 2 pF and 10 pF with 50 kOhm (run `loop --corner tt --at
-cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 81.9 and 78.4 deg
-at a crossover of 2.1 MHz, and the gain margin 23.8 and 21.3 dB. Over the four corners and both
-loads the signoff run of revision 024df21 gave a phase margin of 74.9 deg at the least, at
-ff_hot into 10 pF. These figures are taken with the current injection's sign that the design
+cload=2p,10p --out build/ds_loop_tt`) are shown below. The phase margin is 81.8 and 78.2 deg
+at a crossover of 2.1 MHz, and the gain margin 23.5 and 21.2 dB. Over the four corners and both
+loads the sign-off run of section 4.1 gave a phase margin of 74.7 deg at the least, at ff_hot
+into 10 pF. These figures are taken with the current injection's sign that the design
 note on the loop bench's injection sign corrected, and the margins of revisions before it (up
 to 89 deg) were read with the wrong sign.
 
@@ -248,16 +269,16 @@ to 89 deg) were read with the wrong sign.
 The wake-up at tt with the sequencer acting (run `wake --corner tt --out build/ds_tran_tt`) is
 shown below. PD falls at 0.5 us. The output waits at the level of the output stage's diode
 until FAST releases the hold, reaches its final value within 1 mV 0.94 us after PD, and READY
-rises 2.19 us after PD with the output 0.0006 mV from its final value.
+rises 2.19 us after PD with the output 0.0007 mV from its final value.
 
 ![Wake-up with READY](plots/wake.png)
 
 The supply rejection at the four corners is shown below. It comes from the `psrr_wide` bench,
 which sweeps to 100 MHz at 40 points a decade and gives the project row `supply_rejection_band`
 its least figure from 10 Hz to 10 MHz (`signoff sim signoff/cicro.toml psrr_wide` at the four
-corners, `--out build/ds_small`). The stretch row's figure at 100 kHz (58.3 to 62.9 dB) says
+corners, `--out build/ds_small`). The stretch row's figure at 100 kHz (59.9 to 64.4 dB) says
 little on its own, so the band's least is given beside it in section 4.1. The rejection
-reaches its least, 32.9 to 34.5 dB, between 5.0 and 7.5 MHz,
+reaches its least, 31.9 to 33.2 dB, between 5.0 and 7.5 MHz,
 above the loop's crossover, where the buck converter switches. Before the gate line of M5 and
 M7 was filtered and the input pair given a filtered well, the least was 7.1 to 8.1 dB near
 7 MHz (design note on supply rejection over the switching band).
@@ -266,7 +287,9 @@ M7 was filtered and the input pair given a filtered well, the least was 7.1 to 8
 
 The output error over 30 mismatch seeds at tt (run `error --corner tt --samples 30 --out
 build/ds_error_tt`) is shown below, read from the figure that each sample printed. The mean is
--0.18 mV and the sigma 1.30 mV, so mean and 3 sigma span -4.08 to 3.72 mV.
+-0.31 mV and the sigma 1.84 mV, so mean and 3 sigma span -5.83 to 5.21 mV, against a sigma of
+1.30 mV in the run of revision 024df21, where only the OTA was drawn. Which block's draw widened
+the spread was not traced.
 
 ![Output error over mismatch](plots/error.png)
 
@@ -415,22 +438,30 @@ after a 100 us supply ramp). It comes from the same run as section 4.1.
 
 | Parameter | Corner | Mean | Sigma | Low | High | Unit |
 |---|---|---|---|---|---|---|
-| Output error before trim, mean and 3 sigma | tt | -0.179 | 1.30 | -4.08 | 3.72 | mV |
-| Output error before trim, mean and 3 sigma | ss_cold | -0.655 | 1.40 | -4.85 | 3.54 | mV |
-| Output error before trim, mean and 3 sigma | ss_hot | 0.066 | 1.28 | -3.77 | 3.90 | mV |
-| Output error before trim, mean and 3 sigma | ff_hot | 0.569 | 1.24 | -3.14 | 4.28 | mV |
-| Output error after trim, mean and 3 sigma | tt | -0.025 | 0.094 | -0.307 | 0.257 | mV |
-| Output error after trim, mean and 3 sigma | ss_cold | -0.003 | 0.102 | -0.309 | 0.304 | mV |
-| Output error after trim, mean and 3 sigma | ss_hot | -0.015 | 0.116 | -0.362 | 0.332 | mV |
-| Output error after trim, mean and 3 sigma | ff_hot | 0.028 | 0.093 | -0.251 | 0.306 | mV |
-| Largest step between adjacent trim codes | tt | 0.390 | 0.009 | 0.384 | 0.433 | mV |
-| Least step between adjacent trim codes | tt | 0.298 | 0.006 | 0.273 | 0.303 | mV |
-| Supply monitor rising trip, mean and 3 sigma | tt | 1.44 | 0.021 | 1.38 | 1.51 | V |
-| Supply monitor rising trip, mean and 3 sigma | ss_cold | 1.46 | 0.019 | 1.40 | 1.51 | V |
-| Reference current after a 100 us ramp, 30 seeds | ss_cold | 7.07 | 0.483 | 6.29 | 8.13 | uA |
-| Reference current after a 100 us ramp, 30 seeds | ff_hot | 15.5 | 0.452 | 14.7 | 16.4 | uA |
+| Output error before trim, mean and 3 sigma | tt | -0.305 | 1.84 | -5.83 | 5.22 | mV |
+| Output error before trim, mean and 3 sigma | ss_cold | -0.811 | 1.94 | -6.64 | 5.02 | mV |
+| Output error before trim, mean and 3 sigma | ss_hot | -0.057 | 1.80 | -5.47 | 5.35 | mV |
+| Output error before trim, mean and 3 sigma | ff_hot | 0.469 | 1.75 | -4.78 | 5.72 | mV |
+| Output error after trim, mean and 3 sigma | tt | -0.005 | 0.101 | -0.308 | 0.299 | mV |
+| Output error after trim, mean and 3 sigma | ss_cold | 0.028 | 0.103 | -0.280 | 0.337 | mV |
+| Output error after trim, mean and 3 sigma | ss_hot | -0.014 | 0.094 | -0.297 | 0.268 | mV |
+| Output error after trim, mean and 3 sigma | ff_hot | 0.004 | 0.099 | -0.292 | 0.300 | mV |
+| Largest step between adjacent trim codes | tt | 0.387 | 0.004 | 0.380 | 0.395 | mV |
+| Least step between adjacent trim codes | tt | 0.298 | 0.002 | 0.291 | 0.301 | mV |
+| Supply monitor rising trip, mean and 3 sigma | tt | 1.44 | 0.014 | 1.40 | 1.48 | V |
+| Supply monitor rising trip, mean and 3 sigma | ss_cold | 1.45 | 0.013 | 1.41 | 1.49 | V |
+| Reference current after a 100 us ramp, 30 seeds | ss_cold | 6.90 | 0.225 | 6.25 | 7.25 | uA |
+| Reference current after a 100 us ramp, 30 seeds | ff_hot | 14.2 | 0.197 | 13.7 | 14.5 | uA |
+| Divider ratio error, mean and 3 sigma, divider alone | tt | 0.005 | 0.060 | -0.175 | 0.185 | % |
+| Divider ratio error, mean and 3 sigma, divider alone | ss_cold | 0.005 | 0.060 | -0.177 | 0.186 | % |
+| Divider ratio error, mean and 3 sigma, divider alone | ss_hot | 0.005 | 0.059 | -0.171 | 0.181 | % |
+| Divider ratio error, mean and 3 sigma, divider alone | ff_hot | 0.005 | 0.059 | -0.173 | 0.183 | % |
+| Monitor rising trip, mean and 3 sigma, monitor alone | tt | 1.44 | 0.012 | 1.41 | 1.48 | V |
+| Monitor rising trip, mean and 3 sigma, monitor alone | ss_cold | 1.45 | 0.011 | 1.41 | 1.48 | V |
+| Monitor rising trip, mean and 3 sigma, monitor alone | ss_hot | 1.44 | 0.012 | 1.40 | 1.47 | V |
+| Monitor rising trip, mean and 3 sigma, monitor alone | ff_hot | 1.45 | 0.012 | 1.41 | 1.48 | V |
 
-Values of `signoff run` on revision 024df21 (`cicro/spec/values.csv`, `cicro_ota/spec/values.csv`).
+Values of `signoff run` on revision 83f5642 (`cicro/spec/values.csv`, `cicro_bias/spec/values.csv`, `cicro_divider/spec/values.csv`, `cicro_ota/spec/values.csv`, `cicro_pdsw/spec/values.csv`, `cicro_uvlo/spec/values.csv`).
 <!-- datasheet_tables mismatch end -->
 
 The output error at tt is drawn seed by seed in section 4.3.
@@ -486,9 +517,11 @@ threshold and then for about 1 us more, and it draws no static current. On a 100
 falls at 0.82 to 1.09 V of supply, too low to guarantee regulation, so READY is qualified by
 the supply monitor `cicro_uvlo`. The monitor compares a res_high_po tap of VDD with VREF and
 raises GOOD near 1.44 V of supply. Over 30 seeds, mean and 3 sigma of the rising trip span
-1.383 to 1.507 V at tt and 1.401 to 1.513 V at ss_cold, above the 1.27 V that the output needs
+1.402 to 1.484 V at tt and 1.407 to 1.487 V at ss_cold (signoff run of revision 83f5642), above the 1.27 V that the output needs
 to be within 1 mV of its final value at ss_cold and below the 1.62 V minimum supply. The
-falling trip is about 40 mV lower. The monitor is off in power-down.
+falling trip is 41 to 46 mV lower. On a supply fall of 0.8 V/us GOOD falls 43.7 to 87.7 ns after
+the supply passes 1.4 V (the monitor's fall row, extracted monitor), where the project aims at
+80 ns, and READY falls with it. The monitor is off in power-down.
 
 On a supply ramp with PD low, READY rises only after GOOD and the settling count. READY was at
 most 0.229 mV from the final output after a 5 us ramp at the four corners, and 0.158 mV after
@@ -580,7 +613,7 @@ Every analog block is drawn by a short Magic script from the kit's device genera
 bench of the buffer simulates all six as extracted (capacitance only). Each block has a sign-off
 configuration of its own with zero DRC errors in the kit's KLayout deck and in Magic's full
 rules, an LVS match and one row on the block alone. The areas below are the LVS check's figures
-of `signoff run` on each block's configuration on revision bc83058.
+of `signoff run` on each block's configuration on revision 83f5642.
 
 | Block | Area (um2) | Arrangement |
 |---|---|---|
@@ -589,8 +622,8 @@ of `signoff run` on each block's configuration on revision bc83058.
 | `cicro_divider` | 2281 | ten 5.73 um units in one array, arms interleaved as D F G G F F G G F D |
 | `cicro_trim` | 13517 | 22 snakes of 0.69 um in ladder order with end dummies, each leg switch under its leg |
 | `cicro_pdsw` | 11681 | clamps, output hold and its MIM, PGATE filter bars in an n-well on VDD with the PMOS capacitor, power-on reset |
-| `cicro_uvlo` | 9259 | both comparators with A B B A pairs and mirrors, the string as 28 equal units of 1.41 um in one array |
-| Sum | 67769 | |
+| `cicro_uvlo` | 9655 | both comparators with A B B A pairs and mirrors, each output short with its inverter beside the mirror, the string as 28 equal units of 1.41 um in one array |
+| Sum | 68249 | |
 
 The figure below shows the blocks in the order of the table, drawn by `make layout-png`. The
 macro is not assembled yet, and the sequencer's routed block comes from the stock flow. The
@@ -598,7 +631,7 @@ PGATE filter's resistors sit in an n-well on VDD, but PGATE itself is routed in 
 other nets rather than over VDD, and keeps 20 fF to VSS against 85 fF to VDD in the
 extraction of the switches.
 
-![Drawn blocks](cicro_layout_LAYOUT_REV.png)
+![Drawn blocks](cicro_layout_83f5642.png)
 
 ## 8 Misses and open items
 
@@ -608,8 +641,9 @@ items, which CI prints.
 | Item | State |
 |---|---|
 | READY on a late reference | READY rises 0.56 us (tt) and 0.81 us (ss_cold) before a VREF that ramps from 0 to 0.5 V in 5 us is final, with the output 126.8 and 182.4 mV from final (section 6.2). VREF must be final within the settling count of passing 0.18 VDD, or PD held high until it is |
-| Output excursion with READY high at the start of a fast supply fall | the output leaves its 1 mV band, by up to 1.23 mV, for 111 ns at ss_cold and 12.5 ns at tt at the start of a 1.6 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met |
-| Supply rejection over the band, aim | 32.9 to 34.5 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
+| Output excursion with READY high at the start of a fast supply fall | the output leaves its 1 mV band for 150 ns at ss_cold and 97 ns at tt at the start of a 1.8 V/us fall, before READY falls (section 6.4). The row `brownout_ready_fall`, which judges the output when READY falls, is met (0.87 and 0.70 mV) |
+| Monitor fall delay | GOOD falls 84.9 ns (ss_cold) and 87.8 ns (ss_hot) after the supply passes 1.4 V on a fall to 1.0 V in 1 us, against the project's 80 ns (section 6.3). The monitor's own configuration ends SIGNOFF OPEN on it |
+| Supply rejection over the band, aim | 31.9 to 33.3 dB from 10 Hz to 10 MHz against the project's aim of 40 dB. Its row of 26 dB is met (section 4.3) |
 | READY on fast supply steps | READY stays high while the output moves by up to 2.5 mV on 100 ns supply steps within the supply range (section 6.6). The project row holds this at 10 mV, and no row of the specification holds it |
 | Trim port width | the architecture names six trim bits, TRIM[5:0], which cannot give steps of 0.5 mV over -20 to +20 mV. The macro has seven, TRIM6 to TRIM0 (section 4.4) |
 | Trimmed output over temperature | a part trimmed at 27 C and 1.8 V on the fast process reaches +1.14 mV at 3 sigma at 125 C and 1.98 V (section 4.4). The trimmed-error row judges a search at each corner, and no row holds the drift |

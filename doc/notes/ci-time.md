@@ -113,3 +113,12 @@ The steps below were taken without easing any row.
 At ss_hot the bisection found the same code as the sweep on each of 8 seeds and on the nominal
 part, and at tt the monitor's rising trip was 1.4463 V with both records. The output moved by at most 3 uV
 (wake-up) and 15 uV (power-up, ff_hot) over the cut part of each record.
+
+The bias was then redrawn in 43 devices instead of 168 (design note on the reference layout),
+the trim sweep held to a tolerance of 1e-5 (design note on the trim sweep tolerance), and the
+monitor redrawn for its fall detection. The whole CI run of revision 83f5642 on a clean clone
+with an empty HOME, 8 cores and nothing else running took 25.1 minutes of wall time and 175.7
+minutes of CPU time (user 172.8, system 2.9). The buffer's sign-off took 1295 s for its rows
+and 70 s for its faults, and its runs summed to 165 minutes, led by brownout (two runs of up to
+17.6 minutes), the four powerup runs (31 minutes) and powerup_slow (18 minutes). On a machine of 2 cores the
+same CPU time is about 88 minutes of wall time, within CI's 120 minutes.

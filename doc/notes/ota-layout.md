@@ -6,7 +6,7 @@
 generators and wires them. `make layout` runs it in batch Magic and writes
 `build/layout/cicro_ota.gds`, which is never committed. The cell measures 23,873 um2 by the
 LVS check's area figure, and about a third of it is the MIM array. The
-floorplan is shown in the figure `doc/cicro_ota_layout.png`, drawn by `make layout-png` from
+floorplan is shown, beside the other drawn blocks, in the figure `doc/cicro_layout_83f5642.png`, drawn by `make layout-png` from
 the built GDS.
 
 The rows of the cell are listed below from the top. The MIM array stands to the right of them
