@@ -5,7 +5,7 @@
 * One mismatch sample a run. With sweep=1 a DC sweep walks the 128 codes in
 * signed order, so the search is exhaustive and the steps between adjacent
 * codes come from the same sweep. With sweep=0 the code is found by
-* bisection, as a tester trims a part, in nine operating points.
+* bisection, as a tester trims a part, in ten operating points.
 
 .param drift=0 sweep=1
 

@@ -104,7 +104,7 @@ The steps below were taken without easing any row.
 
 | Step | Before | After |
 |---|---|---|
-| The trimmed error and the range take the code by bisection (nine operating points), the step rows keep the sweep of 128 codes | 124 sweeps | 30 sweeps and 124 searches, a search about a quarter of a sweep's time |
+| The trimmed error and the range take the code by bisection (ten operating points), the step rows keep the sweep of 128 codes | 124 sweeps | 30 sweeps and 124 searches, a search under a third of a sweep's time |
 | The trim's crossed bits are planted in its layout script and caught by LVS in the divider's configuration | 30 sweeps | none |
 | The monitor's bench starts at 0.9 V and keeps the 100 us ramp's slope up and down, with KLU | 200 us record | 96 us at tt |
 | The wake-up record ends 1.8 us after READY | 5.5 us | 4.5 us |
