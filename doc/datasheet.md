@@ -519,9 +519,10 @@ the supply monitor `cicro_uvlo`. The monitor compares a res_high_po tap of VDD w
 raises GOOD near 1.44 V of supply. Over 30 seeds, mean and 3 sigma of the rising trip span
 1.402 to 1.484 V at tt and 1.407 to 1.487 V at ss_cold (signoff run of revision 83f5642), above the 1.27 V that the output needs
 to be within 1 mV of its final value at ss_cold and below the 1.62 V minimum supply. The
-falling trip is 41 to 46 mV lower. On a supply fall of 0.8 V/us GOOD falls 43.7 to 87.7 ns after
-the supply passes 1.4 V (the monitor's fall row, extracted monitor), where the project aims at
-80 ns, and READY falls with it. The monitor is off in power-down.
+falling trip is 41 to 46 mV lower. On a supply fall from the corner supply to 1.0 V in 1 us
+GOOD falls 44.0 to 87.8 ns after the supply passes 1.4 V (the monitor's fall row, extracted
+monitor, signoff run of revision 83f5642), where the project aims at 80 ns, and READY falls
+with it. The monitor is off in power-down.
 
 On a supply ramp with PD low, READY rises only after GOOD and the settling count. READY was at
 most 0.229 mV from the final output after a 5 us ramp at the four corners, and 0.158 mV after
