@@ -357,6 +357,12 @@ run.
        0.487 uA for the same cells at ff, 100 C, 1.95 V. The kit ships no 125 C Liberty, so
        the two cannot be compared at the corner itself, but even the Liberty figure with the
        core's current stays under the limit
+   * - R24
+     - READY's driver was named from the RTL, and no sequencer cell was said to switch with
+       READY high
+     - minor
+     - the routed output buffer is named, and the clock gate's input cells follow CLK
+     - ``make seq``'s routed netlist, read
 
 The plan's FAST phase doubled the tail and output currents. In this revision FAST ends the
 output hold instead, and the FAST interval is the loop's settling time before the settling

@@ -77,9 +77,9 @@ holds GOOD low until a tap of the supply passes VREF (about 1.44 V of supply, fa
 near 1.40 V), and a second holds it low while VREF is below 0.18 VDD, so an absent or late
 reference keeps READY low. GOOD low drops READY at once. When GOOD returns, READY follows only
 after the sequencer's settling count (20 cycles), and a dip deep enough to fire the power-on
-reset restarts the whole wake-up. The sequencer's clock stops once READY is high, so no cell
-of the sequencer switches on the analog rails in normal operation. A late VREF must be final
-within the settling count of passing 0.18 VDD.
+reset restarts the whole wake-up. Once READY is high no flop of the sequencer is clocked,
+but the clock gate's input cells still follow CLK until CLK is stopped. A late VREF must be
+final within the settling count of passing 0.18 VDD.
 
 ## 2 Results
 

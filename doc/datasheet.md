@@ -88,7 +88,8 @@ below. Every logic level is referred to VDD and VSS.
 
 The testbenches drive PD and CLK through 200 Ohm with 2 ns edges, feed VREF from an ideal
 0.5 V source through a 1 kOhm resistor, and load READY with the input of a
-sky130_fd_sc_hd__buf_1 and 10 fF of wire. READY is driven by a sky130_fd_sc_hd__inv_2.
+sky130_fd_sc_hd__buf_1 and 10 fF of wire. READY is driven by a
+sky130_fd_sc_hd__clkdlybuf4s15_1, the output buffer that the stock flow inserts.
 
 CLK must run whenever READY is low, because every step of the wake-up is counted on it. While
 READY is high the sequencer's clock gate holds its flops' clock low, so CLK edges reach no
