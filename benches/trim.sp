@@ -50,8 +50,12 @@ rsweep   SWEEP 0 1meg
 
 * A code step is 0.3 mV on 1 V, below the default reltol of 1e-3, and with
 * that tolerance a sweep point can stop up to 1 mV off. 1e-5 holds every
-* point to about 10 uV.
-.option reltol=1e-5
+* point to about 10 uV. In the sign-off's HSPICE compatibility mode every
+* sweep point is solved from scratch, and plain Newton iteration from zero
+* does not converge on this core within its 100 iterations, so noopiter goes
+* straight to gmin stepping; it gave the same figures within 1e-6 mV in a
+* fifth fewer iterations (design note on the sign-off run time).
+.option reltol=1e-5 noopiter
 
 .control
 set num_threads=1

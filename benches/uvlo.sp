@@ -36,14 +36,17 @@ cgood      GOOD VSS 10f
 .include ../spice/cicro_core.spice
 
 * KLU takes about four fifths of the default solver's time on this transient,
-* with the same trip points within 0.1 mV.
+* with the same trip points within 0.1 mV. Steps of up to 50 ns in place of
+* 20 ns take two fifths of the time; on five seeds at tt and ss_cold the
+* three trip points moved by at most 0.6 mV (design note on the sign-off run
+* time).
 .option klu
 
 .control
 set num_threads=1
 
 save v(vout) v(good) v(vdd) v(rst)
-tran 20n $&tstop
+tran 20n $&tstop 0 50n
 
 * Trip points
 meas tran vdd_rst_v  find v(vdd) when v(rst)=0.4 fall=last

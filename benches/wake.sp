@@ -4,7 +4,9 @@
 * ============================================================================
 * The run starts in power-down, so the operating point is the power-down
 * state, and PD falls at 0.5 us. The sequencer's gated clock is written
-* too, so that its edges after READY can be counted.
+* too, so that its edges after READY can be counted. The run is the supply
+* bench's, so it also prints the VDD current as that bench does, for the
+* trim-end rows that would otherwise repeat the same run.
 
 vdd      VDD 0 {vdd}
 vss      VSS 0 0
@@ -52,10 +54,19 @@ vfuse6   TRIM6 0 {vdd*(floor(word/64) - 2*floor(word/128))}
 .control
 set num_threads=1
 
-save v(vout) v(ready) v(pd) v(vdd) v(xdut.xseq.clock_gated)
+save v(vout) v(ready) v(pd) v(vdd) v(xdut.xseq.clock_gated) i(vdd)
 * The record ends 1.8 us after READY rises, with the output settled within
 * 3 uV of its value there at every corner.
 tran 0.5n 4.5u
 wrdata wake.txt v(vout) v(ready) v(pd) v(vdd) v(xdut.xseq.clock_gated)
+
+* VDD current over 20 clock cycles with READY high, as in the supply bench
+meas tran ready_v find v(ready) at=3.5u
+meas tran supply_v find v(vdd) at=3.5u
+if ready_v > 0.5*supply_v
+  meas tran idd avg i(vdd) from=3.5u to=4.5u
+  let idd_ua = -1e6*idd
+  print idd_ua
+end
 .endc
 .end

@@ -122,3 +122,51 @@ minutes of CPU time (user 172.8, system 2.9). The buffer's sign-off took 1295 s 
 and 70 s for its faults, and its runs summed to 165 minutes, led by brownout (two runs of up to
 17.6 minutes), the four powerup runs (31 minutes) and powerup_slow (18 minutes). On a machine of 2 cores the
 same CPU time is about 88 minutes of wall time, within CI's 120 minutes.
+
+## 7 A slower machine
+
+The CI run of revision 8aa6e4d (`.ci/run` on a clean clone with an empty HOME, 8 cores of a
+2.0 GHz AMD EPYC under KVM, nothing else running) failed after 69.3 minutes of wall time and
+506.1 minutes of CPU time (user 501.6, system 4.5): both brown-out runs passed their 40-minute
+time-out. Alone, with the time-out doubled, they took 33.9 minutes (tt) and 35.4 minutes
+(ss_cold) and met their rows at 0.870 and 0.705 mV, as in the sign-off of revision 83f5642. The
+circuits and benches were those of the green CI run of revision a4d985e, which took 150.5
+CPU-minutes on the earlier machine. The runs of each bench in the failed run, summed (each run's
+wall time with eight runs at once), are listed below.
+
+| Bench | Runs | Summed (min) | Longest run (min) |
+|---|---|---|---|
+| powerup | 4 | 89.3 | 23.8 |
+| wake | 6 | 81.8 | 15.0 |
+| brownout | 2 | 80 (timed out) | 40 |
+| trim | 154 | 61.4 | 3.0 |
+| powerup_slow | 1 | 54.9 | 54.9 |
+| supply | 3 | 39.8 | 13.6 |
+| uvlo | 60 | 32.5 | 0.7 |
+| startup | 64 | 14.9 | 0.3 |
+| dip | 36 | 12.8 | 0.4 |
+| every other bench | 155 | 14.3 | 2.3 |
+
+Each trial below was run by `signoff sim` (or by ngspice on a run folder of the failed run, with
+the sign-off's start-up file) on copies of the project, with other runs on the machine.
+
+| Trial | Result | Kept |
+|---|---|---|
+| Device bypass (`bypass=1`) in the macro benches | wake at tt: READY 0.457 mV from final against 0.0007 mV, overshoot 0.509 against 0.020 mV | no |
+| Charge tolerance 1e-13 in the macro benches | wake at tt in 0.43 of the CPU time with its figures within 1 ns and 4 uV, but the flops miscounted: at ss_cold READY rose after 50 clock edges, not 44 (2.487 against 2.187 us), and after the 5 us ramp at ff_hot 0.35 us early, with the output 0.599 mV from final against 0.154 mV | no |
+| Steps of up to 2 ns in place of 0.5 ns, Gear | 0.86 of the Newton iterations on the first 1 us of wake at tt, and the output up to 0.58 mV off during the charge | no |
+| Trim sweep with six classic gmin steps and no plain Newton start | 9,425 iterations against 71,745 on one seed at tt, with the same figures within 1e-7 mV, but on another seed gmin stepping failed and source stepping ran past 10 minutes against 130 s | no |
+| Trim bench without the plain Newton start (`noopiter`) | about a fifth fewer iterations, the same figures within 1e-7 mV on four seeds | yes |
+| Monitor bench with steps of up to 50 ns in place of 20 ns | 0.38 of the CPU time; trips within 0.6 mV on five seeds; at ss_cold over 30 seeds the row read 1.4867 V against 1.4868 V | yes |
+| The wake runs at the trim ends print the supply current | the supply bench's deck, so two runs of it fewer | yes |
+
+The trim sweep is slow because the sign-off runs ngspice in its HSPICE compatibility mode, in
+which a DC sweep solves each point from scratch: a sweep of a source that nothing loads went to
+gmin stepping at every point. Plain Newton iteration from zero does not converge on the core
+within its 100 iterations, so each of the 128 codes took about 560 iterations, where the same
+deck outside that mode, which starts each point from the last, took 13.
+
+The bench time-outs were doubled, to about twice the longest run above. The CPU time stays far
+above the 200 minutes aimed at on this machine, because the macro transients with the
+sequencer on transistors, about 340 of the 506 CPU-minutes, found no faster setting that kept
+the flops' counts; the aim is listed as unmet in the open items.
