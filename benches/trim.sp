@@ -53,9 +53,11 @@ rsweep   SWEEP 0 1meg
 * point to about 10 uV. In the sign-off's HSPICE compatibility mode every
 * sweep point is solved from scratch, and plain Newton iteration from zero
 * does not converge on this core within its 100 iterations, so noopiter goes
-* straight to gmin stepping; it gave the same figures within 1e-6 mV in a
-* fifth fewer iterations (design note on the sign-off run time).
-.option reltol=1e-5 noopiter
+* straight to gmin stepping, and a gminfactor of 100 lets each step take
+* gmin down up to a hundredfold in place of tenfold. On eight runs they
+* gave the same figures within 1e-7 mV in a sixth of the iterations (design
+* note on the sign-off run time).
+.option reltol=1e-5 noopiter gminfactor=100
 
 .control
 set num_threads=1

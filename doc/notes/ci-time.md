@@ -156,7 +156,7 @@ the sign-off's start-up file) on copies of the project, with other runs on the m
 | Charge tolerance 1e-13 in the macro benches | wake at tt in 0.43 of the CPU time with its figures within 1 ns and 4 uV, but the flops miscounted: at ss_cold READY rose after 50 clock edges, not 44 (2.487 against 2.187 us), and after the 5 us ramp at ff_hot 0.35 us early, with the output 0.599 mV from final against 0.154 mV | no |
 | Steps of up to 2 ns in place of 0.5 ns, Gear | 0.86 of the Newton iterations on the first 1 us of wake at tt, and the output up to 0.58 mV off during the charge | no |
 | Trim sweep with six classic gmin steps and no plain Newton start | 9,425 iterations against 71,745 on one seed at tt, with the same figures within 1e-7 mV, but on another seed gmin stepping failed and source stepping ran past 10 minutes against 130 s | no |
-| Trim bench without the plain Newton start (`noopiter`) | about a fifth fewer iterations, the same figures within 1e-7 mV on four seeds | yes |
+| Trim bench without the plain Newton start (`noopiter`), and dynamic gmin stepping of up to a hundredfold a step (`gminfactor=100`) | 11,104 iterations against 71,745 on the seed above; at tt over 30 seeds the 61 runs took 18 CPU-minutes, and trim_step (0.39463 mV), trim_monotonic (0.29095 mV), trimmed_error (-0.30816 and +0.29865 mV) and trimmed_error at ss_cold (+0.33661 mV) read as in the failed run | yes |
 | Monitor bench with steps of up to 50 ns in place of 20 ns | 0.38 of the CPU time; trips within 0.6 mV on five seeds; at ss_cold over 30 seeds the row read 1.4867 V against 1.4868 V | yes |
 | The wake runs at the trim ends print the supply current | the supply bench's deck, so two runs of it fewer | yes |
 
