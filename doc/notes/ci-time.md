@@ -127,8 +127,8 @@ same CPU time is about 88 minutes of wall time, within CI's 120 minutes.
 
 The CI run of revision 8aa6e4d (`.ci/run` on a clean clone with an empty HOME, 8 cores of a
 2.0 GHz AMD EPYC under KVM, nothing else running) failed after 69.3 minutes of wall time and
-506.1 minutes of CPU time (user 501.6, system 4.5): both brown-out runs passed their 40-minute
-time-out. Alone, with the time-out doubled, they took 33.9 minutes (tt) and 35.4 minutes
+506.1 minutes of CPU time (user 501.6, system 4.5): both brown-out runs ran past their
+40-minute time-out. Alone, with the time-out doubled, they took 33.9 minutes (tt) and 35.4 minutes
 (ss_cold) and met their rows at 0.870 and 0.705 mV, as in the sign-off of revision 83f5642. The
 circuits and benches were those of the green CI run of revision a4d985e, which took 150.5
 CPU-minutes on the earlier machine. The runs of each bench in the failed run, summed (each run's
@@ -161,12 +161,30 @@ the sign-off's start-up file) on copies of the project, with other runs on the m
 | The wake runs at the trim ends print the supply current | the supply bench's deck, so two runs of it fewer | yes |
 
 The trim sweep is slow because the sign-off runs ngspice in its HSPICE compatibility mode, in
-which a DC sweep solves each point from scratch: a sweep of a source that nothing loads went to
-gmin stepping at every point. Plain Newton iteration from zero does not converge on the core
+which a DC sweep solves each point from scratch: a sweep of a source that the circuit does not
+depend on went to gmin stepping at every point. Plain Newton iteration from zero does not converge on the core
 within its 100 iterations, so each of the 128 codes took about 560 iterations, where the same
 deck outside that mode, which starts each point from the last, took 13.
 
-The bench time-outs were doubled, to about twice the longest run above. The CPU time stays far
-above the 200 minutes aimed at on this machine, because the macro transients with the
-sequencer on transistors, about 340 of the 506 CPU-minutes, found no faster setting that kept
-the flops' counts; the aim is listed as unmet in the open items.
+The bench time-outs were raised to at least twice the longest run above. The CI run of revision
+0005648 on a clean clone with an empty HOME, on the same machine with nothing else running,
+passed in 55.7 minutes of wall time and 390.1 minutes of CPU time (user 386.3, system 3.8). Its
+changed benches summed as below; the other benches' runs were unchanged, and took 2 to 17% less
+time with less load beside them.
+
+| Bench | Runs | Summed (min) | Longest run (min) |
+|---|---|---|---|
+| brownout | 2 | 81.7 | 42.8 |
+| trim | 154 | 28.1 | 1.1 |
+| supply | 1 | 11.9 | 11.9 |
+| uvlo | 60 | 14.1 | 0.3 |
+
+Every figure of that run equals the failed run's within one part in a million, except the
+monitor's trip (1.48665 against 1.48679 V at ss_cold, mean plus 3 sigma) and the brown-out rows,
+which the failed run did not measure: READY returned 0.122 mV (tt) and 0.092 mV (ss_cold) from
+final and fell 0.870 and 0.705 mV from final.
+
+The CPU time stays far above the 200 minutes aimed at on this machine, so a machine of 2 such
+cores would take about 195 minutes, past CI's 120. The macro transients with the sequencer on
+transistors took 292 of the 368 summed minutes, and no faster ngspice setting kept the flops'
+counts; the aim is listed as unmet in the open items.

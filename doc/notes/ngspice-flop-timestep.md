@@ -27,3 +27,7 @@ Every bench with the sequencer on transistors (`wake`, `supply`, `powerdown`, `p
 `powerup_slow`) runs `tran 0.5n` with Gear integration and reltol 1e-4. That doubles their run
 time against trapezoidal steps. The wake run at tt raises READY 2.19 us after PD falls, at clock
 edge 44, as the RTL bench predicts.
+
+A charge tolerance of 1e-13 in place of ngspice's 1e-14, tried to shorten these runs, also let the
+flops miscount: READY rose six clock edges late at ss_cold in `wake` and 0.35 us early after the
+5 us ramp at ff_hot in `powerup` (design note on the sign-off run time).
