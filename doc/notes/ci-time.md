@@ -162,9 +162,10 @@ the sign-off's start-up file) on copies of the project, with other runs on the m
 
 The trim sweep is slow because the sign-off runs ngspice in its HSPICE compatibility mode, in
 which a DC sweep solves each point from scratch: a sweep of a source that the circuit does not
-depend on went to gmin stepping at every point. Plain Newton iteration from zero does not converge on the core
-within its 100 iterations, so each of the 128 codes took about 560 iterations, where the same
-deck outside that mode, which starts each point from the last, took 13.
+depend on went to gmin stepping at every point. Plain Newton iteration from zero does not
+converge on the core within its 100 iterations, so each of the 128 codes took about 560
+iterations, where the same deck outside that mode, which starts each point from the last,
+took 13.
 
 The bench time-outs were raised to at least twice the longest run above. The CI run of revision
 0005648 on a clean clone with an empty HOME, on the same machine with nothing else running,
@@ -182,9 +183,12 @@ time with less load beside them.
 Every figure of that run equals the failed run's within one part in a million, except the
 monitor's trip (1.48665 against 1.48679 V at ss_cold, mean plus 3 sigma) and the brown-out rows,
 which the failed run did not measure: READY returned 0.122 mV (tt) and 0.092 mV (ss_cold) from
-final and fell 0.870 and 0.705 mV from final.
+final and fell 0.870 and 0.705 mV from final. A second CI run on revision 5d9c36c, which changed
+only these notes and the open items, gave the same figures in 63.8 minutes of wall time and
+442.5 minutes of CPU time (user 438.1, system 4.4), on the same machine with nothing else
+running: its speed varies by about an eighth from run to run.
 
 The CPU time stays far above the 200 minutes aimed at on this machine, so a machine of 2 such
-cores would take about 195 minutes, past CI's 120. The macro transients with the sequencer on
+cores would take about 195 to 221 minutes, past CI's 120. The macro transients with the sequencer on
 transistors took 292 of the 368 summed minutes, and no faster ngspice setting kept the flops'
 counts; the aim is listed as unmet in the open items.
